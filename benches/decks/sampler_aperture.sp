@@ -1,0 +1,121 @@
+* sampler aperture delay, clock to q and supply current
+
+.subckt flop_stub vdd vss d
+* demux capture flop input, about 5 fF with wiring
+XMp x d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMn x d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw d vss 3f
+.ends flop_stub
+
+Vdd vdd 0 {vdd}
+Vsup vdds 0 {vdd}
+
+* CTLE output stand-in at 1.35 V, the input step is placed by the bisection
+Vinp ip 0 pwl(0 1.34 1n 1.34)
+Vinn in 0 pwl(0 1.36 1n 1.36)
+Rinp ip inp 300
+Rinn in inn 300
+Cinp inp 0 30f
+Cinn inn 0 30f
+
+* clock through two inverters, rising edges near 1.1, 2.1 and 3.1 ns
+Vck ck0 0 pulse(0 {vdd} 1n 40p 40p 460p 1n)
+Rck ck0 ck1 100
+XMp1 ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn1 ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp2 clk ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMn2 clk ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+Xdut vdds 0 inp inn clk q qb 0 0 0 0 0 0 sampler
+Xloadq vdd 0 q flop_stub
+Xloadqb vdd 0 qb flop_stub
+
+.control
+set num_threads=1
+op
+let supply_op = v(vdd)
+set supply = $&supply_op
+setplot const
+
+* aperture by bisection on the step time
+* q is read just before the third edge, because a step close to the sampling instant leaves
+* the latch near balance and it can take well over 300 ps to decide at the slow corners.
+* The step time is taken where v(inp,inn) crosses zero at the pins, so the source network
+* is not counted.
+let early = 1.85e-9
+let late = 2.35e-9
+let n = 0
+while n < 14
+  let start = (early + late)/2
+  let finish = start + 20e-12
+  alter @vinp[pwl] = [ 0 1.34 $&start 1.34 $&finish 1.36 ]
+  alter @vinn[pwl] = [ 0 1.36 $&start 1.36 $&finish 1.34 ]
+  tran 1p 3n
+  meas tran qhigh find v(q) at=2.95n
+  meas tran qlow find v(qb) at=2.95n
+  let decision = qhigh - qlow
+  set decided = $&decision
+  setplot const
+  destroy all
+  if $decided > 0
+    let early = start
+  else
+    let late = start
+  end
+  let n = n + 1
+end
+if early < 1.851e-9
+  echo "aperture search did not bracket"
+  quit 1
+end
+if late > 2.349e-9
+  echo "aperture search did not bracket"
+  quit 1
+end
+
+* crossing times at the flip point
+let start = (early + late)/2
+let finish = start + 20e-12
+alter @vinp[pwl] = [ 0 1.34 $&start 1.34 $&finish 1.36 ]
+alter @vinn[pwl] = [ 0 1.36 $&start 1.36 $&finish 1.34 ]
+tran 1p 3n
+let half = $supply/2
+meas tran clock_edge when v(clk)=half rise=2
+let differential = v(inp) - v(inn)
+meas tran input_zero when differential=0 cross=1
+let aperture_ps = (input_zero - clock_edge)*1e12
+set aperture = $&aperture_ps
+setplot const
+destroy all
+
+* clk to q with 2 mV and 10 mV, after the opposite decision in both directions
+foreach millivolts 2 10
+  let high = 1.35 + $millivolts/2000
+  let low = 1.35 - $millivolts/2000
+  alter @vinp[pwl] = [ 0 1.325 1.5n 1.325 1.52n $&high 2.5n $&high 2.52n $&low ]
+  alter @vinn[pwl] = [ 0 1.375 1.5n 1.375 1.52n $&low 2.5n $&low 2.52n $&high ]
+  tran 1p 3.9n
+  let half = $supply/2
+  meas tran edge_rise when v(clk)=half rise=2
+  meas tran q_rise when v(q)=half rise=1 from=2n
+  meas tran edge_fall when v(clk)=half rise=3
+  meas tran q_fall when v(q)=half fall=1 from=3n
+  let delay_rise = q_rise - edge_rise
+  let delay_fall = q_fall - edge_fall
+  let delay = 1e12*delay_rise
+  if delay_fall > delay_rise
+    let delay = 1e12*delay_fall
+  end
+  set delay$millivolts = $&delay
+  meas tran supply_mean avg i(vsup) from=1.05n to=3.05n
+  let supply_ua = -1e6*supply_mean
+  set supply_current = $&supply_ua
+  setplot const
+  destroy all
+end
+
+echo "aperture_ps = $aperture"
+echo "clk_to_q_ps = $delay2"
+echo "clk_to_q_10mv_ps = $delay10"
+echo "supply_ua = $supply_current"
+.endc

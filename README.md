@@ -1,0 +1,84 @@
+# Fukari
+
+Fukari is a 2 Gb/s NRZ receiver lane in SKY130 at 1.8 V for accelerator-to-accelerator links over a board trace or a short cable. The line is terminated on chip, equalised by two CML CTLE stages and sampled at half rate by four StrongARM samplers, two for data and two for edges. Two current-mode phase interpolators place the data and edge clocks 90 degrees apart. A bang-bang CDR with Alexander phase detection will close the loop in SystemVerilog, and an IBIS-AMI GetWave model will carry the same loop for channel simulation.
+
+Today the lane exists as first-cut transistors. Every block of its data path is a hand-written SPICE subcircuit in `spice/`, and the lane carries PRBS7 from the bench transmitter through pads and a 30 cm FR-4 channel to the demultiplexer outputs without error at the typical corner. The logic, the model, the drawn interpolators and the corners other than typical are still open (see `signoff/pending`).
+
+```
+ rxp,rxn -- rx_term --- ctle_stage --- ctle_stage --+-- sampler D0 (ckd rise)  -- demux --+ data[7:0]
+  (pad, ESD, 2x50 ohm   (peaking about 6 dB each)   +-- sampler D1 (ckd fall)  -- demux --+
+   to VTERM, cal_en)                                +-- sampler E0 (cke rise)  -- demux --+ edge[7:0]
+                                                    +-- sampler E1 (cke fall)  -- demux --+
+ ck0,ck90,ck180,ck270 -- clkin_buf --+-- interp (code c)      -- cml2cmos -- ckd, ckdb -- clkdiv -- ck250
+                                     +-- interp (code c + 16) -- cml2cmos -- cke, ckeb
+ iref -- bias -- vbn to every tail
+```
+
+## Results
+
+Figures from `make lane` (sign-off's `lane` bench at tt, schematic netlists of every leaf block, ngspice 45), unless the row says otherwise. Codes and trims in this run come from block measurements at the corner (the interpolator phase table, the sampler aperture and the eye centre of a short line-side run), because the logic that will find them on the model is not built yet. Trims are zero.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| PRBS7 bit errors, tt | 0 of 278 bits compared | 0 | schematic, `make lane` |
+| Eye width at the sampler inputs, tt | 0.86 UI | 0.40 UI (slow corners) | schematic, `make lane` |
+| Eye height at the sampler inputs, tt | 444 mV | 80 mV (slow corners) | schematic, `make lane` |
+| Receiver energy, clock path included, tt | 10.2 pJ/bit | 22 pJ/bit | schematic, `make lane` |
+| Mean differential input at the pads | 2.7 mV | 5 mV | schematic, `make lane` |
+| Interpolator INL, tt | 3.6 degrees | 15 degrees | schematic, `make interp` |
+| Interpolator non-monotonic steps, tt | 0 | 0 | schematic, `make interp` |
+
+A transient run shows no low error rate: ngspice's devices are silent in transient, and the figure above is the count of bits simulated, not a rate. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed. `doc/img/channel_loss.png` shows its loss.
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make lane` | the transistor lane at typical (`CORNER=ss_cold make lane` for another corner), printing its figures |
+| `make check` | the tests, then `signoff run signoff/fukari.toml` at every corner |
+| `make interp` | the interpolator bench alone |
+| `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` |
+
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. A whole sign-off run takes about 15 minutes on 8 cores.
+
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` at the typical, slow and fast corners of the locked limits file and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45 and the sky130A PDK under `PDK_ROOT`.
+
+## Lane ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.8 V +-5 % |
+| rxp, rxn | in | line, AC coupled, common mode set by VTERM (about 1.25 V) |
+| ck0, ck90, ck180, ck270 | in | 1 GHz quadrature CML clocks |
+| iref | in | 50 uA reference current sunk by the lane |
+| pid_t15..pid_t0, pid_si, pid_sq | in | data interpolator steering (thermometer and signs) |
+| pie_t15..pie_t0, pie_si, pie_sq | in | edge interpolator steering |
+| trim_d0_5..0, trim_d1, trim_e0, trim_e1 | in | sampler trims, bit 5 the sign, bits 4..0 the magnitude |
+| cal_en | in | 1 cuts the line off and ties the CTLE inputs to VTERM |
+| data7..data0 | out | 250 MHz data word, bit 0 the earliest |
+| edge7..edge0 | out | 250 MHz edge word, edge[i] the sample taken between data[i-1] and data[i] |
+| ck250 | out | word clock; both words change 0.27 ns to 0.28 ns after it rises (tt) |
+
+An interpolator code c = 16q + k places the clock about c x 5.625 degrees after code 0, which is in phase with ck0. Cell j of the 16 steering cells carries its current on the Q side when t(j) is 1. With nq thermometer bits set from t0 up:
+
+| Quadrant q | si | sq | nq |
+|---|---|---|---|
+| 0 | 0 | 0 | k |
+| 1 | 1 | 0 | 16 - k |
+| 2 | 1 | 1 | k |
+| 3 | 0 | 1 | 16 - k |
+
+so each side changes sign only while it carries no current. The edge interpolator runs at code c + 16 (mod 64), 250 ps after the data clock.
+
+A sampler trim of magnitude m with sign 0 raises the sampler's threshold by about m x 2 mV, so the sampler gives fewer ones. Sign 1 lowers it by as much. Calibration relies on this polarity.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one leaf block a file, and `rx_lane.spice`, which joins them |
+| `benches/` | the lane bench (`lane.py`), the interpolator post-processing, and the block decks in `decks/` |
+| `fukari/` | the runner, the channel and transmitter generators, and the measurements |
+| `tests/` | tests of the measurements, the channel and the transmitter |
+| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
+| `doc/` | design review, device tables, block notes and plots |
