@@ -24,13 +24,15 @@ test: venv
 
 # the transistor lane at one corner (typical by default), printing its figures
 lane: venv
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	$(PYTHON) benches/lane.py --corner $(CORNER)
 
 interp: venv
 	signoff sim $(CONFIG) interp --corner $(CORNER)
 
+# channel loss, and the eye of the last lane run at $(CORNER)
 plots: venv
 	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_eye.py build/lane/$(CORNER) doc/img/eye_$(CORNER).png
 
 # tests, then every sign-off check at every corner
 check: test

@@ -38,6 +38,15 @@ Xdm1 vdd vss d1 ckd ckdb ck250 data1 data3 data5 data7 demux
 Xdm2 vdd vss e1 ckdb ckdb ck250 edge0 edge2 edge4 edge6 demux
 Xdm3 vdd vss e0 ckd ckdb ck250 edge1 edge3 edge5 edge7 demux
 
+* edge clock dummies
+* cke and ckeb carry the same clock pins as ckd and ckdb, so both interpolators see one load
+* and the edge clock stays 90 degrees from the data clock
+Xdivx vdd vss cke ckeb ck500x ck250x clkdiv
+Xdmx0 vdd vss vss ckeb ckeb vss dx0 dx1 dx2 dx3 demux
+Xdmx1 vdd vss vss cke ckeb vss dx4 dx5 dx6 dx7 demux
+Xdmx2 vdd vss vss ckeb ckeb vss dx8 dx9 dx10 dx11 demux
+Xdmx3 vdd vss vss cke ckeb vss dx12 dx13 dx14 dx15 demux
+
 * wire loads between blocks
 Cwmp mid_p vss 20f
 Cwmn mid_n vss 20f
@@ -45,6 +54,6 @@ Cwsp samp_p vss 30f
 Cwsn samp_n vss 30f
 Cwckd ckd vss 40f
 Cwckdb ckdb vss 40f
-Cwcke cke vss 20f
-Cwckeb ckeb vss 20f
+Cwcke cke vss 40f
+Cwckeb ckeb vss 40f
 .ends rx_lane

@@ -2,7 +2,7 @@
 .subckt sampler vdd vss inp inn clk q qb t5 t4 t3 t2 t1 t0
 
 * clocked tail and input pair
-XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ switch, not a source: twice the pair width so the pair sets the current
+XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ a switch of twice the pair width, so the pair sets the current
 XMinp sn inp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 10 fF per input, gm/ID 6 at L 0.15 early in evaluation (device tables)
 XMinn sp inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as Minp
 
@@ -23,8 +23,8 @@ XMeqs sn clk sp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 
 * integrating node padding
 * A fixed MOS load on sn and sp sets the trim LSB. Being gate oxide like the trim units, it tracks them over process.
-XMpadn vss sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ about 19 fF, LSB near 2 mV at tt
-XMpadp vss sp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ as Mpadn
+XMpadn vss sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ about 29 fF, so the LSB stays at most 2 mV at ff_cold, where it is largest
+XMpadp vss sp vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as Mpadn
 
 * SR latch
 * outn and outp drive the NMOS next to vss, so the load they see in precharge does not depend on q.

@@ -28,19 +28,20 @@ XMp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={w
 .ends pin
 
 * lane clock loads
+* Sampler pins are the tail and precharge gates of spice/sampler.spice (12 um N, 8 um P).
 * The positive net carries D0's sampler, clkdiv and two capture pins, the negative
 * net D1's sampler, clkdiv, two capture and four shift pins. The edge nets carry one
 * sampler pin each and get the rest as a dummy, so both clocks see the same load.
 .subckt lane_load ck ckb vdd vss
-Xsp ck vdd vss pin wn=8 wp=6
+Xsp ck vdd vss pin wn=12 wp=8
 Xdp ck vdd vss pin wn=1 wp=2
 Xcp ck vdd vss pin wn=1.3 wp=2.6
-Xsn ckb vdd vss pin wn=8 wp=6
+Xsn ckb vdd vss pin wn=12 wp=8
 Xdn ckb vdd vss pin wn=1 wp=2
 Xcn ckb vdd vss pin wn=3.9 wp=7.8
 * clock routing across the samplers and demux
-Cwck ck vss 25f
-Cwckb ckb vss 25f
+Cwck ck vss 40f
+Cwckb ckb vss 40f
 .ends lane_load
 Xdload ck ckb vdd 0 lane_load
 Xeload cke ckeb vdd 0 lane_load

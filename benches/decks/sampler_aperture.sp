@@ -41,7 +41,8 @@ setplot const
 * q is read just before the third edge, because a step close to the sampling instant leaves
 * the latch near balance and it can take well over 300 ps to decide at the slow corners.
 * The step time is taken where v(inp,inn) crosses zero at the pins, so the source network
-* is not counted.
+* is not counted. These runs stop short of the third clock edge, because at ff_cold a run
+* that holds a late decision across that edge can stop with a timestep error.
 let early = 1.85e-9
 let late = 2.35e-9
 let n = 0
@@ -50,9 +51,9 @@ while n < 14
   let finish = start + 20e-12
   alter @vinp[pwl] = [ 0 1.34 $&start 1.34 $&finish 1.36 ]
   alter @vinn[pwl] = [ 0 1.36 $&start 1.36 $&finish 1.34 ]
-  tran 1p 3n
-  meas tran qhigh find v(q) at=2.95n
-  meas tran qlow find v(qb) at=2.95n
+  tran 2p 2.96n
+  meas tran qhigh find v(q) at=2.94n
+  meas tran qlow find v(qb) at=2.94n
   let decision = qhigh - qlow
   set decided = $&decision
   setplot const
@@ -78,7 +79,7 @@ let start = (early + late)/2
 let finish = start + 20e-12
 alter @vinp[pwl] = [ 0 1.34 $&start 1.34 $&finish 1.36 ]
 alter @vinn[pwl] = [ 0 1.36 $&start 1.36 $&finish 1.34 ]
-tran 1p 3n
+tran 2p 2.96n
 let half = $supply/2
 meas tran clock_edge when v(clk)=half rise=2
 let differential = v(inp) - v(inn)

@@ -198,6 +198,10 @@ let threshold_max_mv = thresholds[62]
 let threshold_min_mv = thresholds[0]
 let trim_step_max_mv = vecmax(abs(steps))
 let trim_step_min_mv = vecmin(abs(steps))
+let trim_range_mv = threshold_max_mv
+if -threshold_min_mv < trim_range_mv
+  let trim_range_mv = -threshold_min_mv
+end
 let trim_nonmonotonic = 0
 let k = 0
 while k < 62
@@ -212,5 +216,6 @@ echo "threshold_min_mv = $&threshold_min_mv"
 echo "trim_step_max_mv = $&trim_step_max_mv"
 echo "trim_step_min_mv = $&trim_step_min_mv"
 echo "trim_nonmonotonic = $&trim_nonmonotonic"
+echo "trim_range_mv = $&trim_range_mv"
 print thresholds > thresholds.txt
 .endc

@@ -16,17 +16,19 @@ Today the lane exists as first-cut transistors. Every block of its data path is 
 
 ## Results
 
-Figures from `make lane` (sign-off's `lane` bench at tt, schematic netlists of every leaf block, ngspice 45), unless the row says otherwise. Codes and trims in this run come from block measurements at the corner (the interpolator phase table, the sampler aperture and the eye centre of a short line-side run), because the logic that will find them on the model is not built yet. Trims are zero.
+Figures from the `lane` bench at tt (`signoff sim signoff/fukari.toml lane --corner tt`, the same script as `make lane`), on the schematic netlists of every leaf block in ngspice 45, unless the row says otherwise. Codes and trims in this run come from block measurements at the corner (the interpolator phase table, the sampler aperture and the eye centre of a short line-side run), because the logic that will find them on the model is not built yet. Trims are zero. `doc/img/eye_tt.png` is the eye of this run.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| PRBS7 bit errors, tt | 0 of 278 bits compared | 0 | schematic, `make lane` |
-| Eye width at the sampler inputs, tt | 0.86 UI | 0.40 UI (slow corners) | schematic, `make lane` |
-| Eye height at the sampler inputs, tt | 444 mV | 80 mV (slow corners) | schematic, `make lane` |
-| Receiver energy, clock path included, tt | 10.2 pJ/bit | 22 pJ/bit | schematic, `make lane` |
-| Mean differential input at the pads | 2.7 mV | 5 mV | schematic, `make lane` |
-| Interpolator INL, tt | 3.6 degrees | 15 degrees | schematic, `make interp` |
-| Interpolator non-monotonic steps, tt | 0 | 0 | schematic, `make interp` |
+| PRBS7 bit errors, tt | 0 of 278 bits compared | 0 | schematic, lane bench |
+| Eye width at the sampler inputs, tt | 0.86 UI | 0.40 UI (slow corners) | schematic, lane bench |
+| Eye height at the sampler inputs, tt | 474 mV | 80 mV (slow corners) | schematic, lane bench |
+| Receiver energy, clock path included, tt | 10.8 pJ/bit | 22 pJ/bit | schematic, lane bench |
+| Mean differential input at the pads, tt | 2.7 mV | 5 mV | schematic, lane bench |
+| Alexander votes from the edge samplers, tt | 70 early, 69 late | | schematic, lane bench |
+| Interpolator INL, tt | 3.6 degrees | 15 degrees | schematic, interp bench |
+| Interpolator non-monotonic steps, tt | 0 | 0 | schematic, interp bench |
+| Sampler trim step, largest, tt | 1.65 mV | 2 mV | schematic, trim bench |
 
 A transient run shows no low error rate: ngspice's devices are silent in transient, and the figure above is the count of bits simulated, not a rate. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed. `doc/img/channel_loss.png` shows its loss.
 
@@ -34,12 +36,12 @@ A transient run shows no low error rate: ngspice's devices are silent in transie
 
 | Command | What it does |
 |---|---|
-| `make lane` | the transistor lane at typical (`CORNER=ss_cold make lane` for another corner), printing its figures |
+| `make lane` | the transistor lane at typical (`make lane CORNER=ss_cold` for another corner), printing its figures (about 15 minutes) |
 | `make check` | the tests, then `signoff run signoff/fukari.toml` at every corner |
 | `make interp` | the interpolator bench alone |
 | `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` |
 
-`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. A whole sign-off run takes about 15 minutes on 8 cores.
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. A whole sign-off run takes about 25 minutes on 8 cores, most of it the four transistor lanes running side by side.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` at the typical, slow and fast corners of the locked limits file and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45 and the sky130A PDK under `PDK_ROOT`.
 
@@ -81,4 +83,4 @@ A sampler trim of magnitude m with sign 0 raises the sampler's threshold by abou
 | `fukari/` | the runner, the channel and transmitter generators, and the measurements |
 | `tests/` | tests of the measurements, the channel and the transmitter |
 | `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
-| `doc/` | design review, device tables, block notes and plots |
+| `doc/` | design review (`design_review.rst`), device tables, a note for each block with its figures and the failures met, and plots |
