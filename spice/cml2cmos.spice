@@ -29,9 +29,9 @@ XP1a xa ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 
 * fanout about 2.5 into the driver (inverter delay table)
 XN2a ya xa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XP2a ya xa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 40 to 50 ps 20-80 % into 70 fF, PMOS at 2.8x the NMOS to even out rise and fall
+* 40 to 50 ps 20-80 % into the lane clock load, PMOS at 4x the NMOS so the rise is no slower than the fall at ss_cold
 XN3a ck ya vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XP3a ck ya vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XP3a ck ya vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ckb chain, same sizes
 XN1b xb inb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -39,7 +39,7 @@ XP1b xb inb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 
 XN2b yb xb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XP2b yb xb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN3b ckb yb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XP3b ckb yb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XP3b ckb yb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * duty sense filters
 * one 20 kohm unit to the clock and four to vdd, so the filter settles at 0.6 vdd for a 50 % clock

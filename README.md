@@ -16,19 +16,19 @@ Today the lane exists as first-cut transistors. Every block of its data path is 
 
 ## Results
 
-Figures from the `lane` bench at tt (`signoff sim signoff/fukari.toml lane --corner tt`, the same script as `make lane`), on the schematic netlists of every leaf block in ngspice 45, unless the row says otherwise. Codes and trims in this run come from block measurements at the corner (the interpolator phase table, the sampler aperture and the eye centre of a short line-side run), because the logic that will find them on the model is not built yet. Trims are zero. `doc/img/eye_tt.png` is the eye of this run.
+Figures from `make lane` at tt (the script of the sign-off bench `lane`, on the same model files), on the schematic netlists of every leaf block in ngspice 45, unless the row says otherwise. Codes and trims in this run come from block measurements at the corner (the interpolator phase table, the sampler aperture and the eye centre of a short line-side run), because the logic that will find them on the model is not built yet. Trims are zero. `doc/img/eye_tt.png` is the eye of this run.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| PRBS7 bit errors, tt | 0 of 278 bits compared | 0 | schematic, lane bench |
-| Eye width at the sampler inputs, tt | 0.86 UI | 0.40 UI (slow corners) | schematic, lane bench |
-| Eye height at the sampler inputs, tt | 474 mV | 80 mV (slow corners) | schematic, lane bench |
-| Receiver energy, clock path included, tt | 10.8 pJ/bit | 22 pJ/bit | schematic, lane bench |
-| Mean differential input at the pads, tt | 2.7 mV | 5 mV | schematic, lane bench |
-| Alexander votes from the edge samplers, tt | 70 early, 69 late | | schematic, lane bench |
-| Interpolator INL, tt | 3.6 degrees | 15 degrees | schematic, interp bench |
-| Interpolator non-monotonic steps, tt | 0 | 0 | schematic, interp bench |
-| Sampler trim step, largest, tt | 1.65 mV | 2 mV | schematic, trim bench |
+| PRBS7 bit errors, tt | 0 of 275 bits compared | 0 | schematic, `make lane` |
+| Eye width at the sampler inputs, tt | 0.86 UI | 0.40 UI (slow corners) | schematic, `make lane` |
+| Eye height at the sampler inputs, tt | 476 mV | 80 mV (slow corners) | schematic, `make lane` |
+| Receiver energy, clock path included, tt | 11.1 pJ/bit | 22 pJ/bit | schematic, `make lane` |
+| Mean differential input at the pads, tt | 2.7 mV | 5 mV | schematic, `make lane` |
+| Alexander votes from the edge samplers, tt | 88 early, 50 late | | schematic, `make lane` |
+| Interpolator INL, tt | 3.5 degrees | 15 degrees | schematic, `benches/decks/interp.sp` at tt |
+| Interpolator non-monotonic steps, tt | 0 | 0 | schematic, `benches/decks/interp.sp` at tt |
+| Sampler trim step, largest, tt | 1.65 mV | 2 mV | schematic, `benches/decks/sampler_trim.sp` at tt |
 
 A transient run shows no low error rate: ngspice's devices are silent in transient, and the figure above is the count of bits simulated, not a rate. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed. `doc/img/channel_loss.png` shows its loss.
 
@@ -59,7 +59,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | cal_en | in | 1 cuts the line off and ties the CTLE inputs to VTERM |
 | data7..data0 | out | 250 MHz data word, bit 0 the earliest |
 | edge7..edge0 | out | 250 MHz edge word, edge[i] the sample taken between data[i-1] and data[i] |
-| ck250 | out | word clock; both words change 0.27 ns to 0.28 ns after it rises (tt) |
+| ck250 | out | word clock; both words change 0.26 ns to 0.28 ns after it rises (tt, `make lane`) |
 
 An interpolator code c = 16q + k places the clock about c x 5.625 degrees after code 0, which is in phase with ck0. Cell j of the 16 steering cells carries its current on the Q side when t(j) is 1. With nq thermometer bits set from t0 up:
 

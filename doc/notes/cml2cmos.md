@@ -22,17 +22,17 @@ Schematic, `benches/decks/cml2cmos_tb.sp`, one run per corner. The input is a di
 
 | Figure | tt | ff_cold | ss_cold | ss_hot | Target |
 |---|---|---|---|---|---|
-| delay_ps | 220 | 164 | 329 | 270 | |
-| duty_error_ps | 1.6 | 2.1 | 4.5 | 1.1 | at most 8 |
-| settle_error_ps | 2.4 | 2.2 | 16.4 | 2.9 | |
-| skew_ps | 1.6 | 2.1 | 3.6 | 0.7 | |
-| rise_ps | 42.9 | 35.9 | 52.3 | 50.4 | about 40 to 60 |
-| fall_ps | 38.1 | 30.5 | 39.4 | 48.5 | about 40 to 60 |
-| supply_ma | 0.71 | 0.77 | 0.64 | 0.67 | about 1.5 |
+| delay_ps | 228 | 169 | 338 | 279 | |
+| duty_error_ps | 1.0 | 0.3 | 1.2 | 2.3 | at most 8 |
+| settle_error_ps | 2.0 | 0.3 | 15.7 | 3.1 | |
+| skew_ps | 1.0 | 0.3 | 0.9 | 2.1 | |
+| rise_ps | 34.9 | 29.5 | 41.2 | 41.8 | about 40 to 60 |
+| fall_ps | 40.2 | 32.1 | 41.7 | 51.3 | about 40 to 60 |
+| supply_ma | 0.74 | 0.81 | 0.68 | 0.71 | about 1.5 |
 
-The same deck at ss_cold with the input common mode at 1.3 V and at 1.55 V gives a duty error of 4.7 ps and 4.3 ps.
+These figures are with the 20 um output PMOS. With the earlier 14 um PMOS the same deck at ss_cold gave 4.5 ps, and 4.7 ps and 4.3 ps with the input common mode at 1.3 V and at 1.55 V.
 
-The remaining duty error is positive at every corner. Most of it comes from the averaging itself, because the rising edge has a longer tail than the falling edge, so the average reads a little low and the loop stretches the high time. The rest is the OTA's systematic offset. Mismatch has not been simulated. The OTA input pair is W 12 L 1 to keep its offset near 2 mV, which is about 1.5 ps of duty error.
+The remaining duty error was positive at every corner with the 14 um PMOS. Most of it comes from the averaging itself, because the rising edge has a longer tail than the falling edge, so the average reads a little low and the loop stretches the high time. The rest is the OTA's systematic offset. Mismatch has not been simulated. The OTA input pair is W 12 L 1 to keep its offset near 2 mV, which is about 1.5 ps of duty error.
 
 ## Start-up
 
@@ -43,3 +43,4 @@ At the operating point the input is static, and the high-gain DC loop parks ever
 - The first loop had no zero, and the filter, the bias feed and the integrator put three poles close together. It rang for over 60 ns at tt and oscillated at ss_cold. The fix was a 3 kohm zero resistor in series with the integrator cap, a smaller coupling cap (30 fF instead of 100 fF) so that the bias feed pole moved to 0.6 ns, and half the OTA tail current.
 - With a 0.5/1 um first inverter, the ck chain at ss_cold missed whole cycles at half swing, because the first inverter could not slew the next stage from a 0.2 V overdrive. Doubling the pre-amplifier pair width and making the first inverter 1.5/3.5 um fixed it.
 - The first driver (PMOS 9 um) gave rise times of 62 to 77 ps and a common duty error of 4 to 6 ps from uneven edges. A 14 um PMOS brings the edges within about 13 ps of each other and the error to the figures above.
+- In the interpolator bench with the lane's full clock load (sampler clock pins of 12 um NMOS and 8 um PMOS and 40 fF of wire), the 14 um PMOS left the high time 4 to 9 ps long, and the duty error reached 8.7 ps at ss_cold, over the 8 ps limit (sign-off run of `interp`). The slower rising edge still read low in the averaging filter. A 20 um PMOS gives 5.3 ps at ss_cold, 2.9 ps at tt, 3.3 ps at ss_hot and 2.0 ps at ff_cold in the same bench.

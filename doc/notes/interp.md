@@ -52,7 +52,7 @@ The output swings about 0.55 to 0.65 V peak to peak differential, less in mid-qu
 
 ## Testbench
 
-`benches/decks/interp.sp` runs clkin_buf from the four bench clock phases (each behind 50 ohm), the data and edge interpolators with their cml2cmos, and the bias cell with 50 uA into `iref`. ck/ckb and cke/ckeb carry stand-ins for the lane's clock pins (one sampler, clkdiv and the demux pins) plus 25 fF of routing, about 60 fF on ck and 74 fF on ckb. The edge clock gets the same load, which in the lane is made up by a dummy.
+`benches/decks/interp.sp` runs clkin_buf from the four bench clock phases (each behind 50 ohm), the data and edge interpolators with their cml2cmos, and the bias cell with 50 uA into `iref`. ck/ckb and cke/ckeb carry stand-ins for the lane's clock pins (one sampler with its 12 um NMOS and 8 um PMOS clock gates, clkdiv and the demux pins) plus 40 fF of routing. The edge clock gets the same load, which in the lane is made up by a dummy clkdiv and four dummy demux cells.
 
 The steering sources are rewritten from the decoding table in `.control` as slow PWL steps, one code every 9 ns after 50 ns of start-up. For each code the deck measures ck and cke against the rising crossing of ck0 through 1.40 V, and writes them to `interp_phase.txt` in the run folder:
 
@@ -79,10 +79,10 @@ Schematic, `benches/decks/interp.sp` with the interp, clkin_buf, cml2cmos and bi
 
 | corner | nonmonotonic_steps | inl_deg | spacing_error_deg | duty_error_ps | run time |
 |---|---|---|---|---|---|
-| tt | 0 | 3.59 | 0.28 | 3.22 | 80 s |
-| ff_cold | 0 | 3.42 | 0.64 | 3.59 | 101 s |
-| ss_cold | 0 | 3.06 | 0.76 | 6.86 | 80 s |
-| ss_hot | 0 | 5.44 | 0.35 | 3.24 | 77 s |
+| tt | 0 | 3.53 | 0.59 | 2.90 | 80 s |
+| ff_cold | 0 | 3.45 | 0.21 | 1.98 | 100 s |
+| ss_cold | 0 | 2.98 | 0.37 | 5.34 | 80 s |
+| ss_hot | 0 | 5.21 | 0.44 | 3.33 | 80 s |
 
 ## Problems met
 
@@ -93,3 +93,5 @@ Schematic, `benches/decks/interp.sp` with the interp, clkin_buf, cml2cmos and bi
 **Comparison read as a redirect.** Inside `.control`, `let good = x > 0` sends output to a file named `0` instead of comparing. The deck uses `gt` and `lt` in every `let`.
 
 **Operating point on the wrong code.** A PWL source's DC value is what the operating point uses, so the edge interpolator started at code 0 rather than 16. The deck sets each steering source's DC value to its code 0 level as well.
+
+**Duty error over 8 ps at ss_cold.** With the sampler's larger clock gates and 40 fF of routing on every clock net, the duty error at ss_cold reached 8.7 ps. The fix was in cml2cmos (a 20 um output PMOS, see its note), which brought it to 5.3 ps.
