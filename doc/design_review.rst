@@ -80,5 +80,5 @@ The plan was reviewed before design work by readers who had only the specificati
    * - S5
      - Found by the ``sampler_trim`` deck rather than by reading. Sign and 5 bits give 31 steps a side, so a range of at least 60 mV with steps of at most 2 mV leaves the step only 1.94 mV to 2.00 mV. A capacitive trim's step spreads by about 25 % over the corners, so no corner can hold both.
      - medium
-     - Partly fixed. The step is held at 2 mV or less at every corner (1.96 mV at ff_cold), which leaves a range of 27 mV at ss_cold to 56 mV at ff_cold. The range needed is set by the mismatch spread, so the offset bench will decide between a sixth magnitude bit and a step that tracks the pair.
+     - Partly fixed. The step is held at 2 mV or less at every corner (1.96 mV at ff_cold), which leaves a range of 27 mV at ss_cold to 55 mV at ff_cold (sign-off run of the ``trim`` bench). The range needed is set by the mismatch spread, so the offset bench will decide between a sixth magnitude bit and a step that tracks the pair.
      - Built: ``sampler_trim_step``, ``sampler_trim_range`` and ``sampler_trim_monotonic`` rows of the ``trim`` bench at every corner, pending where missed.

@@ -2,7 +2,7 @@
 
 Fukari is a 2 Gb/s NRZ receiver lane in SKY130 at 1.8 V for accelerator-to-accelerator links over a board trace or a short cable. The line is terminated on chip, equalised by two CML CTLE stages and sampled at half rate by four StrongARM samplers, two for data and two for edges. Two current-mode phase interpolators place the data and edge clocks 90 degrees apart. A bang-bang CDR with Alexander phase detection will close the loop in SystemVerilog, and an IBIS-AMI GetWave model will carry the same loop for channel simulation.
 
-Today the lane exists as first-cut transistors. Every block of its data path is a hand-written SPICE subcircuit in `spice/`, and the lane carries PRBS7 from the bench transmitter through pads and a 30 cm FR-4 channel to the demultiplexer outputs without error at the typical corner. The logic, the model, the drawn interpolators and the corners other than typical are still open (see `signoff/pending`).
+Today the lane exists as first-cut transistors. Every block of its data path is a hand-written SPICE subcircuit in `spice/`, and the lane carries PRBS7 from the bench transmitter through pads and a 30 cm FR-4 channel to the demultiplexer outputs without error at each of the four corners. The logic, the model and the drawn interpolators are still open (see `signoff/pending`).
 
 ```
  rxp,rxn -- rx_term --- ctle_stage --- ctle_stage --+-- sampler D0 (ckd rise)  -- demux --+ data[7:0]
@@ -16,19 +16,23 @@ Today the lane exists as first-cut transistors. Every block of its data path is 
 
 ## Results
 
-Figures from `make lane` at tt (the script of the sign-off bench `lane`, on the same model files), on the schematic netlists of every leaf block in ngspice 45, unless the row says otherwise. Codes and trims in this run come from block measurements at the corner (the interpolator phase table, the sampler aperture and the eye centre of a short line-side run), because the logic that will find them on the model is not built yet. Trims are zero. `doc/img/eye_tt.png` is the eye of this run.
+Figures from the sign-off run of `make check` at each corner, on the schematic netlists of every leaf block in ngspice 45. The codes in these runs come from block measurements at the corner (the interpolator phase table, the sampler aperture and the eye centre of a short line-side run), because the logic that will find them on the model is not built yet. Trims are zero. `doc/img/eye_tt.png` is the eye of a `make lane` run at tt (0.86 UI, 476 mV).
 
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| PRBS7 bit errors, tt | 0 of 275 bits compared | 0 | schematic, `make lane` |
-| Eye width at the sampler inputs, tt | 0.86 UI | 0.40 UI (slow corners) | schematic, `make lane` |
-| Eye height at the sampler inputs, tt | 476 mV | 80 mV (slow corners) | schematic, `make lane` |
-| Receiver energy, clock path included, tt | 11.1 pJ/bit | 22 pJ/bit | schematic, `make lane` |
-| Mean differential input at the pads, tt | 2.7 mV | 5 mV | schematic, `make lane` |
-| Alexander votes from the edge samplers, tt | 88 early, 50 late | | schematic, `make lane` |
-| Interpolator INL, tt | 3.5 degrees | 15 degrees | schematic, `benches/decks/interp.sp` at tt |
-| Interpolator non-monotonic steps, tt | 0 | 0 | schematic, `benches/decks/interp.sp` at tt |
-| Sampler trim step, largest, tt | 1.65 mV | 2 mV | schematic, `benches/decks/sampler_trim.sp` at tt |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| PRBS7 bit errors (bits compared) | 0 (281) | 0 (276) | 0 (279) | 0 (278) | 0, at least 254 bits |
+| Eye width at the sampler inputs (UI) | 0.86 | 0.80 | 0.81 | 0.90 | at least 0.40 at the slow corners |
+| Eye height at the sampler inputs (mV) | 475 | 594 | 559 | 354 | at least 80 at the slow corners |
+| Receiver energy, clock path included (pJ/bit) | 10.9 | 10.0 | 9.9 | 11.7 | at most 22 at tt |
+| Mean differential input at the pads (mV) | 2.7 | 3.0 | 2.9 | 2.4 | at most 5 |
+| Alexander votes, early and late | 87, 53 | 70, 68 | 70, 69 | 73, 66 | |
+| ck250 to word change (ps) | 265 to 284 | 360 to 382 | 366 to 374 | 201 to 217 | |
+| Interpolator INL (degrees) | 3.8 | 5.4 | 3.6 | 3.5 | at most 15 |
+| Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | 0 |
+| Edge to data clock spacing error (degrees) | 0.44 | 0.55 | 0.34 | 0.22 | at most 11 |
+| Sampling clock duty-cycle error (ps) | 2.5 | 3.4 | 5.1 | 1.9 | at most 8 |
+| Sampler trim, largest step (mV) | 1.73 | 1.41 | 1.02 | 1.96 | at most 2 |
+| Sampler trim, reach (mV) | 46 | 37 | 27 | 55 | at least 60, not met |
 
 A transient run shows no low error rate: ngspice's devices are silent in transient, and the figure above is the count of bits simulated, not a rate. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed. `doc/img/channel_loss.png` shows its loss.
 
@@ -59,7 +63,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | cal_en | in | 1 cuts the line off and ties the CTLE inputs to VTERM |
 | data7..data0 | out | 250 MHz data word, bit 0 the earliest |
 | edge7..edge0 | out | 250 MHz edge word, edge[i] the sample taken between data[i-1] and data[i] |
-| ck250 | out | word clock; both words change 0.26 ns to 0.28 ns after it rises (tt, `make lane`) |
+| ck250 | out | word clock; both words change a short delay after it rises (see Results) |
 
 An interpolator code c = 16q + k places the clock about c x 5.625 degrees after code 0, which is in phase with ck0. Cell j of the 16 steering cells carries its current on the Q side when t(j) is 1. With nq thermometer bits set from t0 up:
 
