@@ -144,17 +144,16 @@ def energy_per_bit(time, supply_current, vdd, bit_rate, start, stop):
     """Mean supply power over the window divided by the bit rate, in joules.
 
     supply_current is the current drawn from the supply (positive)."""
-    time, (supply_current,) = _check_trace(time, supply_current)
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 2 or bit_rate <= 0 or vdd <= 0:
-        raise MeasurementError("no energy window")
-    mean_current = np.trapezoid(supply_current[window], time[window]) / (time[window][-1] - time[window][0])
+    if bit_rate <= 0 or vdd <= 0:
+        raise MeasurementError("no supply or bit rate")
+    mean_current = mean_level(time, supply_current, start, stop)
     if mean_current <= 0:
         raise MeasurementError("the supply delivers no net current (sign swapped?)")
     return mean_current * vdd / bit_rate
 
 
 def mean_level(time, trace, start, stop):
+    """Time average of a trace over the window."""
     time, (trace,) = _check_trace(time, trace)
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:

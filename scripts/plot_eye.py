@@ -8,6 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import lane  # noqa: E402
@@ -28,15 +29,18 @@ trace = np.interp(grid, time, differential)
 phase = np.mod(grid - first - centre + lane.UI, 2 * lane.UI)
 breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
 
-figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+figure, axes = plt.subplots(figsize=(7, 4.5), dpi=90)
 for segment_time, segment in zip(np.split(phase, breaks), np.split(trace, breaks)):
-    axes.plot(segment_time * 1e12, segment * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
+    axes.plot(segment_time * 1e12, segment * 1e3, color="tab:blue", linewidth=0.5)
 axes.axvline(lane.UI * 1e12, color="gray", linestyle=":", linewidth=1)
 axes.set_xlabel("time (ps)")
 axes.set_ylabel("differential voltage at the sampler inputs (mV)")
-axes.set_title(f"Eye at tt, schematic, lane bench: {width:.2f} UI, {height * 1e3:.0f} mV")
+axes.set_title(f"Eye at {run_dir.name}, schematic, lane bench ({run_dir}): {width:.2f} UI, {height * 1e3:.0f} mV")
 axes.set_xlim(0, 2 * lane.UI * 1e12)
 axes.grid(alpha=0.3)
 figure.tight_layout()
 figure.savefig(output)
+
+# a 16-colour palette keeps the committed plot small
+Image.open(output).convert("RGB").quantize(colors=16).save(output, optimize=True)
 print(f"{output}: eye_width_ui = {width:.3f}, eye_height_mv = {height * 1e3:.1f}")

@@ -95,3 +95,5 @@ Schematic, `benches/decks/interp.sp` with the interp, clkin_buf, cml2cmos and bi
 **Operating point on the wrong code.** A PWL source's DC value is what the operating point uses, so the edge interpolator started at code 0 rather than 16. The deck sets each steering source's DC value to its code 0 level as well.
 
 **Duty error over 8 ps at ss_cold.** With the sampler's larger clock gates and 40 fF of routing on every clock net, the duty error at ss_cold reached 8.7 ps. The fix was in cml2cmos (a 20 um output PMOS, see its note), which brought it to 5.3 ps.
+
+**Real clock loads made the bench too slow.** With two samplers, clkdiv and four demux cells on each clock pair in place of the gate stand-ins, one run at tt had not finished after 17 CPU minutes, against about 80 s, because the flops and latches switch through all 64 codes. The bench keeps gate stand-ins sized from the cells' clock gates (the sampler's 12 um NMOS and 8 um PMOS), and the lane itself carries the real cells.
