@@ -2,6 +2,8 @@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
+* bias is a cell of the lane configuration; the clocking configuration takes it from here
+.include spice/bias.spice
 Xbias vdd 0 iref vbn bias
 
 * clock phases behind 50 ohm

@@ -1,0 +1,462 @@
+"""Model parameters from the block decks at one corner."""
+
+import argparse
+import math
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from fukari import channel, interp, spice
+
+DECKS = spice.ROOT / "benches" / "decks"
+TT_PARAMS = spice.ROOT / "tests" / "cases" / "model_tt.params"
+
+UI = 500e-12
+PAD_STEP = 10e-12           # s, grid of the pad step table
+PAD_SPAN = 64e-9            # s, step table length, one PRBS7 period
+FINE = 1e-12                # s, grid of the channel calculation
+WINDOW = 2 ** 18            # points of the channel calculation, 262 ns at FINE
+TX_SWING = 0.8              # V differential into 100 ohm, as fukari/tx.py sends it
+TX_EDGE = 40e-12 / 0.6      # s, the whole linear ramp of a 40 ps 20-80 % edge
+TX_SOURCE = 50.0            # ohm per side
+TX_PAD = 200e-15            # F per side
+
+# No deck gives the samplers' input-referred noise, so we take the budget's 2 mV rms.
+NOISE_MV = 2.0
+
+# Until benches/decks/sampler_trim_table.sp exists, the trim is taken as linear at 1 mV a step.
+TRIM_CODES = (-127, -96, -64, -32, 0, 32, 64, 96, 127)
+TRIM_STEP_MV = 1.0
+
+# Until benches/decks/sampler_regen.sp exists, the regeneration time constant comes from the
+# aperture deck's clock to q at 2 mV and 10 mV, and a late decision is one that misses the demux
+# capture half a clock period after the sampling edge.
+CAPTURE_PS = 500.0
+
+# No deck measures how long the steering takes to move the clock. This is the logic's
+# clock to output (about 300 ps) plus the interpolator's load pole and cml2cmos (about 200 ps).
+STEER_DELAY_PS = 500.0
+
+# figures that the distance to the typical set compares
+KEY_FREQUENCIES = (1e8, 5e8, 1e9, 2e9)
+KEY_SCALARS = ("ctle_swing_mv", "aperture_ps", "regen_tau_ps", "c_in_ff", "r_term_ohm", "ck250_delay_ps")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# rational fit
+
+def _basis(s, poles):
+    """Real basis of a pole set: 1/(s - a) for a real pole, and two functions for each pair."""
+    columns = []
+    for pole in poles:
+        if pole.imag == 0:
+            columns.append(1 / (s - pole))
+        else:
+            columns.append(1 / (s - pole) + 1 / (s - pole.conjugate()))
+            columns.append(1j / (s - pole) - 1j / (s - pole.conjugate()))
+    return np.array(columns).T
+
+
+def _solve(matrix, target, weight):
+    stacked = np.vstack([(matrix * weight[:, None]).real, (matrix * weight[:, None]).imag])
+    goal = np.concatenate([(target * weight).real, (target * weight).imag])
+    solution, *_ = np.linalg.lstsq(stacked, goal, rcond=None)
+    return solution
+
+
+def _relocate(s, response, poles, weight):
+    """One vector-fitting pass: the zeros of the weighting function become the new poles."""
+    phi = _basis(s, poles)
+    count = phi.shape[1]
+    matrix = np.hstack([phi, np.ones((s.size, 1)), -response[:, None] * phi])
+    solution = _solve(matrix, response, weight)
+    sigma = solution[count + 1:]
+    state = np.zeros((count, count))
+    drive = np.zeros(count)
+    k = 0
+    for pole in poles:
+        if pole.imag == 0:
+            state[k, k] = pole.real
+            drive[k] = 1
+            k += 1
+        else:
+            state[k:k + 2, k:k + 2] = [[pole.real, pole.imag], [-pole.imag, pole.real]]
+            drive[k] = 2
+            k += 2
+    zeros = np.linalg.eigvals(state - np.outer(drive, sigma))
+    zeros = np.where(zeros.real > 0, -zeros.conjugate(), zeros)
+    return np.array([z for z in zeros if z.imag >= 0])
+
+
+def vector_fit(freq, response, order, passes=30):
+    """Poles, residues (each pair listed once with its conjugate) and direct term of a rational fit."""
+    freq = np.asarray(freq, float)
+    response = np.asarray(response, complex)
+    if freq.size < 3 * order or not np.all(np.isfinite(response)) or np.any(freq <= 0):
+        raise ParameterError("the ac response is too short or not finite for the fit")
+    # frequencies in GHz keep the least-squares problems well conditioned
+    scale = 2 * np.pi * 1e9
+    s = 2j * np.pi * freq / scale
+    weight = 1 / np.abs(response)
+    peaks = 2 * np.pi * np.geomspace(freq[0] * 3, freq[-1], order // 2) / scale
+    poles = -peaks / 100 + 1j * peaks
+    for _ in range(passes):
+        poles = _relocate(s, response, poles, weight)
+    solution = _solve(np.hstack([_basis(s, poles), np.ones((s.size, 1))]), response, weight)
+    full_poles, residues = [], []
+    k = 0
+    for pole in poles:
+        if pole.imag == 0:
+            full_poles.append(complex(pole.real, 0.0))
+            residues.append(complex(solution[k], 0.0))
+            k += 1
+        else:
+            full_poles += [pole, pole.conjugate()]
+            residue = complex(solution[k], solution[k + 1])
+            residues += [residue, residue.conjugate()]
+            k += 2
+    return np.array(full_poles) * scale, np.array(residues) * scale, float(solution[-1])
+
+
+def rational(freq, poles, residues, direct):
+    s = 2j * np.pi * np.asarray(freq, float)[:, None]
+    return direct + np.sum(residues / (s - poles), axis=1)
+
+
+def fit_front(freq, response, orders=(4, 6, 8, 10), tolerance=0.002):
+    """The lowest order whose largest relative error up to 10 GHz stays within the tolerance."""
+    band = freq <= 1e10
+    best = None
+    for order in orders:
+        poles, residues, direct = vector_fit(freq, response, order)
+        error = float(np.max(np.abs(rational(freq[band], poles, residues, direct) / response[band] - 1)))
+        if np.all(poles.real < 0) and (best is None or error < best[3]):
+            best = (poles, residues, direct, error)
+        if best is not None and best[3] <= tolerance:
+            break
+    if best is None or best[3] > 5 * tolerance:
+        raise ParameterError(f"no stable fit of the front end within {5 * tolerance:.0%}")
+    return best
+
+
+def read_ac(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such ac table")
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError as garbled:
+        raise ParameterError(f"{path}: garbled: {garbled}") from None
+    if rows.shape[0] < 30 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise ParameterError(f"{path}: expected rows of frequency, real and imaginary parts")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise ParameterError(f"{path}: frequencies do not rise")
+    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
+
+
+# limiter
+
+def limiter(linear, level, order):
+    return linear / (1 + np.abs(linear / level) ** order) ** (1 / order)
+
+
+def fit_limiter(inputs_mv, outputs_mv):
+    """Level and sharpness of the limiter behind the linear gain, from peak-to-peak sine figures."""
+    inputs = np.asarray(inputs_mv, float)
+    outputs = np.asarray(outputs_mv, float)
+    if inputs.size < 4 or inputs.size != outputs.size or np.any(inputs <= 0) or np.any(outputs <= 0):
+        raise ParameterError("the swing deck gave too few or non-positive amplitudes")
+
+    def residual(x):
+        gain, level, order = np.exp(x)
+        return np.log(2 * limiter(gain * inputs / 2, level, order) / outputs)
+
+    start = np.log([outputs[0] / inputs[0], outputs.max() / 2, 2.0])
+    fit = least_squares(residual, start)
+    gain, level, order = np.exp(fit.x)
+    return float(level), float(order), float(np.max(np.abs(fit.fun)))
+
+
+# channel
+
+def pad_transfer(freq, c_in, r_term, length=channel.LENGTH):
+    """Pad voltage over the TX source's open-circuit voltage, per side (so also differentially)."""
+    freq = np.asarray(freq, float)
+    live = freq > 0
+    f = np.where(live, freq, 1.0)
+    z, y, gamma = channel._propagation(f)
+    zc = np.sqrt(z / y)
+    gl = gamma * length
+    a, b, c, d = np.cosh(gl), zc * np.sinh(gl), np.sinh(gl) / zc, np.cosh(gl)
+
+    # TX pad capacitance ahead of the line
+    jw = 2j * np.pi * f
+    c = c + jw * TX_PAD * a
+    d = d + jw * TX_PAD * b
+    load = 1 / r_term + jw * c_in
+    transfer = 1 / (a + b * load + TX_SOURCE * (c + d * load))
+    dc = r_term / (TX_SOURCE + channel.R_DC * length + r_term)
+    return np.where(live, transfer, dc)
+
+
+def pad_step(c_in, r_term):
+    """Differential pad response to a TX step from the low to the high level, on the FINE grid."""
+    freq = np.fft.rfftfreq(WINDOW, FINE)
+    derivative = 2 * TX_SWING * np.sinc(freq * TX_EDGE) * pad_transfer(freq, c_in, r_term)
+    return np.cumsum(np.fft.irfft(derivative, WINDOW))
+
+
+def pad_impulse(c_in, r_term, step, count):
+    """Pad impulse response (V/s per volt of differential source) on the AMI grid."""
+    freq = np.fft.rfftfreq(count, step)
+    return np.fft.irfft(pad_transfer(freq, c_in, r_term), count) / step
+
+
+# decks
+
+def _deck(name):
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such deck")
+    return path.read_text()
+
+
+def measure(setting):
+    """Run the block decks at the setting's corner and return the raw figures and tables."""
+    found = {}
+    spice.run(setting, "front_ac", _deck("front_ac"), figures=("dc_gain_db", "gain_1ghz_db"))
+    found["front"] = read_ac(setting.run_dir / "front_ac.txt")
+
+    names = [f"{kind}_mvppd_{index}" for index in range(7) for kind in ("in", "out")]
+    swing = spice.run(setting, "ctle_swing", _deck("ctle_swing"), figures=names)
+    found["swing"] = ([swing[f"in_mvppd_{i}"] for i in range(7)], [swing[f"out_mvppd_{i}"] for i in range(7)])
+
+    found.update(spice.run(setting, "sampler_aperture", _deck("sampler_aperture"),
+                           figures=("aperture_ps", "clk_to_q_ps", "clk_to_q_10mv_ps")))
+    found.update(spice.run(setting, "rx_term_tb", _deck("rx_term_tb"), figures=("c_in_ff", "r_term_ohm")))
+    found.update(spice.run(setting, "clkdiv_tb", _deck("clkdiv_tb"), figures=("ck250_delay_ps",)))
+
+    if (DECKS / "sampler_regen.sp").is_file():
+        found.update(spice.run(setting, "sampler_regen", _deck("sampler_regen"),
+                               figures=("regen_tau_ps", "late_input_mv")))
+        found["regen_source"] = "sampler_regen"
+    if (DECKS / "sampler_trim_table.sp").is_file():
+        spice.run(setting, "sampler_trim_table", _deck("sampler_trim_table"))
+        found["trim_table"] = read_trim_table(setting.run_dir / "trim_table.txt")
+
+    spice.run(setting, "interp", _deck("interp"))
+    found["phase"] = interp.read_table(setting.run_dir / "interp_phase.txt")
+    return found
+
+
+def read_trim_table(path):
+    """Rows of trim code and threshold in mV."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no trim table")
+    try:
+        rows = np.loadtxt(path, ndmin=2, comments="#")
+    except ValueError as garbled:
+        raise ParameterError(f"{path}: garbled: {garbled}") from None
+    if rows.shape[1] != 2 or rows.shape[0] < 3 or np.any(np.diff(rows[:, 0]) <= 0):
+        raise ParameterError(f"{path}: expected rising trim codes and thresholds")
+    return rows[:, 0], rows[:, 1]
+
+
+def regeneration(found):
+    """Regeneration time constant and the input below which the demux capture reads late, in ps and mV."""
+    if found.get("regen_source") == "sampler_regen":
+        return found["regen_tau_ps"], found["late_input_mv"]
+    spread = found["clk_to_q_ps"] - found["clk_to_q_10mv_ps"]
+    if spread <= 0:
+        raise ParameterError("clock to q at 2 mV is not slower than at 10 mV")
+    tau = spread / math.log(5.0)
+    return tau, 2.0 * math.exp(-(CAPTURE_PS - found["clk_to_q_ps"]) / tau)
+
+
+def build(found):
+    """The parameter set as an ordered dict of name to list of numbers, and the notes for its header."""
+    freq, response = found["front"]
+    poles, residues, direct, fit_error = fit_front(freq, response)
+    level, order, swing_error = fit_limiter(*found["swing"])
+    tau, late = regeneration(found)
+    if "trim_table" in found:
+        trim_codes, trim_mv = found["trim_table"]
+    else:
+        trim_codes = np.array(TRIM_CODES, float)
+        trim_mv = TRIM_STEP_MV * trim_codes
+    c_in = found["c_in_ff"] * 1e-15
+    r_term = found["r_term_ohm"]
+    step = pad_step(c_in, r_term)
+    kept = step[:int(round(PAD_SPAN / FINE)) + 1:int(round(PAD_STEP / FINE))]
+    settle = 1 - step[int(round(PAD_SPAN / FINE))] / (2 * TX_SWING * pad_transfer([0.0], c_in, r_term)[0].real)
+    table = found["phase"]
+
+    pairs = lambda values: [x for value in values for x in (value.real, value.imag)]
+    parameters = {
+        "ctle_poles": pairs(poles),
+        "ctle_residues": pairs(residues),
+        "ctle_direct": [direct],
+        "ctle_swing_mv": [level],
+        "ctle_limit_order": [order],
+        "pad_step_ps": [PAD_STEP * 1e12],
+        "pad_step": list(kept),
+        "aperture_ps": [found["aperture_ps"]],
+        "noise_mv": [NOISE_MV],
+        "offset_mv": [0.0, 0.0, 0.0, 0.0],
+        "trim_codes": list(trim_codes),
+        "trim_mv": list(trim_mv),
+        "regen_tau_ps": [tau],
+        "late_input_mv": [late],
+        "ck250_delay_ps": [found["ck250_delay_ps"]],
+        "steer_delay_ps": [STEER_DELAY_PS],
+        "c_in_ff": [found["c_in_ff"]],
+        "r_term_ohm": [r_term],
+        **{column: list(table[column]) for column in ("ck_rise", "ck_fall", "cke_rise", "cke_fall")},
+    }
+    notes = [
+        f"front end: {poles.size} poles, largest error to 10 GHz {fit_error:.2%}",
+        f"limiter: largest error {swing_error:.2%} over the swing deck's amplitudes",
+        f"pad step: {settle:.2%} short of its DC level at {PAD_SPAN * 1e9:g} ns",
+        "trim: " + ("sampler_trim_table deck" if "trim_table" in found
+                    else f"linear at {TRIM_STEP_MV:g} mV a step until sampler_trim_table exists"),
+        "regeneration: " + ("sampler_regen deck" if found.get("regen_source")
+                            else "from clock to q at 2 and 10 mV until sampler_regen exists"),
+        f"noise: {NOISE_MV:g} mV rms assumed; steering delay: {STEER_DELAY_PS:g} ps estimated",
+    ]
+    return parameters, notes
+
+
+def write(path, parameters, notes, header):
+    lines = [f"# {header}"] + [f"# {note}" for note in notes]
+    for name, values in parameters.items():
+        lines.append(f"{name} = " + " ".join(f"{value:.9g}" for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such parameter file")
+    parameters = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        name, equals, rest = text.partition("=")
+        try:
+            values = [float(word) for word in rest.split()]
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: not a number: {line!r}") from None
+        if not equals or not name.strip() or not values or not all(map(math.isfinite, values)):
+            raise ParameterError(f"{path}:{number}: expected 'name = value ...': {line!r}")
+        parameters[name.strip()] = values
+    return parameters
+
+
+def key_figures(parameters):
+    """Figures that say how a parameter set differs: front-end gain at a few frequencies and block figures."""
+    try:
+        poles = np.array(parameters["ctle_poles"][0::2]) + 1j * np.array(parameters["ctle_poles"][1::2])
+        residues = np.array(parameters["ctle_residues"][0::2]) + 1j * np.array(parameters["ctle_residues"][1::2])
+        gains = np.abs(rational(KEY_FREQUENCIES, poles, residues, parameters["ctle_direct"][0]))
+        figures = {f"gain_{f / 1e9:g}ghz": float(g) for f, g in zip(KEY_FREQUENCIES, gains)}
+        figures.update({name: parameters[name][0] for name in KEY_SCALARS})
+        figures["pad_step_final"] = parameters["pad_step"][-1]
+        rise = np.array(parameters["ck_rise"])
+    except (KeyError, IndexError) as missing:
+        raise ParameterError(f"parameter set lacks {missing}") from None
+    return figures, rise
+
+
+def distance(path, reference=TT_PARAMS):
+    """Largest relative difference of the key figures, the interpolator phases taken against the clock period."""
+    figures, rise = key_figures(read(path))
+    base, base_rise = key_figures(read(reference))
+    if rise.size != base_rise.size:
+        raise ParameterError("the phase tables differ in length")
+    worst = max(abs(figures[name] / base[name] - 1) if base[name] else abs(figures[name]) for name in base)
+    phase = np.max(np.abs(interp.wrap_deg((rise - base_rise) * 0.36))) / 360
+    return float(max(worst, phase))
+
+
+# entry points
+
+def make(setting, path):
+    """Measure at the setting's corner and write the parameter file; returns its notes."""
+    parameters, notes = build(measure(setting))
+    write(path, parameters, notes, f"model parameters at {setting.corner}, from the block decks")
+    return notes
+
+
+def signoff_command(out_dir, name, command, corners, jobs=1):
+    """Run a command as a sign-off command bench at some corners, with sign-off's header and cells."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    with open(spice.ROOT / "signoff" / "fukari.toml", "rb") as handle:
+        project = tomllib.load(handle)
+    cells = ", ".join(f'"{cell}"' for cell in project["library"]["cells"])
+    config = out_dir / f"{name}.toml"
+    config.write_text("\n".join([
+        f'include = "{project["include"]}"',
+        "[library]",
+        f"cells = [{cells}]",
+        f'schematic = "{project["library"]["schematic"]}"',
+        "[spice]",
+        "init = [" + ", ".join(f'"{line}"' for line in project["spice"]["init"]) + "]",
+        "[[bench]]",
+        f'name = "{name}"',
+        f'command = "{command}"',
+        f"cell = [{cells}]",
+        "minutes = 30",
+        ""]))
+    result = subprocess.run(["signoff", "sim", str(config), name, "--corner", ",".join(corners),
+                             "--out", str(out_dir / "run"), "-j", str(jobs)],
+                            cwd=spice.ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ParameterError(f"signoff sim {name} failed ({result.returncode}): "
+                             f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def generate(out_dir):
+    """Run the tt decks as sign-off runs them and write the committed typical set."""
+    made = Path(out_dir) / "tt.params"
+    made.unlink(missing_ok=True)
+    signoff_command(out_dir, "params", f".venv/bin/python -m fukari.model_params --write {made}", ["tt"])
+    if not made.is_file():
+        raise ParameterError(f"{made} was not written")
+    text = made.read_text().splitlines()
+    text[0] = "# generated by fukari/model_params.py --generate from the tt block decks, do not edit"
+    TT_PARAMS.write_text("\n".join(text) + "\n")
+    return TT_PARAMS
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write", help="inside a sign-off command bench: write the corner's parameters here")
+    parser.add_argument("--generate", action="store_true", help=f"write {TT_PARAMS.relative_to(spice.ROOT)}")
+    arguments = parser.parse_args()
+    if arguments.generate:
+        print(f"wrote {generate(spice.ROOT / 'build' / 'model_params')}")
+    elif arguments.write:
+        setting = spice.Setting.from_environment()
+        for note in make(setting, arguments.write):
+            print(f"# {note}")
+    else:
+        parser.error("give --write PATH or --generate")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ParameterError, spice.SimulationError, interp.TableError, OSError) as failure:
+        print(f"model parameters failed: {failure}", file=sys.stderr)
+        sys.exit(1)

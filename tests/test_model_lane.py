@@ -1,0 +1,148 @@
+import ctypes
+
+import pytest
+
+from fukari import model, model_params
+
+PARAMS = model_params.TT_PARAMS
+
+
+@pytest.fixture
+def lane():
+    with model.Lane(PARAMS, seed=3) as opened:
+        yield opened
+
+
+def test_every_code_decodes_back(lane):
+    # the steering reaches the clock after its delay, so a code shows in the next word's samples
+    for code in list(range(64)) + [0, 63]:
+        steering = model.steering(code) + model.steering(code + 16)
+        lane.step(*steering)
+        lane.step(*steering)
+        assert lane.get("code") == code
+
+
+@pytest.mark.parametrize("therm, sign", [
+    (0b1011, 0),        # not a thermometer code
+    (0xFFFF, 0),        # quadrant 0 with every cell on Q: code 16 is written with si set
+    (0x0000, 1),        # quadrant 1 with no cell on Q: code 32 is written with sq set
+    (0x1FFFF, 0),       # seventeen bits
+    (0x0003, 4),        # a third sign bit
+])
+def test_illegal_steering_is_an_error(lane, therm, sign):
+    with pytest.raises(model.ModelError, match="illegal steering: pid"):
+        lane.step(therm, sign, *model.steering(16))
+    with pytest.raises(model.ModelError, match="illegal steering: pie"):
+        lane.step(*model.steering(0), therm, sign)
+
+
+def test_words_carry_the_sent_bits_at_the_eye_centre(lane):
+    steering = model.steering(0) + model.steering(16)
+    for _ in range(4):
+        lane.step(*steering)
+    errors = 0
+    for _ in range(200):
+        data, _ = lane.step(*steering)
+        errors += bin(data ^ lane.sent()).count("1")
+    assert errors == 0
+    assert lane.get("errors") == 0 and lane.get("bits") > 1600
+
+
+def test_half_a_unit_interval_off_gives_errors():
+    with model.Lane(PARAMS, seed=3, start_ui=0.5) as lane:
+        steering = model.steering(0) + model.steering(16)
+        for _ in range(50):
+            lane.step(*steering)
+        assert lane.get("errors") > 0.2 * lane.get("bits")
+
+
+def test_trim_sign_raises_the_threshold_with_the_line_cut_off(lane):
+    steering = model.steering(0) + model.steering(16)
+
+    # a trim reaches the sampler with the steering's delay, so two words go by first
+    def ones(trims):
+        count = 0
+        for word in range(42):
+            data, edge = lane.step(*steering, trims=trims, cal_en=True)
+            count += bin(data & 0x55).count("1") if word >= 2 else 0
+        return count
+
+    lane.set("noise_mv", 2.0)
+    assert 40 < ones((0, 0, 0, 0)) < 120
+    # +10 raises D0's threshold (fewer ones), sign bit set lowers it
+    assert ones((10, 0, 0, 0)) < 5
+    assert ones((0x80 | 10, 0, 0, 0)) > 155
+
+
+def test_offset_moves_calibration_and_a_wide_trim_is_rejected(lane):
+    lane.set("offset_d0_mv", 30.0)
+    steering = model.steering(0) + model.steering(16)
+    ones = sum(bin(lane.step(*steering, trims=(0x80 | 30, 0, 0, 0), cal_en=True)[0] & 0x55).count("1")
+               for _ in range(60))
+    assert 40 < ones < 200
+    with pytest.raises(model.ModelError, match="wider than 8 bits"):
+        lane.step(*steering, trims=(256, 0, 0, 0))
+
+
+def test_silence_and_dead_line_carry_no_bits(lane):
+    steering = model.steering(0) + model.steering(16)
+    lane.set("line", 1)
+    for _ in range(10):
+        lane.step(*steering)
+    with pytest.raises(model.ModelError, match="no bits"):
+        lane.sent()
+    lane.set("line", 2)
+    bad = 0
+    for _ in range(200):
+        data, edge = lane.step(*steering)
+        for i in range(1, 8):
+            if (data >> i & 1) == (data >> (i - 1) & 1):
+                bad += (edge >> i & 1) != (data >> i & 1)
+    assert bad > 100
+
+
+def test_open_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot open"):
+        model.Lane(tmp_path / "missing.params")
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text(PARAMS.read_text().replace("aperture_ps = ", "aperture_ps = x"))
+    with pytest.raises(model.ModelError, match="not a finite number"):
+        model.Lane(garbled)
+    short = tmp_path / "short.params"
+    short.write_text("\n".join(line for line in PARAMS.read_text().splitlines() if not line.startswith("ck_fall")))
+    with pytest.raises(model.ModelError, match="no parameter ck_fall"):
+        model.Lane(short)
+
+
+def test_unknown_setting_and_figure(lane):
+    with pytest.raises(model.ModelError, match="no setting"):
+        lane.set("volume", 3)
+    with pytest.raises(model.ModelError, match="outside"):
+        lane.set("line", 7)
+    with pytest.raises(model.ModelError, match="no figure"):
+        lane.get("volume")
+
+
+class Filter(ctypes.Structure):
+    _fields_ = [("kp", ctypes.c_int), ("ki", ctypes.c_int), ("integ_limit", ctypes.c_int),
+                ("phase", ctypes.c_uint), ("integ", ctypes.c_int)]
+
+
+def test_filter_follows_the_loop_note():
+    lib = model._library()
+    state = Filter(128, 16, 40, 0, 0)
+    lib.fk_filter_update(ctypes.byref(state), 1, 0)
+    assert (state.phase, state.integ) == (128 * 16 + 16, 16)
+    lib.fk_filter_update(ctypes.byref(state), 1, 1)
+    assert (state.phase, state.integ) == (2 * (2048 + 16), 16)
+
+    # clamp at the limit, and the phase wraps below zero to the top of 18 bits
+    for _ in range(3):
+        lib.fk_filter_update(ctypes.byref(state), -1, 0)
+    assert state.integ == -32
+    state.phase = 10
+    lib.fk_filter_update(ctypes.byref(state), -1, 0)
+    assert state.integ == -40
+    assert state.phase == (10 - 2048 - 40) % (1 << 18)
+    lib.fk_filter_update(ctypes.byref(state), 0, 0)
+    assert state.phase == (10 - 2048 - 80) % (1 << 18)

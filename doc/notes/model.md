@@ -1,0 +1,201 @@
+# Model
+
+The model is a C++ library, `build/model/libfukari_ami.so`, that carries the lane from its pads to the demux words bit by bit: the front end as a rational fit with a limiter, four samplers with their offsets, trims and noise, the data and edge clocks from the interpolators' measured phase table, the demux pipeline, and the same bang-bang loop as the logic. It serves three users. Channel tools load it as an IBIS-AMI GetWave model through `model/fukari.ibs` and `model/fukari.ami`. The logic bench steps it one ck250 cycle at a time through the C interface in `model/fukari_lane.h`, so that `rx_digital` closes its loops around it. The `model` bench runs the model's own copy of the loop for jitter tolerance, jitter transfer, dither and latency. Every figure it uses comes from block decks at the corner (`fukari/model_params.py`).
+
+`make model` builds the library with g++ -O2 and puts the .ibs, the .ami and the typical parameter file (`fukari_tt.params`, a copy of `tests/cases/model_tt.params`) beside it.
+
+## Signal path
+
+### Front end
+
+The front end is measured from the pads to the sampler inputs by `benches/decks/front_ac.sp`, which is the circuit of `ctle_ac.sp` with the response taken at the pads instead of the stage 1 gates. We fit the pads rather than the gates because rx_term's switch and gate load add a pole between them (5.8 GHz at ss_cold), which is about 28 ps of delay, more than half of the 0.05 UI that the model and the transistors may differ by in timing margin.
+
+The fit is a vector fit of
+
+H(s) = d + sum over k of r_k / (s - p_k)
+
+with the lowest order (4 to 10 poles) whose largest relative error up to 10 GHz stays within 0.2 %. At tt it takes six poles, at 0.91 GHz and 2.5 GHz (two pairs), 8 GHz and 77 GHz, and its two zeros near 0.37 GHz are the Rs Cs zeros of the two stages. The gain is 0.3 dB at DC and 12.5 dB at 1 GHz. Each pole is stepped exactly for an input that is linear between samples,
+
+x(n+1) = e^(ph) x(n) + (b0 - b1) u(n) + b1 u(n+1), with b0 = (e^(ph) - 1)/p and b1 = (e^(ph) - 1 - ph)/(p^2 h),
+
+so the filter holds at any AMI sample interval. A memoryless limiter follows,
+
+y = x / (1 + |x / L|^n)^(1/n),
+
+with L and n fitted to the seven amplitudes of `ctle_swing.sp` (898 mV and 3.7 at tt, within 0.75 % at every amplitude).
+
+### The line in the model's own runs
+
+For the C interface and the model bench the lane makes its own line, PRBS7 as `fukari/tx.py` sends it (800 mVppd, 40 ps edges, 50 ohm and 200 fF per side). The voltage at the sampler inputs is the superposition
+
+v(t) = lim( d0 S(inf)/2 + sum over n of (d(n) - d(n-1))/2 S(t - T(n)) ),
+
+where S is the front end's response to one TX step from the low to the high level. `model_params.py` computes the pad step in the frequency domain from `fukari/channel.py`'s line, with the 50 ohm source and 200 fF pad at the TX end and rx_term's measured termination and input capacitance at the RX end. The 100 nF coupling capacitors are left out, because their 10 us time constant droops a PRBS7 pattern by well under a millivolt. The library applies the front end to the pad step on a 1 ps grid.
+
+The transition times are
+
+T(n) = n UI (1 - ppm) + start + SJ(t) + walk(t) + RJ(n),
+
+with Gaussian random jitter on every edge, sinusoidal jitter, and an accumulated clock jitter that takes one Gaussian step every update (bbsim's input and VCO jitter).
+
+The channel's skin-effect tail is long, and the pad step is still 5 % short of its DC level at 64 ns, where the table ends. We taper the table's slope to zero over its last 16 ns. Edges of the last 8 ns are summed exactly at every instant, older ones by Taylor series that are refreshed every 2 ns (up to 24 ns back) and every 8 ns (beyond). Against a sum of every edge at every instant this differs by at most 0.1 mV over 200,000 instants. The table ends at one PRBS7 period, so the part of the tail that it drops lies below the pattern's lowest spectral line, but a random payload sees a slightly short low-frequency response.
+
+### Samplers
+
+A sampler decides one when
+
+v(t_s) + noise - threshold > 0, with threshold = offset + trim table(t),
+
+where t_s is its clock crossing plus the aperture delay of `sampler_aperture.sp`, noise is Gaussian (2 mV rms, the budget's figure, since no deck measures it), and t is the signed trim (t > 0 raises the threshold). The trim table holds the threshold at nine codes and is interpolated between them. Until `benches/decks/sampler_trim_table.sp` exists it is linear at 1 mV a step, and the parameter file says so in its header.
+
+A decision whose input (noise included) lies within `late_input_mv` of the threshold reaches the demux capture late and is read at random. Until `benches/decks/sampler_regen.sp` gives the regeneration time constant and that level, we take tau = (clock to q at 2 mV - clock to q at 10 mV) / ln 5 from the aperture deck, and the input whose decision ends 500 ps after the clock edge, when the demux captures. At tt that is 19.7 ps and 1e-4 mV, so late decisions are rare there.
+
+With `cal_en` set the sampler input is zero, as in the lane, where the CTLE inputs are tied to VTERM, and only noise, offset and trim decide.
+
+### Clocks, demux and words
+
+Code 0 places the data clock's rising crossing `ck_rise[0]` after the ck0 reference, so D0 samples at ck_rise[c] + aperture and D1 at ck_fall[c] + aperture. The edge interpolator at code e uses row (e - 16) mod 64 of the cke columns, which is where `interp.sp` measured it. A code change moves the clock by the wrapped difference of the table entries, so the phase is unwrapped across 63 to 0.
+
+Each ckd cycle gives D0, E0, D1 and E1 in that order. The ck250 edge of word k follows ckd edge m = 6 + 4k by `ck250_delay_ps` (`clkdiv_tb.sp`), and the word it presents holds the cycles m - 5 to m - 2:
+
+| Word bits | Sampler and cycle |
+|---|---|
+| data[2j], data[2j+1] | D0 and D1 of cycle m - 5 + j |
+| edge[2j+1] | E0 of cycle m - 5 + j |
+| edge[2j] | E1 of cycle m - 6 + j |
+
+Steering, trims and `cal_en` given at ck250 edge k reach the samplers `steer_delay_ps` later. That is an estimate of 500 ps for the logic's clock to output and the settling of the interpolator and cml2cmos, because no deck measures it. A change given at word k therefore shows in the second half of word k + 1 and all of word k + 2.
+
+### The model's own loop
+
+`fk_lane_loop` runs the logic's loop on the model's words, exactly as `doc/notes/loop.md` gives it: votes on transitions only, a majority over the word, the density hold over 16 words, and the filter of `fk_filter_update`. The word of edge k is taken on the falling edge, and vote, filter and decode sit in one registered stage, so the steering for edge k + 1 carries the vote of word k. `extra_latency` adds pipeline stages between the vote and the filter, and `tristate = 0` lets a bit without a transition repeat the last vote, as bbsim does without -z.
+
+## C interface
+
+`fk_lane_step` is one ck250 rising edge. It takes the steering, trims and `cal_en` that the logic drives after that edge and returns the words that the demux presents. The steering is decoded back to the code with the quadrant table, and any other pattern (a gap in the thermometer, quadrant 0 with all 16 cells on Q, quadrant 1 with none, a bit above the 16 or the two signs) fails with "illegal steering". `fk_lane_sent` gives the line bits under the data word's instants, and fails while the line carries none. `fk_lane_set` takes these settings:
+
+| Setting | Meaning |
+|---|---|
+| ppm, sj_uipp, sj_hz, rj_ui, walk_ui | TX frequency offset, sinusoidal jitter, random jitter per edge (UI rms), clock walk step per update (UI rms) |
+| start_ui | line phase against code 0 (0 puts D0 at code 0 half a UI after a step's half-swing crossing) |
+| line | 0 PRBS7, 1 silence (zero input), 2 dead line (Gaussian input, `dead_noise_mv` rms, new at every instant), 3 random bits from the model's own generator |
+| noise_mv, offset_d0_mv ... offset_e1_mv | sampler noise and offsets |
+| count | 1 clears and starts the counters behind the figures, 0 stops them |
+| kp, ki, integ_limit, density_floor, extra_latency, tristate, code | the model's own loop |
+
+A new line starts from an idle (zero) line at the last sample taken. The seed of `fk_lane_open` sets the jitter, noise and payload draws.
+
+## Parameters
+
+| Name | Meaning | Source |
+|---|---|---|
+| ctle_poles, ctle_residues, ctle_direct | rational fit of the pads to the sampler inputs (rad/s) | front_ac |
+| ctle_swing_mv, ctle_limit_order | limiter level and sharpness | ctle_swing |
+| pad_step_ps, pad_step | differential pad response to one TX step (V, 10 ps grid, 64 ns) | fukari/channel.py with rx_term_tb |
+| c_in_ff, r_term_ohm | rx_term input capacitance and termination | rx_term_tb |
+| aperture_ps | sampler clock crossing to sampling instant | sampler_aperture |
+| regen_tau_ps, late_input_mv | regeneration time constant, input below which the capture is late | sampler_regen, else sampler_aperture |
+| trim_codes, trim_mv | threshold at trim codes | sampler_trim_table, else linear |
+| noise_mv | sampler input noise, rms | assumed 2 mV |
+| offset_mv | sampler offsets at trim 0 (D0, D1, E0, E1) | 0, set by the user |
+| ck_rise, ck_fall, cke_rise, cke_fall | 64-code phase table (ps after ck0) | interp |
+| ck250_delay_ps | ckd to ck250 | clkdiv_tb |
+| steer_delay_ps | ck250 edge to the moved clock | estimate |
+
+`python -m fukari.model_params --generate` runs the tt decks through `signoff sim`, as sign-off runs them, and writes `tests/cases/model_tt.params`. Inside a sign-off bench, `--write PATH` writes the corner's set. `distance()` returns the largest relative difference of the key figures (the front end's gain at 0.1, 0.5, 1 and 2 GHz, the limiter level, aperture, regeneration time constant, c_in, r_term, ck250 delay and the pad step's final value) and of the interpolator phases against the clock period. The `model` bench prints it at tt as `params_distance`. `scripts/make_ibs.py` runs rx_term_tb at the four corners and writes `model/fukari.ibs`.
+
+## Figures
+
+`fk_lane_get` returns these by name. They follow the options of "bbsim - simulate a bang-bang pll" (manual page).
+
+| Figure | Meaning |
+|---|---|
+| psi | 2 Kp / Ki from the loop's registers (bbsim -p) |
+| latency_updates | from the earliest edge sample of a word to the clock step that its vote causes, largest (bbsim -l) |
+| latency_mean_updates | the same from the mean edge-sample instant of the word |
+| transition_density | transitions per bit boundary in the words voted on (bbsim -x) |
+| rj_ui_actual, walk_ui_actual | rms of the TX random jitter drawn and of the clock walk's steps (bbsim -j, -q, and its STAT line) |
+| vote_run_high, vote_run_low | longest runs of equal nonzero votes, zero votes skipped (bbsim -s) |
+| ber_estimate, ber_timing, ber_late | BER estimate and its random-jitter and late-decision parts |
+| errors, bits | data bits that differ from the line, and bits counted |
+| late_edges, late_edge_share | edge decisions read at random |
+
+`fukari/model.py` adds, at a corner:
+
+| Bench figure | How |
+|---|---|
+| jtol_1mhz_uipp | bisection on the SJ amplitude at 1 MHz (0 to 4 UIpp, to 0.01) with 0.01 UI rms RJ and a residual offset of +6 mV on D0 and -6 mV on D1 (the vertical budget's target). A trial locks for 2,000 updates, settles over 4 SJ periods and counts 50 periods. It passes when the BER estimate is 1e-12 or less |
+| jtol_bits | bits counted in each trial |
+| jtf_peaking_db | largest gain of the jitter transfer over 0.1 to 25 MHz, at 0.1 UIpp with 0.01 UI rms RJ. The gain is the ratio of the clock's and the line's amplitudes from a triangular-windowed DFT over the run's second half (bbsim -w), which holds at least 16 periods and 20,000 updates |
+| dither_uipp | peak-to-peak of clock phase less line phase over the second half of 20,000 locked updates, no SJ, 0.01 UI rms RJ |
+| latency_updates, psi, vote_run_high, vote_run_low | from the same locked run |
+
+`python -m fukari.model` is a complete command bench. It builds the parameters at the corner and prints these figures.
+
+## BER estimate
+
+For each data bit the estimate adds three terms:
+
+- noise and offset: the Gaussian tail of the sampler noise beyond the voltage margin, that is the bit's noise-free input less the threshold (offset and trim included);
+- random jitter: for the transition into the bit and the one out of it, the Gaussian tail of the TX random jitter beyond the shift of that transition that turns the decision, found by bisection on the step response. A shift beyond 8 sigma counts as none;
+- late decisions: half the chance that the input lies within `late_input_mv` of the threshold.
+
+The terms are added (a union bound), and the estimate is their mean over the bits counted. It assumes Gaussian sampler noise of `noise_mv` rms, Gaussian TX jitter of `rj_ui` rms on each edge independently, and jitter on the other edges of the pattern only through the waveform simulated. The SJ, the frequency offset and the clock walk are part of the simulated run, not of the tails. A rate of 1e-12 from it is always an estimate under these assumptions, and no run of the lane shows such a rate.
+
+Where errors are frequent enough to count, the estimate and the counted errors agree within 1 % with 200 mV of offset and 60 mV of noise, and within 15 % at code 50 with 0.06 UI of RJ (`tests/test_model_loop.py`).
+
+## IBIS-AMI use
+
+The .ibs describes one Input model for the pins rxp and rxn (a differential pair) with C_comp from rx_term (typ at tt, min and max over the ss and ff corners) and the 50 ohm termination to VTERM as a GND clamp line. The .ami declares Init_Returns_Impulse and GetWave_Exists, and these parameters:
+
+| Parameter | Meaning |
+|---|---|
+| parameters | parameter file of the corner, beside the library unless absolute (default fukari_tt.params) |
+| code | data code held fixed, or -1 to run the loop |
+| seed | seed of the sampler noise |
+| clock_offset_ps | time of the lane's ck0 rising crossing in the first nanosecond of the waveform |
+| noise_mv | sampler input noise |
+| kp, ki, integ_limit | the loop's registers |
+
+AMI_Init applies the linear front end to every row of the impulse matrix. AMI_GetWave takes the pad waveform, returns the sampler input waveform in its place, and returns one clock time per recovered bit (the sampling instant less half a UI). The bit time must be 500 ps and a whole number of samples. Every entry point returns 1 for success and 0 for failure, as IBIS requires, with the reason in `msg` (AMI_Init) or as `(fukari (error "..."))` in the output parameters. A garbled or unknown parameter, a missing parameter file, a waveform that is empty, not a whole number of bits or not finite, and a non-finite impulse each fail this way.
+
+`fukari/ami.py` runs the lane's own pattern through this path with pyibis-ami. It takes the TX netlist's PWL sources through the same channel and rx_term loads to the pads, then makes AMI_Init and one AMI_GetWave call (pyibis-ami joins the clock buffers of several calls with their unused ends). It returns the eye width and height of `fukari/measure.py` and the left and right timing margins of the model's D0 and D1 instants at a given code, which the lane bench compares with the transistors'. pyibis-ami drops the return codes, so `ami.py` reads the output parameters for the error.
+
+## Results
+
+Model figures from the `model` command bench (`python -m fukari.model`) run through `signoff sim` at tt and ss_cold, on the schematic block decks.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| jtol_1mhz_uipp (estimated BER 1e-12, 0.01 UI rms RJ, 2 mV noise) | 1.84 | 1.71 |
+| jtol_bits (each trial) | 100,000 | 100,000 |
+| jtf_peaking_db (0.1 UIpp) | 2.23 | 1.05 |
+| dither_uipp | 0.156 | 0.151 |
+| latency_updates (mean) | 2.51 (2.06) | 2.53 (2.09) |
+| psi | 256 | 256 |
+| vote_run_high, vote_run_low | 7, 7 | 6, 5 |
+| transition_density | 0.504 | 0.504 |
+| params_distance | 0 | |
+
+With a random payload in place of PRBS7 the locked loop at tt gives 0.187 UIpp of dither and vote runs of 9 up and 8 down over 10,000 updates, and 0.223 UIpp without the hold (`fukari.model.locked` runs). A run of 9 is above the lock detector's default `run_limit` of 8.
+
+The parameter build and the bench took about 7.5 minutes a corner, 4.5 of them in `interp.sp`. The other two corners were not run. The jitter tolerance meets the specification's 0.5 UIpp and its 1.0 UIpp stretch at both corners. The jitter-transfer peaking misses the 0.1 dB stretch: with about 2.5 updates of latency the bang-bang loop peaks near 12 MHz, and the peaking grows as the SJ amplitude falls below the dither. Runs of `fukari.model.jitter_transfer` at tt with the committed parameters gave about 0.8 dB at 0.2 UIpp, and 0.2 dB at 0.5 UIpp without RJ.
+
+`fukari.ami.lane_eye` on the lane's pattern (390 PRBS7 bits from 5 ns, eye from the 40th bit to the 330th) with the committed tt parameters gives 0.861 UI and 481 mV (model), against 0.86 UI and 475 mV of the transistor lane in the README (schematic). With the ss_cold parameters of the bench run above it gives 0.794 UI and 572 mV, against 0.81 UI and 559 mV. These are runs of the model alone at code 0, not the lane bench's comparison.
+
+The bit-by-bit loop runs about 1.1 to 1.3 million bits a CPU second with the BER estimate on (g++ -O2, shared machine).
+
+## Problems met
+
+- **The line froze under a frequency offset.** Bits were made up to a time on the ideal grid, so at +1000 ppm the line stopped 6.5 UI into the run and the loop stopped with it. Bits are now made up to their own nominal time. The first-order tracking test covers it.
+- **A kink where the step table ends.** The skin-effect tail still rises at 64 ns, and the Taylor series of the older edges ran across the end of the table, with errors up to 2.6 mV. The table's slope is now tapered to zero over its last 16 ns, which leaves 0.1 mV.
+- **The timing part of the BER estimate was low in the tail.** It first turned the random jitter into a voltage through the waveform's slope. At code 51 with 0.06 UI of RJ it gave 6.4e-4 where 1.6e-3 errors were counted, because the waveform is not linear over a 5-sigma shift. It now finds the shift of each transition that turns the decision, and gives 1.8e-3.
+- **GetWave lost its early samples.** The lane keeps 64 ns of waveform, and a block longer than that was appended at once. GetWave now hands the block over 16 ns at a time.
+- **pyibis-ami and several GetWave calls.** pyibis-ami appends each call's whole clock buffer, unused end and terminator included, and ignores the return codes. `ami.py` makes one call and checks the output parameters.
+- **Ill-conditioned fit.** With frequencies in Hz the vector fit lost accuracy from 8 poles up. It now works in GHz.
+
+## Open items
+
+- The trim table and the regeneration figures wait for `sampler_trim_table.sp` and `sampler_regen.sp`. The trim deck should write `trim_table.txt` with rows of trim code and threshold in mV, and the regeneration deck print `regen_tau_ps` and `late_input_mv`.
+- `steer_delay_ps` is an estimate. A short step deck of the interpolator and cml2cmos would measure it.
+- The noise is the budget's 2 mV, not a measured figure.
