@@ -1,0 +1,168 @@
+"""Builds and runs the logic bench (cocotb on Icarus) and the reset test, and reads their results."""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "logic_bench"
+TYPICAL = ROOT / "tests" / "cases" / "model_tt.params"
+
+sys.path.insert(0, str(HERE))
+import lane_model  # noqa: E402
+
+
+CASES = ["lock_from_offset", "calibration_out_of_reach", "dead_line_then_data", "static_samplers",
+         "no_lane_clock", "silence", "dead_line_noise", "other_payload", "loop_latency",
+         "settings_locked", "default_line_wait"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def expected_names(tests):
+    """Case names that the given cocotb tests record."""
+    from test_logic import LOCK_PHASES, LOCK_PPM, lock_case_name
+    names = []
+    for test in tests:
+        if test == "lock_from_offset":
+            names += [lock_case_name(ppm, phase) for ppm in LOCK_PPM for phase in LOCK_PHASES]
+            names.append("lock_worst")
+        else:
+            names.append(test)
+    return names
+
+
+def build(build_dir):
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.build(sources=[*RTL, HERE / "logic_bench.sv"], hdl_toplevel=TOP, build_dir=build_dir,
+                 build_args=["-g2012"], timescale=("1ps", "1ps"), always=True,
+                 log_file=Path(build_dir) / "build.log")
+    return runner
+
+
+def run(tests, params=TYPICAL, build_dir=None, library=None, seed=1, environment=None):
+    """Runs the named cocotb tests; returns {case: record} with a failed record for every case
+    that did not report (a crash or a time-out is never a pass). A record named "problem"
+    carries the reason when the simulation itself failed."""
+    params = Path(params).resolve()
+    build_dir = Path(build_dir or ROOT / "build" / "logic").resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    results = build_dir / "results.jsonl"
+    results.unlink(missing_ok=True)
+    records = {}
+    problem = None
+    try:
+        lane_model.load(library)
+        if not params.is_file():
+            raise BenchError(f"parameter file {params} is missing")
+        runner = build(build_dir)
+        env = {"FUKARI_MODEL_LIBRARY": str(Path(library or lane_model.LIBRARY).resolve()),
+               "FUKARI_PARAMS": str(params), "FUKARI_RESULTS": str(results), "FUKARI_SEED": str(seed),
+               **(environment or {})}
+        runner.test(test_module="test_logic", hdl_toplevel=TOP, testcase=list(tests), build_dir=build_dir,
+                    test_dir=build_dir, extra_env=env, log_file=build_dir / "sim.log",
+                    timescale=("1ps", "1ps"))
+    except (BenchError, lane_model.ModelError, subprocess.CalledProcessError, OSError, RuntimeError) as error:
+        problem = str(error)
+    except SystemExit as error:
+        problem = f"simulator exited with {error.code}"
+    if results.exists():
+        for line in results.read_text().splitlines():
+            entry = json.loads(line)
+            records[entry["case"]] = entry
+    for name in expected_names(tests):
+        if name not in records:
+            records[name] = {"case": name, "passed": False, "figures": {},
+                             "note": f"did not run: {problem or 'no result recorded'}"}
+    if problem:
+        records["problem"] = {"case": "problem", "passed": False, "figures": {}, "note": problem}
+    return records
+
+
+def lock_time(params=TYPICAL, build_dir=None, library=None, seed=1):
+    """Worst lock time in 125 MHz word clocks over +-300 ppm and eight start phases, and the
+    per-case records. A case that did not lock counts as None, which the caller must fail."""
+    records = run(["lock_from_offset"], params, build_dir, library, seed)
+    cases = {name: entry for name, entry in records.items() if name.startswith("lock_") and name != "lock_worst"}
+    times = [entry["figures"].get("lock_word_clocks") for entry in cases.values()]
+    worst = None if any(time is None for time in times) else max(times)
+    return worst, cases
+
+
+def lane_settings(params=TYPICAL, build_dir=None, library=None, seed=1, ppm=0.0):
+    """After lock on the model: the mean code, the four trims (D0, D1, E0, E1, sign and magnitude)
+    and rx_pi_decode's steering at the mean code."""
+    records = run(["lane_settings"], params, build_dir, library, seed, {"FUKARI_SETTINGS_PPM": str(ppm)})
+    entry = records["lane_settings"]
+    if not entry["passed"]:
+        raise BenchError(f"lane settings: {entry['note']}")
+    return entry["figures"]
+
+
+def reset_unknown_bits(build_dir=None, source=HERE / "reset_test.sv", planted=False):
+    """Output bits of rx_digital that are X or Z in reset and after its release, from Icarus."""
+    build_dir = Path(build_dir or ROOT / "build" / "logic").resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    image = build_dir / "reset_test.vvp"
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is missing")
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test",
+                    f"-Preset_test.PLANTED_UNKNOWN={int(planted)}", *map(str, RTL), str(source)],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    found = re.findall(r"^reset_unknown_bits = (\d+)$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"reset test printed no count:\n{output}")
+    return int(found[0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", default=TYPICAL)
+    parser.add_argument("--build", default=None)
+    parser.add_argument("--library", default=None)
+    parser.add_argument("--cases", nargs="*", default=CASES)
+    args = parser.parse_args(argv)
+
+    records = run(args.cases, args.params, args.build, args.library)
+    problem = records.pop("problem", None)
+    try:
+        unknown = reset_unknown_bits(args.build)
+    except (BenchError, subprocess.CalledProcessError, OSError) as error:
+        print(f"reset test failed to run: {error}")
+        unknown = None
+
+    for name, entry in records.items():
+        print(f"{'pass' if entry['passed'] else 'FAIL'} {name}: {entry['note']} {entry['figures'] or ''}")
+    if problem:
+        print(f"simulation failed: {problem['note']}")
+    cases = {name: entry for name, entry in records.items() if name != "lock_worst"}
+    worst = records.get("lock_worst", {}).get("figures", {}).get("lock_word_clocks")
+    latency = records.get("loop_latency", {}).get("figures", {}).get("latency_updates")
+    print(f"failures = {sum(not entry['passed'] for entry in cases.values())}")
+    print(f"cases = {len(cases)}")
+    if unknown is not None:
+        print(f"reset_unknown_bits = {unknown}")
+    if worst is not None:
+        print(f"lock_word_clocks = {worst}")
+    if latency is not None:
+        print(f"latency_updates = {latency}")
+    bringup = records.get("default_line_wait", {}).get("figures", {}).get("bringup_us")
+    if bringup is not None:
+        print(f"bringup_us = {bringup}")
+    return 0 if unknown is not None and problem is None else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
