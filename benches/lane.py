@@ -1,4 +1,4 @@
-"""Lane bench: block decks at the corner, codes from their measurements, then the whole transistor lane."""
+"""Model and lane benches: block decks at the corner, the model's parameters, the logic on the model, and the transistor lane."""
 
 import argparse
 import sys
@@ -7,17 +7,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fukari import channel, interp, measure, spice, tx  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
+from fukari import ami, channel, measure, model, model_params, spice, tx  # noqa: E402
+import runner  # noqa: E402
 
 UI = 500e-12
 BIT_RATE = 1 / UI
 FILL_BITS = 40
-LANE_BITS = 330
-FRONT_BITS = 120
+LANE_BITS = 310
 PATTERN_START = 5e-9
-CLOCK_PERIOD = 1e-9
 CK0_CROSSING = 66.7e-12
-DECKS = spice.ROOT / "benches" / "decks"
+TRIM_BITS = 8
+SAMPLERS = ("d0", "d1", "e0", "e1")
 
 CLOCKS = """
 Vck0 s0 0 pulse(1.2 1.6 0 133p 133p 367p 1n)
@@ -37,18 +38,8 @@ Cacn chn rxn 100n
 """
 
 
-def block_figures(setting):
-    """Sampler aperture, CTLE response and the interpolator phase table at this corner."""
-    figures = {}
-    aperture = spice.run(setting, "sampler_aperture", (DECKS / "sampler_aperture.sp").read_text(),
-                         figures=("aperture_ps",))
-    figures["aperture_ps"] = aperture["aperture_ps"]
-    ctle = spice.run(setting, "ctle_ac", (DECKS / "ctle_ac.sp").read_text(),
-                     figures=("dc_gain_db", "peaking_db"))
-    figures["ctle_peaking_db"] = ctle["peaking_db"]
-    spice.run(setting, "interp", (DECKS / "interp.sp").read_text())
-    table = interp.read_table(setting.run_dir / "interp_phase.txt")
-    return figures, table
+class BenchError(RuntimeError):
+    pass
 
 
 def transmitter(count):
@@ -57,75 +48,57 @@ def transmitter(count):
     return np.asarray(bits), "\n".join(lines)
 
 
-def frontend_centre(setting):
-    """Eye centre at the sampler inputs, from a short run of the line side alone."""
-    bits, source = transmitter(FRONT_BITS)
-    stop = PATTERN_START + channel.analytic_delay() + FRONT_BITS * UI
-    body = "\n".join([
-        source, BOARD, channel.subckt_text(),
-        "Vdd vdd 0 {vdd}", "Iref vdd iref 50u", "Vcal cal_en 0 0",
-        "Xbias vdd 0 iref vbn bias",
-        "Xterm vdd 0 rxp rxn inp inn vterm cal_en rx_term",
-        "Xctle1 vdd 0 inp inn midp midn vbn ctle_stage",
-        "Xctle2 vdd 0 midp midn sampp sampn vbn ctle_stage",
-        # samplers held in precharge stand for their input load
-        *[f"Xs{index} vdd 0 sampp sampn 0 q{index} qb{index} 0 0 0 0 0 0 sampler" for index in range(4)],
-        "Cwsp sampp 0 30f", "Cwsn sampn 0 30f",
-        ".control", "set num_threads=1", f"tran 5p {stop:.4e}",
-        "write frontend.raw v(sampp) v(sampn)", ".endc"])
-    spice.run(setting, "frontend", body)
-    raw = spice.read_raw(setting.run_dir / "frontend.raw")
-    first = PATTERN_START + channel.analytic_delay() + FILL_BITS * UI
-    width, height, centre = measure.eye(raw["time"], raw["v(sampp)"] - raw["v(sampn)"], UI, first, stop)
-    return first + centre, width, height
-
-
-def choose_code(table, aperture, centre):
-    """The data code whose D0 sampling instant lies nearest an eye centre."""
-    instants = CK0_CROSSING + table["ck_rise"] * 1e-12 + aperture
-    distance = np.mod(instants - centre + UI / 2, UI) - UI / 2
-    code = int(np.argmin(np.abs(distance)))
-    return code, float(distance[code])
-
-
-def steering(prefix, code):
-    quadrant, step = divmod(code % 64, 16)
-    sign_i = quadrant in (1, 2)
-    sign_q = quadrant in (2, 3)
-    count = step if quadrant in (0, 2) else 16 - step
-    levels = {f"{prefix}_t{bit}": bit < count for bit in range(16)}
-    levels[f"{prefix}_si"] = sign_i
-    levels[f"{prefix}_sq"] = sign_q
+def control_levels(found):
+    """Steering as rx_pi_decode drives it at the found code, and the trims that calibration found."""
+    levels = {}
+    for prefix in ("pid", "pie"):
+        therm = int(found[f"{prefix}_therm"])
+        sign = int(found[f"{prefix}_sign"])
+        levels.update({f"{prefix}_t{bit}": bool(therm >> bit & 1) for bit in range(16)})
+        levels[f"{prefix}_si"] = bool(sign & 1)
+        levels[f"{prefix}_sq"] = bool(sign >> 1 & 1)
+    trims = [int(value) for value in found["trims"]]
+    if len(trims) != len(SAMPLERS) or any(not 0 <= value < 1 << TRIM_BITS for value in trims):
+        raise BenchError(f"trims from the logic are not {len(SAMPLERS)} values of {TRIM_BITS} bits: {trims}")
+    for sampler, trim in zip(SAMPLERS, trims):
+        levels.update({f"trim_{sampler}_{bit}": bool(trim >> bit & 1) for bit in range(TRIM_BITS)})
+    levels["cal_en"] = False
     return levels
 
 
-def lane_deck(code, stop):
+def lane_deck(levels, stop):
     bits, source = transmitter(LANE_BITS + 60)
-    levels = {**steering("pid", code), **steering("pie", code + 16)}
-    for sampler in ("d0", "d1", "e0", "e1"):
-        levels.update({f"trim_{sampler}_{bit}": False for bit in range(6)})
-    levels["cal_en"] = False
     controls = [f"V{name} {name} 0 {'{vdd}' if high else 0}" for name, high in levels.items()]
     therm = lambda prefix: " ".join(f"{prefix}_t{bit}" for bit in range(15, -1, -1))
-    trims = " ".join(f"trim_{sampler}_{bit}" for sampler in ("d0", "d1", "e0", "e1") for bit in range(5, -1, -1))
+    trims = " ".join(f"trim_{sampler}_{bit}" for sampler in SAMPLERS for bit in range(TRIM_BITS - 1, -1, -1))
     outputs = [f"data{bit}" for bit in range(7, -1, -1)] + [f"edge{bit}" for bit in range(7, -1, -1)] + ["ck250"]
     lane = " ".join(["Xlane vdd 0 rxp rxn ck0 ck90 ck180 ck270 iref",
                      therm("pid"), "pid_si pid_sq", therm("pie"), "pie_si pie_sq",
                      trims, "cal_en", *outputs, "rx_lane"])
     loads = [f"Cl{name} {name} 0 10f" for name in outputs]
     saves = " ".join(f"v({name})" for name in outputs)
+    probes = "v(rxp) v(rxn) v(xlane.samp_p) v(xlane.samp_n) v(xlane.ckd) i(vdd)"
+    # KLU and steps chosen by the truncation error: a third of the CPU time of sparse at 5 ps
     body = "\n".join([
         source, BOARD, channel.subckt_text(), CLOCKS,
         "Vdd vdd 0 {vdd}", "Iref vdd iref 50u", *controls, lane, *loads,
+        ".option klu",
         ".control", "set num_threads=1",
-        f"save {saves} v(rxp) v(rxn) v(xlane.samp_p) v(xlane.samp_n) v(xlane.ckd) i(vdd)",
-        f"tran 5p {stop:.4e}",
-        f"write lane.raw {saves} v(rxp) v(rxn) v(xlane.samp_p) v(xlane.samp_n) v(xlane.ckd) i(vdd)",
+        f"save {saves} {probes}",
+        f"tran 100p {stop:.4e}",
+        f"write lane.raw {saves} {probes}",
         ".endc"])
-    return bits, body
+    return bits, source, body
 
 
-def analyse(raw, bits, vdd, stop):
+def sampling_instants(time, clock, vdd, aperture, after):
+    """D0 and D1 sampling instants: the data clock's rising and falling crossings plus the aperture delay."""
+    rising = measure.crossings(time, clock, vdd / 2, +1)
+    falling = measure.crossings(time, clock, vdd / 2, -1)
+    return rising[rising > after] + aperture, falling[falling > after] + aperture
+
+
+def analyse(raw, bits, vdd, stop, aperture):
     time = raw["time"]
     arrival = PATTERN_START + channel.analytic_delay()
     first = arrival + FILL_BITS * UI
@@ -138,43 +111,100 @@ def analyse(raw, bits, vdd, stop):
     errors, compared, offset = measure.compare_bits(received, bits, skip=FILL_BITS)
     early, late = measure.alexander_votes(received[max(0, FILL_BITS - offset):],
                                           measure.serialise(edge_words)[max(0, FILL_BITS - offset):])
-    width, height, _ = measure.eye(time, raw["v(xlane.samp_p)"] - raw["v(xlane.samp_n)"], UI, first, stop)
+    differential = raw["v(xlane.samp_p)"] - raw["v(xlane.samp_n)"]
+    width, height, _ = measure.eye(time, differential, UI, first, stop)
     supply = -raw["i(vdd)"]
     energy = measure.energy_per_bit(time, supply, vdd, BIT_RATE, first, stop)
     periods = 2 * 127 * UI
     mean = measure.mean_level(time, raw["v(rxp)"] - raw["v(rxn)"], stop - periods, stop)
     delay_low, delay_high = measure.output_delays(time, clock, data + edge, vdd, after=first)
-    return {
+    figures = {
         "errors": errors, "bits": compared, "bit_offset": offset,
         "eye_width_ui": width, "eye_height_mv": height * 1e3,
         "energy_pj_per_bit": energy * 1e12, "input_mean_mv": mean * 1e3,
         "votes_early": early, "votes_late": late,
         "word_delay_min_ps": delay_low * 1e12, "word_delay_max_ps": delay_high * 1e12,
     }
+    for name, instants in zip(("d0", "d1"), sampling_instants(time, raw["v(xlane.ckd)"], vdd, aperture, first)):
+        left, right = ami.timing_margins(time, differential, instants, first, stop)
+        figures[f"margin_{name}_left_ui"] = left
+        figures[f"margin_{name}_right_ui"] = right
+    return figures
+
+
+def compare(transistors, amodel):
+    """AMI eye against the transistor eye, and the largest difference of the timing margins."""
+    margins = [abs(amodel[f"ami_margin_{name}_{side}_ui"] - transistors[f"margin_{name}_{side}_ui"])
+               for name in ("d0", "d1") for side in ("left", "right")]
+    return {
+        "ami_height_error_pct": 100 * abs(amodel["ami_eye_height_mv"] / transistors["eye_height_mv"] - 1),
+        "ami_width_error_pct": 100 * abs(amodel["ami_eye_width_ui"] / transistors["eye_width_ui"] - 1),
+        "margin_error_ui": max(margins),
+    }
+
+
+def line_phase(params):
+    """Start phase (UI) of the model's own line that puts its bit boundaries at the sampler inputs
+    where the lane deck's arrive, so that a code found on the model means the same in the deck.
+
+    The model's line at phase 0 has its boundaries half a UI before D0's instant at code 0, and the
+    deck's transmitter starts its bits on the UI grid from PATTERN_START."""
+    values = model_params.read(params)
+    with model.Lane(params) as lane:
+        delay = lane.get("crossing_delay_ps") * 1e-12
+    boundary = (values["ck_rise"][0] + values["aperture_ps"][0]) * 1e-12 - UI / 2
+    return float(np.mod((PATTERN_START + delay - CK0_CROSSING - boundary) / UI + 0.5, 1.0) - 0.5)
+
+
+def parameters(setting):
+    params = setting.run_dir / "model.params"
+    model_params.make(setting, params)
+    return params
+
+
+def model_bench(setting):
+    params = parameters(setting)
+    figures = model.bench(params)
+    worst, cases = runner.lock_time(params, build_dir=setting.run_dir / "logic")
+    for name, entry in cases.items():
+        if not entry["passed"]:
+            print(f"{name} failed: {entry['note']}", file=sys.stderr)
+    figures["lock_word_clocks"] = worst
+    figures["lock_cases_failed"] = sum(not entry["passed"] for entry in cases.values())
+    if setting.corner == "tt":
+        figures["params_distance"] = model_params.distance(params)
+    return figures
+
+
+def lane_bench(setting):
+    params = parameters(setting)
+    start = line_phase(params)
+    found = runner.lane_settings(params, build_dir=setting.run_dir / "logic", start_ui=start)
+    code = int(found["mean_code"])
+    figures = {"line_phase_ui": start, "code_data": code, "code_edge": (code + 16) % 64}
+    figures.update({f"trim_{sampler}": value for sampler, value in zip(SAMPLERS, found["trims"])})
+
+    stop = PATTERN_START + channel.analytic_delay() + LANE_BITS * UI
+    bits, source, body = lane_deck(control_levels(found), stop)
+    spice.run(setting, "lane", body, includes=["spice/rx_lane.spice"])
+    raw = spice.read_raw(setting.run_dir / "lane.raw")
+    aperture = model_params.read(params)["aperture_ps"][0] * 1e-12
+    transistors = analyse(raw, bits, setting.vdd, stop, aperture)
+    figures.update(transistors)
+
+    first = PATTERN_START + channel.analytic_delay() + FILL_BITS * UI
+    amodel, _, _ = ami.lane_eye(source, params, code, CK0_CROSSING * 1e12, first, stop)
+    figures.update(amodel)
+    figures.update(compare(transistors, amodel))
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside sign-off at this corner, on our own model header")
+    parser.add_argument("bench", choices=("model", "lane"))
     arguments = parser.parse_args()
-    if arguments.corner:
-        setting = spice.Setting(arguments.corner, spice.ROOT / "build" / "lane" / arguments.corner)
-    else:
-        setting = spice.Setting.from_environment()
-
-    figures, table = block_figures(setting)
-    centre, front_width, front_height = frontend_centre(setting)
-    code, residual = choose_code(table, figures["aperture_ps"] * 1e-12, centre)
-    figures.update({"code_data": code, "code_edge": (code + 16) % 64,
-                    "code_residual_ps": residual * 1e12,
-                    "frontend_eye_width_ui": front_width, "frontend_eye_height_mv": front_height * 1e3})
-
-    stop = PATTERN_START + channel.analytic_delay() + LANE_BITS * UI
-    bits, body = lane_deck(code, stop)
-    spice.run(setting, "lane", body, includes=["spice/rx_lane.spice"])
-    raw = spice.read_raw(setting.run_dir / "lane.raw")
-    figures.update(analyse(raw, bits, setting.vdd, stop))
-
+    setting = spice.Setting.from_environment()
+    figures = model_bench(setting) if arguments.bench == "model" else lane_bench(setting)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -182,6 +212,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, OSError) as failure:
+    except (BenchError, spice.SimulationError, measure.MeasurementError, model.ModelError,
+            model_params.ParameterError, ami.AmiError, runner.BenchError, OSError, ValueError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and each finding below came with a failing case worked by hand. A second reading added cases S1 to S4. The table keeps the case, how bad it was, what changed, and what covers it now. "Built" means the cover exists and runs in ``make check``; "to come" means the part that carries the fix is not built yet and the case stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the specification and the plan, and each finding below came with a failing case worked by hand. A second reading added cases S1 to S5. The first transistor lane was then read as a whole (L1 to L7), and the plan for the logic and the model once more before they were built (P1 to P5). The table keeps the case, how bad it was, what changed, and what covers it now. "Built" means the cover exists and runs in ``make check``; "to come" means the part that carries the fix is not built yet and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - Votes on 125 MHz words with Kp of 1 code and 5 word clocks of latency swing the loop by about 11 codes (0.34 UIpp), and the tracking error under 0.5 UIpp SJ and 300 ppm reaches 0.29 UI, more than the half eye.
      - high
      - Vote and filter on ck250 (8 UI updates), at most 3 cycles from sampler to interpolator step, Kp of 0.5 code with fractional bits, and the lane takes the mean code of the last 64 updates.
-     - To come: jitter_tolerance and lock_time rows, model dither figure, a logic case that counts cycles from vote to steering.
+     - Built: ``jitter_tolerance`` and ``lock_time`` rows (``model`` bench), ``dither_uipp`` and ``latency_updates`` of the model, the logic case ``loop_latency``, and a model test of dither against latency. The words are taken on the falling edge of ck250 and each word's vote is registered before the filter cycle, so L is 3 updates counted in whole words (``loop_latency``) and 3.5 updates from the earliest sampling instant of a word (model). One stage less did not meet timing either (see P1).
    * - R2
      - An 80 mV eye with +15 mV of sampler offset, +15 mV of CTLE offset and 10 mV of kickback leaves no margin, and trimming with stage 1's tail off put stage 2's gates at VDD.
      - high
@@ -41,12 +41,12 @@ The plan was reviewed before design work by readers who had only the specificati
      - After a loss of signal the integral random-walks past 1.5 codes per update, and re-entering acquisition with it slips forever.
      - high
      - Clamp the integral to about 600 ppm, clear it on every entry to acquisition, hold the filter while the transition density is low.
-     - To come: logic cases of 50 us of noise then 300 ppm data, and of static samplers with mixed signs.
+     - Built: integral clamp, clearing on every entry to acquisition and the density hold in ``rx_cdr_filter``, with the logic cases ``dead_line_then_data`` and ``static_samplers``.
    * - R7
      - The sequencer and registers ran on ck250, so with no lane clock nothing counted and no status could be read.
      - medium
      - ``rx_seq`` and ``rx_regs`` run on ``clk_cfg`` with synchronisers, and a watchdog ends in a "no lane clock" status.
-     - To come: logic case with ck250 held low.
+     - Built: ``rx_seq`` and ``rx_regs`` on ``clk_cfg`` with a lane clock watchdog, and the logic case ``no_lane_clock``.
    * - R8
      - The sampler's aperture delay and a 1 % velocity difference between ladder and AMI channel move the sampling point 0.06 to 0.09 UI, which eye height and width do not show.
      - medium
@@ -61,24 +61,84 @@ The plan was reviewed before design work by readers who had only the specificati
      - VTERM has about 3.8 kohm of source resistance and must charge both 100 nF coupling caps at power-up (0.76 ms), so calibration after a 100 us wait runs with the CTLE pair off, and a loss of lock never recalibrates.
      - high
      - The sequencer's line-settling wait defaults to at least the measured settling time with margin, with a counter wide enough. The settling time is measured from discharged coupling caps (``rx_term_settle`` deck).
-     - Built: the settling measurement. To come: the sequencer's default wait and its logic case.
+     - Built: the settling measurement, a default line wait of 300,000 ``clk_cfg`` cycles (6 ms) in ``rx_seq``, and the logic case ``default_line_wait``, which brings the lane up from reset at that default.
    * - S2
      - The ck250 edge on which the demux words change was undefined, so the logic could capture a mixture of two words while every row passes.
      - medium
      - Words change a short delay after ck250 rises. The lane bench measures the smallest and largest ck250-to-word delay at every corner, and the flow will take them as input delays.
-     - Built: ``word_delay_min_ps`` and ``word_delay_max_ps`` figures of the lane bench. To come: flow input delays from them.
+     - Built: ``word_delay_min_ps`` and ``word_delay_max_ps`` of the ``lane`` bench, and the words taken on the falling edge of ck250 in ``rx_alexander``. To come: flow input delays from them.
    * - S3
      - Trim and steering polarities were undefined, so logic and circuit could disagree and a trim search could end on a rail with 90 mV of offset, unseen by any row.
      - medium
-     - The port table defines every trim and steering bit. The interp and lane decks will be driven by ``rx_pi_decode``'s outputs, and the model will take the sampler's measured trim table.
-     - Built: the definitions in the port table and the ``sampler_trim`` deck's monotonic trim. To come: the decks driven by the logic's decoder.
+     - The port table defines every trim and steering bit. The lane deck is driven by ``rx_pi_decode``'s outputs, and the model takes the sampler's measured trim table.
+     - Built: the port table, the monotonic trim, and the lane deck driven by the steering that ``rx_pi_decode`` gives at the found code and by the trims that ``rx_offset_cal`` found on the model.
    * - S4
      - Nothing defined the lock flag, so the lock-time row could pass on silence, noise or a timer.
      - medium
      - Lock is defined by transition density, no slew-limited vote run, and few edge samples that differ from two equal data neighbours, over a stated window.
-     - To come: logic cases of silence, noise and non-PRBS payload with error-free bits after the flag.
+     - Built: the lock detector of ``doc/notes/loop.md``, which also needs words voting each way, and the logic cases ``silence``, ``dead_line_noise``, ``other_payload`` and the lock cases with error-free bits after the flag.
    * - S5
      - Found by the ``sampler_trim`` deck rather than by reading. Sign and 5 bits give 31 steps a side, so a range of at least 60 mV with steps of at most 2 mV leaves the step only 1.94 mV to 2.00 mV. A capacitive trim's step spreads by about 25 % over the corners, so no corner can hold both.
      - medium
-     - Partly fixed. The step is held at 2 mV or less at every corner (1.96 mV at ff_cold), which leaves a range of 27 mV at ss_cold to 55 mV at ff_cold (sign-off run of the ``trim`` bench). The range needed is set by the mismatch spread, so the offset bench will decide between a sixth magnitude bit and a step that tracks the pair.
-     - Built: ``sampler_trim_step``, ``sampler_trim_range`` and ``sampler_trim_monotonic`` rows of the ``trim`` bench at every corner, pending where missed.
+     - A current trim of sign and a 7-bit magnitude replaced the capacitive one (see P5 and the sampler note).
+     - Built: ``sampler_trim_step``, ``sampler_trim_range`` and ``sampler_trim_monotonic`` rows of the ``trim`` bench at every corner.
+   * - L1
+     - ``make lane`` and the block scripts ran decks on a corner header of their own, while sign-off used its own header and start-up file, and INL and trim steps differed by a few tenths.
+     - medium
+     - ``make lane`` runs ``signoff sim``, and ``scripts/sim.py`` runs a block deck through ``signoff sim`` with a generated configuration. The device tables still use the project's header.
+     - Built: every figure in the README comes from a sign-off run.
+   * - L2
+     - Clock to q at the slow corners came within about 110 ps of the demux capture, and late edge decisions near zero input went unmeasured.
+     - medium
+     - The ``sampler_regen`` deck measures the regeneration time constant and the input below which the capture reads late, at each corner. The model counts such edge samples as random votes and adds the data samplers' share to the BER estimate.
+     - Built: ``sampler_regen`` deck in the block decks of both command benches, and the model's ``late_edge_share`` and ``ber_late``.
+   * - L3
+     - The trim reached 27 mV at ss_cold while the mismatch samples ran only at tt.
+     - medium
+     - The same 20 samples run at ss_cold and ff_cold as ``make offset-corners``, recorded in the sampler note.
+     - Built: ``offset`` bench (20 samples at tt) and the recorded corner runs.
+   * - L4
+     - At the codes chosen from block measurements the transistors gave 87 early against 53 late votes, a sign that the data samplers sat off the crossing centre.
+     - low
+     - The ``lane`` bench prints the transistors' votes at the found code beside ``margin_error_ui``. The first run showed every vote late, because the model's line had its own timing, and the model's line is now placed where the deck's arrives.
+     - Built: ``votes_early`` and ``votes_late`` of the ``lane`` bench.
+   * - L5
+     - The sampler's trim bank was 70 device lines written bit by bit.
+     - low
+     - One trim cell subcircuit, instanced per bit with its count of units.
+     - Built: ``sampler_trim_cell`` in ``spice/sampler.spice``.
+   * - L6
+     - The lane bench cost three times the plan, and a fault that reruns it at every corner would take CI past 30 minutes.
+     - medium
+     - Faults aim at the short benches (``logic``, ``trim``), and the one on a model row at the ``model`` bench. CI's time is stated at each landing.
+     - Built: the fault entries in ``signoff/fukari.toml``.
+   * - L7
+     - ``.ci/run`` ended SIGNOFF FAIL on a slower machine of the same kind, because the lane deck took 52 minutes at tt against the bench's 30.
+     - high
+     - KLU, steps chosen by the truncation error, gate stand-ins for the edge clock's dummy loads and 310 bits. The deck takes about a sixth of its former CPU time with the eye within 1 % and energy 3 % lower (lane note), and the bench's time-out is 75 minutes.
+     - Built: ``lane`` bench, timing recorded in the lane note.
+   * - P1
+     - Counting the latency from the word rather than from the sample put L at about 5 and the slew flag inside normal lock.
+     - high
+     - The words are taken on the falling edge, the vote is registered, and filter and decode follow in one cycle. L is measured by the logic bench and the model, and ``run_limit`` is 16, well above 2L+1.
+     - Built: logic case ``loop_latency``, the model's ``latency_updates``, and the lock cases' vote runs (7 to 9). The loop stage still misses 4 ns by 3.7 ns at ss_100C_1v60 in an unplaced check, which stands with the flow rows in ``signoff/pending``.
+   * - P2
+     - A circuit fault planted in a block that is later drawn stops being caught once the extracted netlist replaces the schematic.
+     - high
+     - Circuit faults go into the sampler, which stays schematic.
+     - Built: both circuit fault entries patch ``spice/sampler.spice``.
+   * - P3
+     - The lock cases from reset, the model bench's repeated decks and a fault on a model row took CI to about 290 CPU minutes.
+     - high
+     - The lock cases start at acquisition with the line wait set short through its register, and one bring-up checks the default. Faults aim at the cheapest bench that shows them.
+     - Built: the logic bench's cases. CI's wall and CPU time are stated at each landing.
+   * - P4
+     - The plain mean of codes dithering over 63, 0 and 1 is about 16, half a UI away.
+     - medium
+     - The mean is taken over the unwrapped code and reduced modulo 64.
+     - Built: ``MEAN_CODE`` in ``rx_cdr_filter`` and its test across the wrap in ``tests/test_rtl.py``.
+   * - P5
+     - Waiting for a mismatch sample to miss could not close the trim's reach, and a late redesign would reopen the RTL, registers and model.
+     - medium
+     - A current trim of sign and 7 bits with steps that track over the corners, carried through the ports, the RTL, the model and the decks.
+     - Built: the ``trim`` bench rows at every corner and the ``offset`` bench.

@@ -2,9 +2,7 @@
 
 import argparse
 import math
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -28,14 +26,8 @@ TX_PAD = 200e-15            # F per side
 # No deck gives the samplers' input-referred noise, so we take the budget's 2 mV rms.
 NOISE_MV = 2.0
 
-# Until benches/decks/sampler_trim_table.sp exists, the trim is taken as linear at 1 mV a step.
+# trim codes of the short trim table
 TRIM_CODES = (-127, -96, -64, -32, 0, 32, 64, 96, 127)
-TRIM_STEP_MV = 1.0
-
-# Until benches/decks/sampler_regen.sp exists, the regeneration time constant comes from the
-# aperture deck's clock to q at 2 mV and 10 mV, and a late decision is one that misses the demux
-# capture half a clock period after the sampling edge.
-CAPTURE_PS = 500.0
 
 # No deck measures how long the steering takes to move the clock. This is the logic's
 # clock to output (about 300 ps) plus the interpolator's load pole and cml2cmos (about 200 ps).
@@ -243,42 +235,21 @@ def measure(setting):
     found.update(spice.run(setting, "rx_term_tb", _deck("rx_term_tb"), figures=("c_in_ff", "r_term_ohm")))
     found.update(spice.run(setting, "clkdiv_tb", _deck("clkdiv_tb"), figures=("ck250_delay_ps",)))
 
-    if (DECKS / "sampler_regen.sp").is_file():
-        found.update(spice.run(setting, "sampler_regen", _deck("sampler_regen"),
-                               figures=("regen_tau_ps", "late_input_mv")))
-        found["regen_source"] = "sampler_regen"
-    if (DECKS / "sampler_trim_table.sp").is_file():
-        spice.run(setting, "sampler_trim_table", _deck("sampler_trim_table"))
-        found["trim_table"] = read_trim_table(setting.run_dir / "trim_table.txt")
+    found.update(spice.run(setting, "sampler_regen", _deck("sampler_regen"),
+                           figures=("regen_tau_ps", "late_input_mv")))
+    names = [trim_figure(code) for code in TRIM_CODES]
+    table = spice.run(setting, "sampler_trim_table", _deck("sampler_trim_table"), figures=names)
+    found["trim_table"] = (np.array(TRIM_CODES, float), np.array([table[name] for name in names]))
 
     spice.run(setting, "interp", _deck("interp"))
     found["phase"] = interp.read_table(setting.run_dir / "interp_phase.txt")
     return found
 
 
-def read_trim_table(path):
-    """Rows of trim code and threshold in mV."""
-    path = Path(path)
-    if not path.is_file():
-        raise ParameterError(f"{path}: no trim table")
-    try:
-        rows = np.loadtxt(path, ndmin=2, comments="#")
-    except ValueError as garbled:
-        raise ParameterError(f"{path}: garbled: {garbled}") from None
-    if rows.shape[1] != 2 or rows.shape[0] < 3 or np.any(np.diff(rows[:, 0]) <= 0):
-        raise ParameterError(f"{path}: expected rising trim codes and thresholds")
-    return rows[:, 0], rows[:, 1]
-
-
-def regeneration(found):
-    """Regeneration time constant and the input below which the demux capture reads late, in ps and mV."""
-    if found.get("regen_source") == "sampler_regen":
-        return found["regen_tau_ps"], found["late_input_mv"]
-    spread = found["clk_to_q_ps"] - found["clk_to_q_10mv_ps"]
-    if spread <= 0:
-        raise ParameterError("clock to q at 2 mV is not slower than at 10 mV")
-    tau = spread / math.log(5.0)
-    return tau, 2.0 * math.exp(-(CAPTURE_PS - found["clk_to_q_ps"]) / tau)
+def trim_figure(code):
+    """The trim table deck's name for the threshold at a signed trim code, such as trim_table_m96_mv."""
+    sign = "m" if code < 0 else "p" if code > 0 else ""
+    return f"trim_table_{sign}{abs(code)}_mv"
 
 
 def build(found):
@@ -286,12 +257,8 @@ def build(found):
     freq, response = found["front"]
     poles, residues, direct, fit_error = fit_front(freq, response)
     level, order, swing_error = fit_limiter(*found["swing"])
-    tau, late = regeneration(found)
-    if "trim_table" in found:
-        trim_codes, trim_mv = found["trim_table"]
-    else:
-        trim_codes = np.array(TRIM_CODES, float)
-        trim_mv = TRIM_STEP_MV * trim_codes
+    tau, late = found["regen_tau_ps"], found["late_input_mv"]
+    trim_codes, trim_mv = found["trim_table"]
     c_in = found["c_in_ff"] * 1e-15
     r_term = found["r_term_ohm"]
     step = pad_step(c_in, r_term)
@@ -325,10 +292,6 @@ def build(found):
         f"front end: {poles.size} poles, largest error to 10 GHz {fit_error:.2%}",
         f"limiter: largest error {swing_error:.2%} over the swing deck's amplitudes",
         f"pad step: {settle:.2%} short of its DC level at {PAD_SPAN * 1e9:g} ns",
-        "trim: " + ("sampler_trim_table deck" if "trim_table" in found
-                    else f"linear at {TRIM_STEP_MV:g} mV a step until sampler_trim_table exists"),
-        "regeneration: " + ("sampler_regen deck" if found.get("regen_source")
-                            else "from clock to q at 2 and 10 mV until sampler_regen exists"),
         f"noise: {NOISE_MV:g} mV rms assumed; steering delay: {STEER_DELAY_PS:g} ps estimated",
     ]
     return parameters, notes
@@ -396,41 +359,13 @@ def make(setting, path):
     return notes
 
 
-def signoff_command(out_dir, name, command, corners, jobs=1):
-    """Run a command as a sign-off command bench at some corners, with sign-off's header and cells."""
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    with open(spice.ROOT / "signoff" / "fukari.toml", "rb") as handle:
-        project = tomllib.load(handle)
-    cells = ", ".join(f'"{cell}"' for cell in project["library"]["cells"])
-    config = out_dir / f"{name}.toml"
-    config.write_text("\n".join([
-        f'include = "{project["include"]}"',
-        "[library]",
-        f"cells = [{cells}]",
-        f'schematic = "{project["library"]["schematic"]}"',
-        "[spice]",
-        "init = [" + ", ".join(f'"{line}"' for line in project["spice"]["init"]) + "]",
-        "[[bench]]",
-        f'name = "{name}"',
-        f'command = "{command}"',
-        f"cell = [{cells}]",
-        "minutes = 30",
-        ""]))
-    result = subprocess.run(["signoff", "sim", str(config), name, "--corner", ",".join(corners),
-                             "--out", str(out_dir / "run"), "-j", str(jobs)],
-                            cwd=spice.ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ParameterError(f"signoff sim {name} failed ({result.returncode}): "
-                             f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return result.stdout
-
-
 def generate(out_dir):
     """Run the tt decks as sign-off runs them and write the committed typical set."""
     made = Path(out_dir) / "tt.params"
     made.unlink(missing_ok=True)
-    signoff_command(out_dir, "params", f".venv/bin/python -m fukari.model_params --write {made}", ["tt"])
+    cells = list(spice.LEAF_CELLS)
+    spice.signoff_sim(out_dir, "params", {"command": f".venv/bin/python -m fukari.model_params --write {made}",
+                                          "cell": cells}, ["tt"])
     if not made.is_file():
         raise ParameterError(f"{made} was not written")
     text = made.read_text().splitlines()

@@ -122,6 +122,38 @@ def run(setting, name, body, figures=(), includes=(), timeout=3600):
     return values
 
 
+def signoff_sim(out_dir, name, bench, corners, jobs=1):
+    """Run one bench through `signoff sim` at some corners, with sign-off's header, start-up file and cells.
+
+    `bench` holds the bench's keys, such as {"deck": "benches/decks/ctle_ac.sp"} or
+    {"command": "...", "cell": [...]}, and the configuration takes the project's cells and corners."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    with open(ROOT / "signoff" / "fukari.toml", "rb") as handle:
+        project = tomllib.load(handle)
+    quoted = lambda values: "[" + ", ".join(f'"{value}"' for value in values) + "]"
+    lines = [f'include = "{project["include"]}"',
+             "[library]",
+             f"cells = {quoted(project['library']['cells'])}",
+             f'schematic = "{project["library"]["schematic"]}"',
+             "[spice]",
+             f"init = {quoted(project['spice']['init'])}",
+             "[[bench]]",
+             f'name = "{name}"',
+             "minutes = 30"]
+    for key, value in bench.items():
+        lines.append(f"{key} = {quoted(value) if isinstance(value, list) else chr(34) + value + chr(34)}")
+    config = out_dir / f"{name}.toml"
+    config.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["signoff", "sim", str(config), name, "--corner", ",".join(corners),
+                             "--out", str(out_dir / "run"), "-j", str(jobs)],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"signoff sim {name} failed ({result.returncode}): "
+                              f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result.stdout
+
+
 def parse_figures(text):
     values = {}
     for line in text.splitlines():

@@ -182,8 +182,10 @@ private:
 // Interpolator steering back to its code after the README's quadrant table, -1 when illegal
 int decode_steering(unsigned therm, unsigned sign);
 
+// One extra update between vote and filter, because the logic registers each word's vote
+// before its filter cycle (doc/notes/logic.md).
 struct Loop {
-    int kp = 128, ki = 16, integ_limit = 630, density_floor = 16, extra_latency = 0;
+    int kp = 128, ki = 16, integ_limit = 630, density_floor = 16, extra_latency = 1;
     bool tristate = true;       // no vote without a transition; off, such a bit repeats the last vote
 };
 

@@ -3,10 +3,10 @@
 .subckt rx_lane vdd vss rxp rxn ck0 ck90 ck180 ck270 iref
 + pid_t15 pid_t14 pid_t13 pid_t12 pid_t11 pid_t10 pid_t9 pid_t8 pid_t7 pid_t6 pid_t5 pid_t4 pid_t3 pid_t2 pid_t1 pid_t0 pid_si pid_sq
 + pie_t15 pie_t14 pie_t13 pie_t12 pie_t11 pie_t10 pie_t9 pie_t8 pie_t7 pie_t6 pie_t5 pie_t4 pie_t3 pie_t2 pie_t1 pie_t0 pie_si pie_sq
-+ trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0
-+ trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0
-+ trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0
-+ trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0
++ trim_d0_7 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0
++ trim_d1_7 trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0
++ trim_e0_7 trim_e0_6 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0
++ trim_e1_7 trim_e1_6 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0
 + cal_en
 + data7 data6 data5 data4 data3 data2 data1 data0
 + edge7 edge6 edge5 edge4 edge3 edge2 edge1 edge0
@@ -18,10 +18,10 @@ Xctle1 vdd vss ctle_inp ctle_inn mid_p mid_n vbn ctle_stage
 Xctle2 vdd vss mid_p mid_n samp_p samp_n vbn ctle_stage
 
 * samplers
-Xd0 vdd vss samp_p samp_n ckd d0 d0b trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 sampler
-Xd1 vdd vss samp_p samp_n ckdb d1 d1b trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 sampler
-Xe0 vdd vss samp_p samp_n cke e0 e0b trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 sampler
-Xe1 vdd vss samp_p samp_n ckeb e1 e1b trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 sampler
+Xd0 vdd vss samp_p samp_n ckd d0 d0b trim_d0_7 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 sampler
+Xd1 vdd vss samp_p samp_n ckdb d1 d1b trim_d1_7 trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 sampler
+Xe0 vdd vss samp_p samp_n cke e0 e0b trim_e0_7 trim_e0_6 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 sampler
+Xe1 vdd vss samp_p samp_n ckeb e1 e1b trim_e1_7 trim_e1_6 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 sampler
 
 * clock path
 Xbias vdd vss iref vbn bias
@@ -38,14 +38,14 @@ Xdm1 vdd vss d1 ckd ckdb ck250 data1 data3 data5 data7 demux
 Xdm2 vdd vss e1 ckdb ckdb ck250 edge0 edge2 edge4 edge6 demux
 Xdm3 vdd vss e0 ckd ckdb ck250 edge1 edge3 edge5 edge7 demux
 
-* edge clock dummies
-* cke and ckeb carry the same clock pins as ckd and ckdb, so both interpolators see one load
-* and the edge clock stays 90 degrees from the data clock
-Xdivx vdd vss cke ckeb ck500x ck250x clkdiv
-Xdmx0 vdd vss vss ckeb ckeb vss dx0 dx1 dx2 dx3 demux
-Xdmx1 vdd vss vss cke ckeb vss dx4 dx5 dx6 dx7 demux
-Xdmx2 vdd vss vss ckeb ckeb vss dx8 dx9 dx10 dx11 demux
-Xdmx3 vdd vss vss cke ckeb vss dx12 dx13 dx14 dx15 demux
+* edge clock load
+* cke and ckeb carry gate stand-ins for the divider and demux clock pins on ckd and ckdb,
+* so both interpolators see one load and the edge clock stays 90 degrees from the data clock.
+* A stand-in is one inverter of the pins' gate widths, as in the interp deck's lane load.
+Xpdiv cke pin_out0 vdd vss clock_pin wn=1 wp=2
+Xpcap cke pin_out1 vdd vss clock_pin wn=1.3 wp=2.6
+Xpdivb ckeb pin_out2 vdd vss clock_pin wn=1 wp=2
+Xpcapb ckeb pin_out3 vdd vss clock_pin wn=3.9 wp=7.8
 
 * wire loads between blocks
 Cwmp mid_p vss 20f
@@ -57,3 +57,9 @@ Cwckdb ckdb vss 40f
 Cwcke cke vss 40f
 Cwckeb ckeb vss 40f
 .ends rx_lane
+
+* clock pin gate stand-in
+.subckt clock_pin in out vdd vss wn=1 wp=2
+XMn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clock_pin

@@ -1,5 +1,19 @@
-* sampler: StrongARM latch, NAND SR latch and a capacitive sign-magnitude trim
-.subckt sampler vdd vss inp inn clk q qb t5 t4 t3 t2 t1 t0
+* sampler: StrongARM latch, NAND SR latch and a current trim of sign and 7 bits
+
+* one trim unit: a NAND that enables and drives it, and a current source into an integrating node
+.subckt sampler_trim_cell vdd vss node bit selb pbias copies=1
+* ngspice 45 drops m= on an instance inside a subcircuit whose own instance has none, so the
+* bank sizes come in as copies. Every device takes them as m, and as mult so that the kit
+* scales its mismatch to the whole bank.
+* The NAND's low rail is pbias, so an enabled unit's gate sits at pbias and a disabled one at vdd.
+XMa drive bit vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={copies} mult={copies} $ minimum, static
+XMb drive selb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={copies} mult={copies} $ minimum, static
+XMc drive bit stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={copies} mult={copies} $ copied with the unit, so every unit sees the same drive and the bits stay binary
+XMd stack selb pbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={copies} mult={copies} $ as Mc
+XMu node drive vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.0609 as=0.0609 pd=0.29 ps=0.29 m={copies} mult={copies} $ about 1.2 uA at tt, gm/ID near 9 at L 0.5 (device tables); diffusions shared in pairs
+.ends sampler_trim_cell
+
+.subckt sampler vdd vss inp inn clk q qb t7 t6 t5 t4 t3 t2 t1 t0
 
 * clocked tail and input pair
 XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ a switch of twice the pair width, so the pair sets the current
@@ -15,16 +29,17 @@ XMpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 p
 * precharge and equalize
 XMron outn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores about 12 fF well within 500 ps at ss_cold
 XMrop outp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Mron
-XMrsn sn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sn carries about 50 fF with the trim and padding
+XMrsn sn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sn carries about 55 fF with the trim units and padding
 XMrsp sp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Mrsn
 * The equalizers remove the residue of the last decision, which otherwise shows up as hysteresis.
 XMeqo outn clk outp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Mron
 XMeqs sn clk sp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Mron
 
 * integrating node padding
-* A fixed MOS load on sn and sp sets the trim LSB. Being gate oxide like the trim units, it tracks them over process.
-XMpadn vss sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ about 29 fF, so the LSB stays at most 2 mV at ff_cold, where it is largest
-XMpadp vss sp vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as Mpadn
+* More padding leaves sn and sp short of vdd after precharge at ss_cold, and the sp side, which
+* outp also charges through Mlp after a zero, then starts higher and turns the hysteresis negative.
+XMpadn vss sn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 10 fF, which holds clock to q near 385 ps at both slow corners
+XMpadp vss sp vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as Mpadn
 
 * SR latch
 * outn and outp drive the NMOS next to vss, so the load they see in precharge does not depend on q.
@@ -37,101 +52,41 @@ XMb2 qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XMb3 qb q nb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Mq1
 XMb4 nb outp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Mq1
 
-* trim bit inverters
-XMi5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi4p t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMi4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+* sign inverter
+XMi7p t7b t7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XMi7n t7b t7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 
-* trim on sn (sign 0)
-* Bit i is 2^i copies of one cell: a NOR enable, an inverter driving the unit's source and drain,
-* and a 0.42/0.15 unit whose gate is the integrating node. With the source and drain low the unit
-* adds its channel capacitance, with them high it adds only overlap. Copying the driver with the unit
-* keeps the drive per unit equal, so the bits stay binary and the trim monotonic.
-XMon0a xn0 t0b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon0b enn0 t5 xn0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon0c enn0 t0b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon0d enn0 t5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdn0p dn0 enn0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, holds the kick from the unit
-XMdn0n dn0 enn0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit
-XMun0 dn0 sn dn0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, about 0.5 fF switched
-XMon1a xn1 t1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon1b enn1 t5 xn1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon1c enn1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon1d enn1 t5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdn1p dn1 enn1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one per unit, holds the kick from the unit
-XMdn1n dn1 enn1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one per unit
-XMun1 dn1 sn dn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ smallest device, about 0.5 fF switched
-XMon2a xn2 t2b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon2b enn2 t5 xn2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon2c enn2 t2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon2d enn2 t5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdn2p dn2 enn2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one per unit, holds the kick from the unit
-XMdn2n dn2 enn2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one per unit
-XMun2 dn2 sn dn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ smallest device, about 0.5 fF switched
-XMon3a xn3 t3b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon3b enn3 t5 xn3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon3c enn3 t3b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon3d enn3 t5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdn3p dn3 enn3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one per unit, holds the kick from the unit
-XMdn3n dn3 enn3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one per unit
-XMun3 dn3 sn dn3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ smallest device, about 0.5 fF switched
-XMon4a xn4 t4b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon4b enn4 t5 xn4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon4c enn4 t4b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMon4d enn4 t5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdn4p dn4 enn4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ one per unit, holds the kick from the unit
-XMdn4n dn4 enn4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ one per unit
-XMun4 dn4 sn dn4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ smallest device, about 0.5 fF switched
+* trim bias
+* Enabling units moves their gate charge from vdd onto pbias, and only the reference current
+* pulls pbias back down. 38 uA brings it back within 0.1 mV in 30 ns or less after the whole
+* bank switches, inside the 64 ns that rx_offset_cal counts at each step.
+XMref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.0609 as=0.0609 pd=0.29 ps=0.29 m=32 mult=32 $ 32 units, so a unit carries 1/32 of the reference
+XRref pbias vss vss sky130_fd_pr__res_high_po_0p35 L=18.75 $ about 20 kohm, 38 uA at tt
+XMdec vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 530 fF, holds pbias against the kicks of the unit drains
 
-* trim on sp (sign 1)
-XMop0a xp0 t0b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop0b enp0 t5b xp0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop0c enp0 t0b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop0d enp0 t5b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdp0p dp0 enp0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, holds the kick from the unit
-XMdp0n dp0 enp0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit
-XMup0 dp0 sp dp0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, about 0.5 fF switched
-XMop1a xp1 t1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop1b enp1 t5b xp1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop1c enp1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop1d enp1 t5b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdp1p dp1 enp1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one per unit, holds the kick from the unit
-XMdp1n dp1 enp1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one per unit
-XMup1 dp1 sp dp1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ smallest device, about 0.5 fF switched
-XMop2a xp2 t2b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop2b enp2 t5b xp2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop2c enp2 t2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop2d enp2 t5b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdp2p dp2 enp2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one per unit, holds the kick from the unit
-XMdp2n dp2 enp2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one per unit
-XMup2 dp2 sp dp2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ smallest device, about 0.5 fF switched
-XMop3a xp3 t3b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop3b enp3 t5b xp3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop3c enp3 t3b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop3d enp3 t5b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdp3p dp3 enp3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one per unit, holds the kick from the unit
-XMdp3n dp3 enp3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one per unit
-XMup3 dp3 sp dp3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ smallest device, about 0.5 fF switched
-XMop4a xp4 t4b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop4b enp4 t5b xp4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop4c enp4 t4b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMop4d enp4 t5b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdp4p dp4 enp4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ one per unit, holds the kick from the unit
-XMdp4n dp4 enp4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ one per unit
-XMup4 dp4 sp dp4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ smallest device, about 0.5 fF switched
+* trim on sn (sign 0, fewer ones)
+* Bit i is 2^i copies of the cell. An enabled unit feeds current into sn once sn falls below vdd,
+* which slows the inp side like a negative input.
+Xn0 vdd vss sn t0 t7b pbias sampler_trim_cell copies=1
+Xn1 vdd vss sn t1 t7b pbias sampler_trim_cell copies=2
+Xn2 vdd vss sn t2 t7b pbias sampler_trim_cell copies=4
+Xn3 vdd vss sn t3 t7b pbias sampler_trim_cell copies=8
+Xn4 vdd vss sn t4 t7b pbias sampler_trim_cell copies=16
+Xn5 vdd vss sn t5 t7b pbias sampler_trim_cell copies=32
+Xn6 vdd vss sn t6 t7b pbias sampler_trim_cell copies=64
+
+* trim on sp (sign 1, more ones)
+Xp0 vdd vss sp t0 t7 pbias sampler_trim_cell copies=1
+Xp1 vdd vss sp t1 t7 pbias sampler_trim_cell copies=2
+Xp2 vdd vss sp t2 t7 pbias sampler_trim_cell copies=4
+Xp3 vdd vss sp t3 t7 pbias sampler_trim_cell copies=8
+Xp4 vdd vss sp t4 t7 pbias sampler_trim_cell copies=16
+Xp5 vdd vss sp t5 t7 pbias sampler_trim_cell copies=32
+Xp6 vdd vss sp t6 t7 pbias sampler_trim_cell copies=64
 
 * wiring
-Cwsn sn vss 2f $ pair, latch, precharge and 62 trim units
-Cwsp sp vss 2f $ as Cwsn
+Cwsn sn vss 6f $ pair, latch, precharge and 127 trim units in four rows
+Cwsp sp vss 6f $ as Cwsn
 Cwon outn vss 1.5f $ latch and SR latch input
 Cwop outp vss 1.5f $ as Cwon
 

@@ -38,7 +38,7 @@ def test_jitter_transfer_falls_well_above_the_loop_bandwidth():
 
 
 def test_dither_grows_with_latency_as_two_l_plus_one_steps():
-    base = model.locked(PARAMS, updates=6000)
+    base = model.locked(PARAMS, updates=6000, extra_latency=0)
     later = model.locked(PARAMS, updates=6000, extra_latency=4)
     assert later["latency_updates"] - base["latency_updates"] == pytest.approx(4.0, abs=0.05)
 
@@ -58,8 +58,12 @@ def test_psi_and_vote_runs_flag_slew_limiting():
 
 
 def test_latency_counts_from_the_sample_to_the_step():
-    figures = model.locked(PARAMS, updates=2000)
-    assert 1.5 < figures["latency_mean_updates"] < figures["latency_updates"] <= 3.0
+    one_stage = model.locked(PARAMS, updates=2000, extra_latency=0)
+    assert 1.5 < one_stage["latency_mean_updates"] < one_stage["latency_updates"] <= 3.0
+
+    # the logic's vote register adds one update
+    two_stage = model.locked(PARAMS, updates=2000)
+    assert two_stage["latency_updates"] - one_stage["latency_updates"] == pytest.approx(1.0, abs=0.05)
 
 
 def test_windowed_amplitude_known_sine():
@@ -118,7 +122,7 @@ def test_ber_estimate_timing_term_matches_counted_errors_near_the_eye_edge():
 
 def test_holding_on_bits_without_transitions_lowers_the_dither():
     # a random payload has long runs; without the hold each of their bits repeats the last vote
-    held = model.locked(PARAMS, updates=10000, line=3)
-    repeated = model.locked(PARAMS, updates=10000, line=3, tristate=0)
+    held = model.locked(PARAMS, updates=10000, line=3, extra_latency=0)
+    repeated = model.locked(PARAMS, updates=10000, line=3, tristate=0, extra_latency=0)
     assert held["dither_uipp"] < repeated["dither_uipp"] - 1 / 64
     assert held["transition_density"] == pytest.approx(0.5, abs=0.02)

@@ -28,10 +28,10 @@ Cwon outn 0 30f
 * samplers
 * Clocks are held low (precharge), because a balanced StrongARM in evaluation has no
 * defined operating point.
-Xd0 vdd 0 outp outn 0 d0 d0b 0 0 0 0 0 0 sampler
-Xd1 vdd 0 outp outn 0 d1 d1b 0 0 0 0 0 0 sampler
-Xe0 vdd 0 outp outn 0 e0 e0b 0 0 0 0 0 0 sampler
-Xe1 vdd 0 outp outn 0 e1 e1b 0 0 0 0 0 0 sampler
+Xd0 vdd 0 outp outn 0 d0 d0b 0 0 0 0 0 0 0 0 sampler
+Xd1 vdd 0 outp outn 0 d1 d1b 0 0 0 0 0 0 0 0 sampler
+Xe0 vdd 0 outp outn 0 e0 e0b 0 0 0 0 0 0 0 0 sampler
+Xe1 vdd 0 outp outn 0 e1 e1b 0 0 0 0 0 0 0 0 sampler
 
 .control
 set num_threads=1

@@ -24,10 +24,10 @@ Cwop outp 0 30f
 Cwon outn 0 30f
 
 * samplers, held in precharge
-Xd0 vdd 0 outp outn 0 d0 d0b 0 0 0 0 0 0 sampler
-Xd1 vdd 0 outp outn 0 d1 d1b 0 0 0 0 0 0 sampler
-Xe0 vdd 0 outp outn 0 e0 e0b 0 0 0 0 0 0 sampler
-Xe1 vdd 0 outp outn 0 e1 e1b 0 0 0 0 0 0 sampler
+Xd0 vdd 0 outp outn 0 d0 d0b 0 0 0 0 0 0 0 0 sampler
+Xd1 vdd 0 outp outn 0 d1 d1b 0 0 0 0 0 0 0 0 sampler
+Xe0 vdd 0 outp outn 0 e0 e0b 0 0 0 0 0 0 0 0 sampler
+Xe1 vdd 0 outp outn 0 e1 e1b 0 0 0 0 0 0 0 0 sampler
 
 .control
 set num_threads=1

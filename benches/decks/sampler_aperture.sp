@@ -26,7 +26,7 @@ XMn1 ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58
 XMp2 clk ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 XMn2 clk ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-Xdut vdds 0 inp inn clk q qb 0 0 0 0 0 0 sampler
+Xdut vdds 0 inp inn clk q qb 0 0 0 0 0 0 0 0 sampler
 Xloadq vdd 0 q flop_stub
 Xloadqb vdd 0 qb flop_stub
 

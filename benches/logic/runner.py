@@ -24,6 +24,10 @@ CASES = ["lock_from_offset", "calibration_out_of_reach", "dead_line_then_data", 
          "settings_locked", "default_line_wait"]
 
 
+# the lock cases give up after twice the specification's 4,000 word clocks and one lock window
+NO_LOCK_WORD_CLOCKS = 2 * 4000 + 256
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -91,18 +95,22 @@ def run(tests, params=TYPICAL, build_dir=None, library=None, seed=1, environment
 
 def lock_time(params=TYPICAL, build_dir=None, library=None, seed=1):
     """Worst lock time in 125 MHz word clocks over +-300 ppm and eight start phases, and the
-    per-case records. A case that did not lock counts as None, which the caller must fail."""
+    per-case records. A case that did not lock, or made errors after the flag, counts as the
+    word clocks after which the lock cases give up."""
     records = run(["lock_from_offset"], params, build_dir, library, seed)
     cases = {name: entry for name, entry in records.items() if name.startswith("lock_") and name != "lock_worst"}
-    times = [entry["figures"].get("lock_word_clocks") for entry in cases.values()]
-    worst = None if any(time is None for time in times) else max(times)
-    return worst, cases
+    if len(cases) != 16:
+        raise BenchError(f"{len(cases)} lock cases ran, expected 16: {sorted(records)}")
+    times = [entry["figures"]["lock_word_clocks"] if entry["passed"] else NO_LOCK_WORD_CLOCKS
+             for entry in cases.values()]
+    return max(times), cases
 
 
-def lane_settings(params=TYPICAL, build_dir=None, library=None, seed=1, ppm=0.0):
+def lane_settings(params=TYPICAL, build_dir=None, library=None, seed=1, ppm=0.0, start_ui=0.0):
     """After lock on the model: the mean code, the four trims (D0, D1, E0, E1, sign and magnitude)
-    and rx_pi_decode's steering at the mean code."""
-    records = run(["lane_settings"], params, build_dir, library, seed, {"FUKARI_SETTINGS_PPM": str(ppm)})
+    and rx_pi_decode's steering at the mean code. start_ui sets the phase of the model's line."""
+    records = run(["lane_settings"], params, build_dir, library, seed,
+                  {"FUKARI_SETTINGS_PPM": str(ppm), "FUKARI_SETTINGS_START_UI": repr(start_ui)})
     entry = records["lane_settings"]
     if not entry["passed"]:
         raise BenchError(f"lane settings: {entry['note']}")

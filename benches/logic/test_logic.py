@@ -234,7 +234,7 @@ async def lock_case(bench, ppm, phase):
     passed = words <= LOCK_LIMIT and errors == 0 and held
     bench.record(name, passed, f"prbs errors {errors} over {CHECK_WORDS * 16} bits, lock held {held}",
                  lock_word_clocks=words, run_high=runs & 0xFF, run_low=(runs >> 8) & 0xFF)
-    return words
+    return words if passed else None
 
 
 @cocotb.test(timeout_time=3, timeout_unit="ms")
@@ -478,7 +478,8 @@ async def lane_settings(dut):
     """Mean code, trims and the steering at the mean code after lock, for the transistor lane."""
     bench = Bench(dut)
     ppm = float(os.environ.get("FUKARI_SETTINGS_PPM", "0"))
-    lane = bench.open_lane(ppm=ppm, start_ui=0.0, rj_ui=RJ_UI, line="prbs7")
+    start = float(os.environ.get("FUKARI_SETTINGS_START_UI", "0"))
+    lane = bench.open_lane(ppm=ppm, start_ui=start, rj_ui=RJ_UI, line="prbs7")
     await bench.reset(lane)
     words = await bench.acquire() if await bench.bring_up() else None
     if words is None:

@@ -44,3 +44,4 @@ At the operating point the input is static, and the high-gain DC loop parks ever
 - With a 0.5/1 um first inverter, the ck chain at ss_cold missed whole cycles at half swing, because the first inverter could not slew the next stage from a 0.2 V overdrive. Doubling the pre-amplifier pair width and making the first inverter 1.5/3.5 um fixed it.
 - The first driver (PMOS 9 um) gave rise times of 62 to 77 ps and a common duty error of 4 to 6 ps from uneven edges. A 14 um PMOS brings the edges within about 13 ps of each other and the error to the figures above.
 - In the interpolator bench with the lane's full clock load (sampler clock pins of 12 um NMOS and 8 um PMOS and 40 fF of wire), the 14 um PMOS left the high time 4 to 9 ps long, and the duty error reached 8.7 ps at ss_cold, over the 8 ps limit (sign-off run of `interp`). The slower rising edge still read low in the averaging filter. A 20 um PMOS gives 5.3 ps at ss_cold, 2.9 ps at tt, 3.3 ps at ss_hot and 2.0 ps at ff_cold in the same bench.
+- At the crossed corner of slow devices with low resistors and capacitors (ss, 1.71 V, -40 C), the duty loop rings at half input swing and `cml2cmos_tb` gives 73 ps of duty error against the 8 ps limit (`signoff sim benches/crossed.toml cml2cmos --corner ss_cold_rc_low`, schematic). The low resistors cut the pre-amplifier's swing to 0.44 V, the first inverter no longer switches fully, its 500 ps ramp raises the loop gain, and the loop rings with a 20 ns period. With the nominal swing in the interpolator bench the same corner gives 7.8 ps. Pre-amplifier loads of 3.9 kohm instead of 3 kohm meet the limit at all eight corners but raise the interpolator's duty error at ss_cold from 5.1 to 6.8 ps, so the netlist is unchanged. The likely cure is a pre-amplifier swing held by a replica, so that the loop gain no longer follows the resistors. This stays open in `signoff/pending` (see `doc/notes/corners.md`).
