@@ -1,5 +1,6 @@
 import ctypes
 
+import numpy as np
 import pytest
 
 from fukari import model, model_params
@@ -75,9 +76,12 @@ def test_trim_sign_raises_the_threshold_with_the_line_cut_off(lane):
 
 
 def test_offset_moves_calibration_and_a_wide_trim_is_rejected(lane):
+    # the trim of the measured table that lowers the threshold by the 30 mV offset
+    table = model_params.read(PARAMS)
+    magnitude = int(round(-np.interp(-30.0, table["trim_mv"], table["trim_codes"])))
     lane.set("offset_d0_mv", 30.0)
     steering = model.steering(0) + model.steering(16)
-    ones = sum(bin(lane.step(*steering, trims=(0x80 | 30, 0, 0, 0), cal_en=True)[0] & 0x55).count("1")
+    ones = sum(bin(lane.step(*steering, trims=(0x80 | magnitude, 0, 0, 0), cal_en=True)[0] & 0x55).count("1")
                for _ in range(60))
     assert 40 < ones < 200
     with pytest.raises(model.ModelError, match="wider than 8 bits"):

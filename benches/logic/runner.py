@@ -117,6 +117,15 @@ def lane_settings(params=TYPICAL, build_dir=None, library=None, seed=1, ppm=0.0,
     return entry["figures"]
 
 
+def training_trace(path, params=TYPICAL, build_dir=None, library=None, seed=1):
+    """Writes the data code at every update from the start of acquisition at +300 ppm to path (JSON)."""
+    records = run(["training_trace"], params, build_dir, library, seed, {"FUKARI_TRACE": str(path)})
+    entry = records["training_trace"]
+    if not entry["passed"]:
+        raise BenchError(f"training trace: {entry['note']}")
+    return path
+
+
 def reset_unknown_bits(build_dir=None, source=HERE / "reset_test.sv", planted=False):
     """Output bits of rx_digital that are X or Z in reset and after its release, from Icarus."""
     build_dir = Path(build_dir or ROOT / "build" / "logic").resolve()

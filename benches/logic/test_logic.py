@@ -496,3 +496,23 @@ async def lane_settings(dut):
                  mean_code=code, mean_code_fraction=((mean >> 16) & 0xFFF) / 64,
                  trims=[(trims >> (8 * index)) & 0xFF for index in range(4)],
                  pid_therm=pid_therm, pid_sign=pid_sign, pie_therm=pie_therm, pie_sign=pie_sign)
+
+
+@cocotb.test(skip=os.environ.get("FUKARI_TRACE") is None)
+async def training_trace(dut):
+    """Data code at every ck250 cycle from the start of acquisition at +300 ppm, for the training plot."""
+    bench = Bench(dut)
+    lane = bench.open_lane(ppm=300, start_ui=0.0, rj_ui=RJ_UI, line="prbs7")
+    await bench.reset(lane)
+    if not await bench.bring_up():
+        bench.record("training_trace", False, f"no acquisition, state {bench.state}")
+        return
+    code_of = {lane_model.steering(code): code for code in range(64)}
+    codes = []
+    for _ in range(3000):
+        await bench.cycles(1)
+        codes.append(code_of[tuple(bench.steering[:2])])
+    with open(os.environ["FUKARI_TRACE"], "w") as handle:
+        json.dump({"codes": codes, "lock_cycle": None if bench.lock_cycle is None
+                   else bench.lock_cycle - bench.acquire_cycle}, handle)
+    bench.record("training_trace", bench.lock_cycle is not None, f"{len(codes)} updates traced")

@@ -68,7 +68,7 @@ Steering, trims and `cal_en` given at ck250 edge k reach the samplers `steer_del
 
 ### The model's own loop
 
-`fk_lane_loop` runs the logic's loop on the model's words, exactly as `doc/notes/loop.md` gives it: votes on transitions only, a majority over the word, the density hold over 16 words, and the filter of `fk_filter_update`. The word of edge k is taken on the falling edge, and vote, filter and decode sit in one registered stage, so the steering for edge k + 1 carries the vote of word k. `extra_latency` adds pipeline stages between the vote and the filter, and `tristate = 0` lets a bit without a transition repeat the last vote, as bbsim does without -z.
+`fk_lane_loop` runs the logic's loop on the model's words, exactly as `doc/notes/loop.md` gives it: votes on transitions only, a majority over the word, the density hold over 16 words, and the filter of `fk_filter_update`. The word of edge k is taken on the falling edge and its vote is registered, and filter and decode follow in the next cycle, as in the logic. `extra_latency` counts the pipeline stages between the vote and the filter (default 1, the logic's vote register), and `tristate = 0` lets a bit without a transition repeat the last vote, as bbsim does without -z.
 
 ## C interface
 
@@ -177,7 +177,7 @@ Model figures from the `model` command bench (`python -m fukari.model`) run thro
 | transition_density | 0.504 | 0.504 |
 | params_distance | 0 | |
 
-With a random payload in place of PRBS7 the locked loop at tt gives 0.187 UIpp of dither and vote runs of 9 up and 8 down over 10,000 updates, and 0.223 UIpp without the hold (`fukari.model.locked` runs). A run of 9 is above the lock detector's default `run_limit` of 8.
+With a random payload in place of PRBS7 the locked loop at tt gives 0.187 UIpp of dither and vote runs of 9 up and 8 down over 10,000 updates, and 0.223 UIpp without the hold (`fukari.model.locked` runs). A run of 9 was above the lock detector's first `run_limit` of 8, which is now 16 (Clock and data recovery loop note). These runs were made with one logic stage, before the vote register that the model now counts as one extra update.
 
 The parameter build and the bench took about 7.5 minutes a corner, 4.5 of them in `interp.sp`. The other two corners were not run. The jitter tolerance meets the specification's 0.5 UIpp and its 1.0 UIpp stretch at both corners. The jitter-transfer peaking misses the 0.1 dB stretch: with about 2.5 updates of latency the bang-bang loop peaks near 12 MHz, and the peaking grows as the SJ amplitude falls below the dither. Runs of `fukari.model.jitter_transfer` at tt with the committed parameters gave about 0.8 dB at 0.2 UIpp, and 0.2 dB at 0.5 UIpp without RJ.
 
