@@ -220,7 +220,7 @@ def _deck(name):
     return path.read_text()
 
 
-def measure(setting):
+def measure(setting, coarse_phase=False):
     """Run the block decks at the setting's corner and return the raw figures and tables."""
     found = {}
     spice.run(setting, "front_ac", _deck("front_ac"), figures=("dc_gain_db", "gain_1ghz_db"))
@@ -241,9 +241,24 @@ def measure(setting):
     table = spice.run(setting, "sampler_trim_table", _deck("sampler_trim_table"), figures=names)
     found["trim_table"] = (np.array(TRIM_CODES, float), np.array([table[name] for name in names]))
 
-    spice.run(setting, "interp", _deck("interp"))
+    deck = _deck("interp")
+    if coarse_phase:
+        deck = coarse_interp(deck)
+    spice.run(setting, "interp", deck)
     found["phase"] = interp.read_table(setting.run_dir / "interp_phase.txt")
     return found
+
+
+def coarse_interp(deck):
+    """The interpolator deck with 4.5 ns a code and two cycles averaged instead of 9 ns and seven.
+
+    It takes about half the time. The phase table then moves by a few ps at the slow corners,
+    mostly in the fall times, which the loop figures of the model bench do not notice."""
+    for old, new in (("let dwell = 9n", "let dwell = 4.5n"), ("let cycles = 7", "let cycles = 2")):
+        if deck.count(old) != 1:
+            raise ParameterError(f"the interpolator deck has no single line '{old}'")
+        deck = deck.replace(old, new)
+    return deck
 
 
 def trim_figure(code):
@@ -352,9 +367,9 @@ def distance(path, reference=TT_PARAMS):
 
 # entry points
 
-def make(setting, path):
+def make(setting, path, coarse_phase=False):
     """Measure at the setting's corner and write the parameter file; returns its notes."""
-    parameters, notes = build(measure(setting))
+    parameters, notes = build(measure(setting, coarse_phase))
     write(path, parameters, notes, f"model parameters at {setting.corner}, from the block decks")
     return notes
 

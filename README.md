@@ -33,25 +33,40 @@ A frequency offset of 300 ppm drifts the phase by 0.077 code an update, and 0.5 
 
 ## Results
 
-Figures from the sign-off run of `make check` at each corner, on the schematic netlists of every leaf block in ngspice 45. The codes in these runs come from block measurements at the corner (the interpolator phase table, the sampler aperture and the eye centre of a short line-side run), because the logic that will find them on the model is not built yet. Trims are zero. `doc/img/eye_tt.png` is the eye of a `make lane` run at tt (0.86 UI, 476 mV).
+Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clone, ngspice 45, every leaf block as a schematic netlist with junction areas and estimated wire loads) at commit 286cec8. "Schematic" figures are transistor simulations. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner. The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|---|
-| PRBS7 bit errors (bits compared) | 0 (281) | 0 (276) | 0 (279) | 0 (278) | 0, at least 254 bits |
-| Eye width at the sampler inputs (UI) | 0.86 | 0.80 | 0.81 | 0.90 | at least 0.40 at the slow corners |
-| Eye height at the sampler inputs (mV) | 475 | 594 | 559 | 354 | at least 80 at the slow corners |
-| Receiver energy, clock path included (pJ/bit) | 10.9 | 10.0 | 9.9 | 11.7 | at most 22 at tt |
-| Mean differential input at the pads (mV) | 2.7 | 3.0 | 2.9 | 2.4 | at most 5 |
-| Alexander votes, early and late | 87, 53 | 70, 68 | 70, 69 | 73, 66 | |
-| ck250 to word change (ps) | 265 to 284 | 360 to 382 | 366 to 374 | 201 to 217 | |
-| Interpolator INL (degrees) | 3.8 | 5.4 | 3.6 | 3.5 | at most 15 |
-| Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | 0 |
-| Edge to data clock spacing error (degrees) | 0.44 | 0.55 | 0.34 | 0.22 | at most 11 |
-| Sampling clock duty-cycle error (ps) | 2.5 | 3.4 | 5.1 | 1.9 | at most 8 |
-| Sampler trim, largest step (mV) | 1.73 | 1.41 | 1.02 | 1.96 | at most 2 |
-| Sampler trim, reach (mV) | 46 | 37 | 27 | 55 | at least 60, not met |
+| Figure | Kind | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors (bits compared) | schematic | 0 (262) | 0 (260) | 0 (262) | 0 (262) | 0, at least 254 bits |
+| Data code found by the logic | model | 59 | 51 | 50 | 2 | |
+| Trims found by calibration (D0, D1, E0, E1, signed) | model | -1, 1, -1, -1 | -1, 1, 1, -1 | -1, 1, 1, -1 | -1, -1, -1, -1 | |
+| Eye width at the sampler inputs (UI) | schematic | 0.86 | 0.80 | 0.81 | 0.90 | at least 0.40 at the slow corners |
+| Eye height at the sampler inputs (mV) | schematic | 470 | 591 | 557 | 352 | at least 80 at the slow corners |
+| Receiver energy, clock path included (pJ/bit) | schematic | 10.6 | 9.8 | 9.7 | 11.4 | at most 22 at tt |
+| Mean differential input at the pads (mV) | schematic | 2.6 | 2.9 | 2.8 | 2.3 | at most 5 |
+| Alexander votes at the found code, early and late | schematic | 95, 38 | 68, 63 | 71, 62 | 106, 27 | |
+| ck250 to word change (ps) | schematic | 266 to 287 | 361 to 384 | 365 to 376 | 203 to 217 | |
+| AMI eye height against the transistors (%) | model, schematic | 2.4 | 0.6 | 2.8 | 3.2 | at most 20 |
+| AMI eye width against the transistors (%) | model, schematic | 0.4 | 0.1 | 1.7 | 0.4 | at most 20 |
+| Timing-margin difference, model against transistors (UI) | model, schematic | 0.028 | 0.029 | 0.040 | 0.029 | at most 0.05 |
+| Jitter tolerance at 1 MHz, 0.01 UI rms RJ, BER estimate 1e-12 (UIpp) | model | 1.84 | 1.70 | 1.70 | 1.85 | at least 0.5 (stretch 1.0) |
+| Lock from +-300 ppm, worst of 16 cases (word clocks) | model, RTL | 278 | 278 | 278 | 278 | at most 4,000 |
+| Jitter-transfer peaking (dB) | model | 3.6 | 3.3 | 1.0 | 1.9 | stretch at most 0.1, not met |
+| Dither when locked (UIpp) | model | 0.22 | 0.21 | 0.18 | 0.13 | |
+| Latency from the earliest sample of a word (updates) | model | 3.51 | 3.53 | 3.53 | 3.50 | |
+| Interpolator INL (degrees) | schematic | 3.8 | 5.4 | 3.6 | 3.5 | at most 15 |
+| Interpolator non-monotonic steps | schematic | 0 | 0 | 0 | 0 | 0 |
+| Edge to data clock spacing error (degrees) | schematic | 0.44 | 0.55 | 0.34 | 0.22 | at most 11 |
+| Sampling clock duty-cycle error (ps) | schematic | 2.5 | 3.4 | 5.1 | 1.9 | at most 8 |
+| Sampler trim, largest step (mV) | schematic | 0.95 | 0.96 | 0.71 | 0.93 | at most 2 |
+| Sampler trim, reach (mV) | schematic | 106 | 111 | 77 | 101 | at least 60 |
+| Sampler offset after trim, 20 mismatch samples (mV) | schematic | 0.09 to 0.94 | | | | at most 15 |
 
-A transient run shows no low error rate: ngspice's devices are silent in transient, and the figure above is the count of bits simulated, not a rate. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed. `doc/img/channel_loss.png` shows its loss.
+The logic bench (cocotb on Icarus around the model with the committed typical parameters) ran 26 cases with no failure, and the reset test found no unknown output bit. A transient run shows no low error rate: ngspice's devices are silent in transient, and the PRBS figure is the count of bits simulated, not a rate. A rate from the model is an estimate under 0.01 UI rms random jitter, 2 mV rms sampler noise and offsets of +6 and -6 mV on the data samplers. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed.
+
+The jitter-transfer peaking misses its stretch row. The bang-bang loop with 3.5 updates of latency peaks near 12 MHz, and the peaking grows as the small-signal SJ falls below the loop's own dither (model note). The same 20 offset samples at ss_cold and ff_cold (`make offset-corners`) give at most 0.72 and 1.53 mV (sampler note).
+
+Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png` and `doc/img/eye_ss_cold.png` (transistor eyes at the sampler inputs from the `lane` bench of the sign-off run above, schematic, `scripts/plot_eye.py`), `doc/img/training_tt.png` (data code against word clocks from +300 ppm, rx_digital on the model with the typical parameters, `scripts/plot_training.py`) and `doc/img/bathtub_tt.png` (the model's BER estimate against the data clock phase at tt, estimates below 1e-40 drawn at 1e-40, `scripts/plot_bathtub.py`).
 
 ## Using it
 

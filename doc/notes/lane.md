@@ -26,7 +26,7 @@ The lane deck runs with KLU and lets the truncation-error control choose its ste
 | `tran 20p`, sparse, dummies | 0 (281) | 0.861 | 481.8 | 10.86 | 14,840 | 1,680 |
 | `tran 100p`, KLU, gate stand-ins | 0 (281) | 0.858 | 479.8 | 10.54 | 13,480 | 525 |
 
-These are own runs of the lane deck (schematic, sign-off's header and start-up file, machine loaded by other runs). The eye moves by 1 %. The energy falls by 3 %, because the dummy flip-flops no longer toggle their internal nodes, which the stand-ins do not have. Steps longer than 50 ps gave no fewer time points, so the truncation error sets them. The operating point takes about 30 s of the run. The lane deck now has 310 bits (262 compared), and the whole `lane` bench took 922 CPU seconds at tt here, of which the block decks are about 400 and the lane deck about 480. Its time-out is 75 minutes.
+These are own runs of the lane deck (schematic, sign-off's header and start-up file, machine loaded by other runs). The eye moves by 1 %. The energy falls by 3 %, because the dummy flip-flops no longer toggle their internal nodes, which the stand-ins do not have. Steps longer than 50 ps gave no fewer time points, so the truncation error sets them. The operating point takes about 30 s of the run. The lane deck now has 310 bits (262 compared), and the whole `lane` bench took 922 CPU seconds in a `signoff sim` run at tt, of which the block decks took about 400 and the lane deck about 480. Its time-out is 75 minutes, about five times that.
 
 ## Problems met
 

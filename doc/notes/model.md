@@ -46,9 +46,9 @@ A sampler decides one when
 
 v(t_s) + noise - threshold > 0, with threshold = offset + trim table(t),
 
-where t_s is its clock crossing plus the aperture delay of `sampler_aperture.sp`, noise is Gaussian (2 mV rms, the budget's figure, since no deck measures it), and t is the signed trim (t > 0 raises the threshold). The trim table holds the threshold at nine codes and is interpolated between them. Until `benches/decks/sampler_trim_table.sp` exists it is linear at 1 mV a step, and the parameter file says so in its header.
+where t_s is its clock crossing plus the aperture delay of `sampler_aperture.sp`, noise is Gaussian (2 mV rms, the budget's figure, since no deck measures it), and t is the signed trim (t > 0 raises the threshold). The trim table holds the threshold at nine codes and is interpolated between them. `benches/decks/sampler_trim_table.sp` measures it at the corner.
 
-A decision whose input (noise included) lies within `late_input_mv` of the threshold reaches the demux capture late and is read at random. Until `benches/decks/sampler_regen.sp` gives the regeneration time constant and that level, we take tau = (clock to q at 2 mV - clock to q at 10 mV) / ln 5 from the aperture deck, and the input whose decision ends 500 ps after the clock edge, when the demux captures. At tt that is 19.7 ps and 1e-4 mV, so late decisions are rare there.
+A decision whose input (noise included) lies within `late_input_mv` of the threshold reaches the demux capture late and is read at random. `benches/decks/sampler_regen.sp` gives the regeneration time constant and that level at the corner: 17 ps and about 1e-6 mV at tt, 80 ps and 0.12 mV at ss_cold (sampler note), so late decisions matter only at ss_cold.
 
 With `cal_en` set the sampler input is zero, as in the lane, where the CTLE inputs are tied to VTERM, and only noise, offset and trim decide.
 
@@ -163,25 +163,27 @@ AMI_Init applies the linear front end to every row of the impulse matrix. AMI_Ge
 
 ## Results
 
-Model figures from the `model` command bench (`python -m fukari.model`) run through `signoff sim` at tt and ss_cold, on the schematic block decks.
+Model figures from the `model` bench of the sign-off run that `.ci/run` made at commit 286cec8, with the parameters from the schematic block decks at each corner and the logic's vote register counted (`extra_latency` 1).
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| jtol_1mhz_uipp (estimated BER 1e-12, 0.01 UI rms RJ, 2 mV noise) | 1.84 | 1.71 |
-| jtol_bits (each trial) | 100,000 | 100,000 |
-| jtf_peaking_db (0.1 UIpp) | 2.23 | 1.05 |
-| dither_uipp | 0.156 | 0.151 |
-| latency_updates (mean) | 2.51 (2.06) | 2.53 (2.09) |
-| psi | 256 | 256 |
-| vote_run_high, vote_run_low | 7, 7 | 6, 5 |
-| transition_density | 0.504 | 0.504 |
-| params_distance | 0 | |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| jtol_1mhz_uipp (estimated BER 1e-12, 0.01 UI rms RJ, 2 mV noise, +-6 mV offsets) | 1.84 | 1.70 | 1.70 | 1.85 |
+| jtol_bits (each trial) | 100,000 | 100,000 | 100,000 | 100,000 |
+| jtf_peaking_db (0.1 UIpp) | 3.57 | 3.32 | 0.98 | 1.88 |
+| dither_uipp | 0.223 | 0.208 | 0.182 | 0.128 |
+| latency_updates (mean) | 3.51 (3.07) | 3.53 (3.08) | 3.53 (3.09) | 3.50 (3.06) |
+| psi | 256 | 256 | 256 | 256 |
+| vote_run_high, vote_run_low | 9, 10 | 8, 7 | 7, 6 | 9, 10 |
+| lock_word_clocks (rx_digital on the model, worst of 16 cases) | 278 | 278 | 278 | 278 |
+| params_distance | 0 | | | |
 
-With a random payload in place of PRBS7 the locked loop at tt gives 0.187 UIpp of dither and vote runs of 9 up and 8 down over 10,000 updates, and 0.223 UIpp without the hold (`fukari.model.locked` runs). A run of 9 was above the lock detector's first `run_limit` of 8, which is now 16 (Clock and data recovery loop note). These runs were made with one logic stage, before the vote register that the model now counts as one extra update.
+The lock time is the same at every corner because the flag rises at the end of a 256-update window, and every case passes its second window.
 
-The parameter build and the bench took about 7.5 minutes a corner, 4.5 of them in `interp.sp`. The other two corners were not run. The jitter tolerance meets the specification's 0.5 UIpp and its 1.0 UIpp stretch at both corners. The jitter-transfer peaking misses the 0.1 dB stretch: with about 2.5 updates of latency the bang-bang loop peaks near 12 MHz, and the peaking grows as the SJ amplitude falls below the dither. Runs of `fukari.model.jitter_transfer` at tt with the committed parameters gave about 0.8 dB at 0.2 UIpp, and 0.2 dB at 0.5 UIpp without RJ.
+With a random payload in place of PRBS7 the locked loop at tt gave 0.187 UIpp of dither and vote runs of 9 up and 8 down over 10,000 updates, and 0.223 UIpp without the hold (`fukari.model.locked` runs with one logic stage, before the vote register was counted). A run of 9 was above the lock detector's first `run_limit` of 8, which is now 16 (Clock and data recovery loop note).
 
-`fukari.ami.lane_eye` on the lane's pattern (390 PRBS7 bits from 5 ns, eye from the 40th bit to the 330th) with the committed tt parameters gives 0.861 UI and 481 mV (model), against 0.86 UI and 475 mV of the transistor lane in the README (schematic). With the ss_cold parameters of the bench run above it gives 0.794 UI and 572 mV, against 0.81 UI and 559 mV. These are runs of the model alone at code 0, not the lane bench's comparison.
+The parameter build and the bench take about 7 minutes a corner, about 4 of them in `interp.sp`. The jitter tolerance meets the specification's 0.5 UIpp and its 1.0 UIpp stretch at every corner. The jitter-transfer peaking misses the 0.1 dB stretch: with 3.5 updates of latency the bang-bang loop peaks near 12 MHz, and the peaking grows as the SJ amplitude falls below the dither. Earlier runs of `fukari.model.jitter_transfer` at tt with one logic stage gave about 0.8 dB at 0.2 UIpp, and 0.2 dB at 0.5 UIpp without RJ.
+
+Before the lane bench compared them, `fukari.ami.lane_eye` on the lane's pattern (390 PRBS7 bits from 5 ns, eye from the 40th bit to the 330th) with the first typical parameters gave 0.861 UI and 481 mV (model), against 0.86 UI and 475 mV of the transistor lane in the README (schematic). With the ss_cold parameters of the bench run above it gives 0.794 UI and 572 mV, against 0.81 UI and 559 mV. These are runs of the model alone at code 0, not the lane bench's comparison.
 
 The bit-by-bit loop runs about 1.1 to 1.3 million bits a CPU second with the BER estimate on (g++ -O2, shared machine).
 
@@ -196,6 +198,5 @@ The bit-by-bit loop runs about 1.1 to 1.3 million bits a CPU second with the BER
 
 ## Open items
 
-- The trim table and the regeneration figures wait for `sampler_trim_table.sp` and `sampler_regen.sp`. The trim deck should write `trim_table.txt` with rows of trim code and threshold in mV, and the regeneration deck print `regen_tau_ps` and `late_input_mv`.
 - `steer_delay_ps` is an estimate. A short step deck of the interpolator and cml2cmos would measure it.
 - The noise is the budget's 2 mV, not a measured figure.
