@@ -33,7 +33,7 @@ A frequency offset of 300 ppm drifts the phase by 0.077 code an update, and 0.5 
 
 ## Results
 
-Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clone, ngspice 45, every leaf block as a schematic netlist with junction areas and estimated wire loads) at commit 286cec8. "Schematic" figures are transistor simulations. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner. The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering.
+Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clone, ngspice 45, every leaf block as a schematic netlist with junction areas and estimated wire loads) at commit 9f6afa9. "Schematic" figures are transistor simulations. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner (the `model` bench takes a coarse interpolator phase table, the `lane` bench the full one). The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering.
 
 | Figure | Kind | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -49,10 +49,10 @@ Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clon
 | AMI eye height against the transistors (%) | model, schematic | 2.4 | 0.6 | 2.8 | 3.2 | at most 20 |
 | AMI eye width against the transistors (%) | model, schematic | 0.4 | 0.1 | 1.7 | 0.4 | at most 20 |
 | Timing-margin difference, model against transistors (UI) | model, schematic | 0.028 | 0.029 | 0.040 | 0.029 | at most 0.05 |
-| Jitter tolerance at 1 MHz, 0.01 UI rms RJ, BER estimate 1e-12 (UIpp) | model | 1.84 | 1.70 | 1.70 | 1.85 | at least 0.5 (stretch 1.0) |
+| Jitter tolerance at 1 MHz, 0.01 UI rms RJ, BER estimate 1e-12 (UIpp) | model | 1.82 | 1.69 | 1.70 | 1.80 | at least 0.5 (stretch 1.0) |
 | Lock from +-300 ppm, worst of 16 cases (word clocks) | model, RTL | 278 | 278 | 278 | 278 | at most 4,000 |
-| Jitter-transfer peaking (dB) | model | 3.6 | 3.3 | 1.0 | 1.9 | stretch at most 0.1, not met |
-| Dither when locked (UIpp) | model | 0.22 | 0.21 | 0.18 | 0.13 | |
+| Jitter-transfer peaking (dB) | model | 3.4 | 3.1 | 0.7 | 2.0 | stretch at most 0.1, not met |
+| Dither when locked (UIpp) | model | 0.22 | 0.20 | 0.15 | 0.13 | |
 | Latency from the earliest sample of a word (updates) | model | 3.51 | 3.53 | 3.53 | 3.50 | |
 | Interpolator INL (degrees) | schematic | 3.8 | 5.4 | 3.6 | 3.5 | at most 15 |
 | Interpolator non-monotonic steps | schematic | 0 | 0 | 0 | 0 | 0 |
@@ -83,7 +83,7 @@ Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png` and `doc/
 | `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` (on the project's own corner header) |
 | `python3 scripts/sim.py DECK CORNER` | one block deck through `signoff sim` |
 
-`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. A whole sign-off run takes about 25 minutes on 8 cores, most of it the four transistor lanes running side by side.
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. `.ci/run` took 43 minutes on 8 cores at commit 9f6afa9, and 230 CPU minutes, most of it the four transistor lanes, the model bench and its planted fault, each of which rebuilds the model's parameters from the block decks.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` and `signoff/clocking.toml` at the typical, slow and fast corners of the locked limits files and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45, the sky130A PDK under `PDK_ROOT`, g++, Icarus Verilog 13 and Yosys with `read_slang`. cocotb and pyibis-ami come from PyPI through `requirements.txt`.
 
