@@ -5,7 +5,7 @@ CONFIGS := signoff/fukari.toml signoff/clocking.toml
 CORNER ?= tt
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv tables test lane interp offset-corners crossed model rtl logic check plots clean
+.PHONY: all venv tables test lane interp offset-corners crossed model rtl logic layout check plots plots-layout clean
 
 all: venv test
 
@@ -24,18 +24,18 @@ test: venv model
 	$(PYTHON) -m pytest -q tests
 
 # the transistor lane at one corner (typical by default), printing its figures
-lane: venv
+lane: venv layout
 	signoff sim $(CONFIG) lane --corner $(CORNER) --out build/lane/$(CORNER) -j 1
 
-interp: venv
+interp: venv layout
 	signoff sim $(CONFIG) interp --corner $(CORNER)
 
 # the offset bench's 20 mismatch samples at ss_cold and ff_cold, recorded in doc/notes/sampler.md
-offset-corners:
+offset-corners: venv layout
 	signoff sim $(CONFIG) offset --corner ss_cold,ff_cold -j 2 --out build/offset_corners
 
 # every block deck at the crossed corners of benches/crossed.toml, outside CI
-crossed: venv
+crossed: venv layout
 	signoff run benches/crossed.toml
 
 # the GetWave library, with its .ibs, .ami and typical parameters beside it
@@ -62,6 +62,18 @@ rtl:
 	@! grep -i 'warning:' build/rtl/synth.log
 	@grep -E '^ +[0-9]+ +cells$$' build/rtl/synth.log | tail -1
 
+# the drawn clocking blocks, each from its own Magic script. Magic ends with
+# status 0 after a script error, so the GDS is removed first and must come back.
+DRAWN := clkin_buf interp cml2cmos
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "layout: $< wrote no $@ (see build/gds/$*.log)"; exit 1; }
+
 # the logic bench around the model with the typical parameters, and the reset test
 logic: venv model
 	$(PYTHON) benches/logic.py
@@ -71,8 +83,12 @@ plots: venv
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py build/lane/$(CORNER)/spec/lane/$(CORNER) doc/img/eye_$(CORNER).png
 
+# pictures of the drawn blocks from their GDS
+plots-layout: venv layout
+	$(PYTHON) scripts/plot_layout.py $(DRAWN)
+
 # tests, then every sign-off check of every configuration at every corner
-check: test rtl
+check: test rtl layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

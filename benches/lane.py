@@ -1,4 +1,4 @@
-"""Model and lane benches: block decks at the corner, the model's parameters, the logic on the model, and the transistor lane."""
+"""Interpolator, model and lane benches: block decks at the corner, the model's parameters, the logic on the model, and the transistor lane."""
 
 import argparse
 import sys
@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
-from fukari import ami, channel, measure, model, model_params, spice, tx  # noqa: E402
+from fukari import ami, channel, interp, measure, model, model_params, spice, tx  # noqa: E402
 import runner  # noqa: E402
 
 UI = 500e-12
@@ -156,14 +156,14 @@ def line_phase(params):
     return float(np.mod((PATTERN_START + delay - CK0_CROSSING - boundary) / UI + 0.5, 1.0) - 0.5)
 
 
-def parameters(setting, coarse_phase=False):
+def parameters(setting):
     params = setting.run_dir / "model.params"
-    model_params.make(setting, params, coarse_phase)
+    model_params.make(setting, params)
     return params
 
 
 def model_bench(setting):
-    params = parameters(setting, coarse_phase=True)
+    params = parameters(setting)
     figures = model.bench(params)
     worst, cases = runner.lock_time(params, build_dir=setting.run_dir / "logic")
     for name, entry in cases.items():
@@ -199,12 +199,17 @@ def lane_bench(setting):
     return figures
 
 
+def interp_bench(setting):
+    _, files = model_params.shared_run(setting, "interp", (), ("interp_phase.txt",))
+    return interp.figures(interp.read_table(files["interp_phase.txt"]))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("model", "lane"))
+    parser.add_argument("bench", choices=("interp", "model", "lane"))
     arguments = parser.parse_args()
     setting = spice.Setting.from_environment()
-    figures = model_bench(setting) if arguments.bench == "model" else lane_bench(setting)
+    figures = {"interp": interp_bench, "model": model_bench, "lane": lane_bench}[arguments.bench](setting)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -213,6 +218,6 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, spice.SimulationError, measure.MeasurementError, model.ModelError,
-            model_params.ParameterError, ami.AmiError, runner.BenchError, OSError, ValueError) as failure:
+            model_params.ParameterError, ami.AmiError, runner.BenchError, interp.TableError, OSError, ValueError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -193,6 +193,19 @@ def jitter_transfer_peaking(params, seed=1, frequencies=JTF_HZ):
     return 20 * math.log10(max(gains)), gains
 
 
+def fixed_code(params, code, words, seed=1, rj_ui=JTOL_RJ_UI, **settings):
+    """The lane held at one data code (edge at code + 16) for some words after 20 to settle:
+    its BER estimate, the counted error rate and the estimate's timing term."""
+    with Lane(params, seed=seed, rj_ui=rj_ui, **settings) as lane:
+        bits = steering(code) + steering(code + 16)
+        for _ in range(20):
+            lane.step(*bits)
+        lane.set("count", 1)
+        for _ in range(words):
+            lane.step(*bits)
+        return lane.get("ber_estimate"), lane.get("errors") / lane.get("bits"), lane.get("ber_timing")
+
+
 def locked(params, seed=1, rj_ui=JTOL_RJ_UI, updates=DITHER_UPDATES, **settings):
     """Dither (UIpp of clock against line), vote runs, latency and psi of a locked loop without SJ."""
     with Lane(params, seed, rj_ui=rj_ui, **settings) as lane:

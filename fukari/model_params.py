@@ -1,7 +1,11 @@
 """Model parameters from the block decks at one corner."""
 
 import argparse
+import fcntl
+import hashlib
 import math
+import pickle
+import re
 import sys
 from pathlib import Path
 
@@ -220,45 +224,100 @@ def _deck(name):
     return path.read_text()
 
 
-def measure(setting, coarse_phase=False):
+def measure(setting):
     """Run the block decks at the setting's corner and return the raw figures and tables."""
     found = {}
-    spice.run(setting, "front_ac", _deck("front_ac"), figures=("dc_gain_db", "gain_1ghz_db"))
-    found["front"] = read_ac(setting.run_dir / "front_ac.txt")
+    values, files = shared_run(setting, "front_ac", ("dc_gain_db", "gain_1ghz_db"), ("front_ac.txt",))
+    found["front"] = read_ac(files["front_ac.txt"])
 
     names = [f"{kind}_mvppd_{index}" for index in range(7) for kind in ("in", "out")]
-    swing = spice.run(setting, "ctle_swing", _deck("ctle_swing"), figures=names)
+    swing, _ = shared_run(setting, "ctle_swing", names)
     found["swing"] = ([swing[f"in_mvppd_{i}"] for i in range(7)], [swing[f"out_mvppd_{i}"] for i in range(7)])
 
-    found.update(spice.run(setting, "sampler_aperture", _deck("sampler_aperture"),
-                           figures=("aperture_ps", "clk_to_q_ps", "clk_to_q_10mv_ps")))
-    found.update(spice.run(setting, "rx_term_tb", _deck("rx_term_tb"), figures=("c_in_ff", "r_term_ohm")))
-    found.update(spice.run(setting, "clkdiv_tb", _deck("clkdiv_tb"), figures=("ck250_delay_ps",)))
+    found.update(shared_run(setting, "sampler_aperture", ("aperture_ps", "clk_to_q_ps", "clk_to_q_10mv_ps"))[0])
+    found.update(shared_run(setting, "rx_term_tb", ("c_in_ff", "r_term_ohm"))[0])
+    found.update(shared_run(setting, "clkdiv_tb", ("ck250_delay_ps",))[0])
+    found.update(shared_run(setting, "sampler_regen", ("regen_tau_ps", "late_input_mv"))[0])
 
-    found.update(spice.run(setting, "sampler_regen", _deck("sampler_regen"),
-                           figures=("regen_tau_ps", "late_input_mv")))
     names = [trim_figure(code) for code in TRIM_CODES]
-    table = spice.run(setting, "sampler_trim_table", _deck("sampler_trim_table"), figures=names)
+    table, _ = shared_run(setting, "sampler_trim_table", names)
     found["trim_table"] = (np.array(TRIM_CODES, float), np.array([table[name] for name in names]))
 
-    deck = _deck("interp")
-    if coarse_phase:
-        deck = coarse_interp(deck)
-    spice.run(setting, "interp", deck)
-    found["phase"] = interp.read_table(setting.run_dir / "interp_phase.txt")
+    _, files = shared_run(setting, "interp", (), ("interp_phase.txt",))
+    found["phase"] = interp.read_table(files["interp_phase.txt"])
     return found
 
 
-def coarse_interp(deck):
-    """The interpolator deck with 4.5 ns a code and two cycles averaged instead of 9 ns and seven.
+def _joined(text):
+    return re.sub(r"\n\+", " ", text)
 
-    It takes about half the time. The phase table then moves by a few ps at the slow corners,
-    mostly in the fall times, which the loop figures of the model bench do not notice."""
-    for old, new in (("let dwell = 9n", "let dwell = 4.5n"), ("let cycles = 7", "let cycles = 2")):
-        if deck.count(old) != 1:
-            raise ParameterError(f"the interpolator deck has no single line '{old}'")
-        deck = deck.replace(old, new)
-    return deck
+
+def _instanced(text):
+    """Subcircuit names that the X lines of a netlist or deck call, in lower case, outside .control."""
+    names = set()
+    circuit = re.sub(r"^\.control\b.*?^\.endc\b", "", _joined(text), flags=re.I | re.M | re.S)
+    for line in circuit.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if line[:1] in "xX" and len(words) > 1:
+            names.add(words[-1].lower())
+    return names
+
+
+def deck_key(setting, deck):
+    """A hash of what a deck simulates: the corner's models, the deck with its includes, and the
+    cells that it calls, directly or through other cells. A subcircuit that the deck or its includes
+    define counts as theirs. Comment lines don't count, since the netlist's first line names the
+    bench. A call that is none of these nor a kit device brings in the whole netlist."""
+    netlist = _joined(setting.netlist.read_text())
+    cells = {match.group(1).lower(): match.group(0)
+             for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", netlist, re.I | re.M | re.S)}
+    included = [spice.ROOT / path for path in re.findall(r"^\.include\s+(\S+)", deck, re.I | re.M)]
+    texts = [setting.header.read_text(), deck] + [path.read_text() for path in included]
+    local = {name.lower() for text in texts[1:] for name in re.findall(r"^\.subckt\s+(\S+)", text, re.I | re.M)}
+    wanted, used = set(_instanced(deck + "".join(texts[2:]))), set()
+    while wanted:
+        name = wanted.pop()
+        if name in used or name in local or name.startswith("sky130_fd_pr__"):
+            continue
+        if name not in cells:
+            texts.append(netlist)
+            break
+        used.add(name)
+        wanted |= _instanced(cells[name])
+    texts += [cells[name] for name in sorted(used)]
+    digest = hashlib.sha256()
+    for text in texts:
+        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
+def shared_run(setting, name, figures=(), outputs=()):
+    """One block deck, run once for every bench of this project tree that needs it.
+
+    The model and lane benches run the same decks at a corner, and a fault that patches one
+    cell changes only the decks that call it. The first bench to get here runs the deck and
+    keeps its figures and output files under deck_key; the others wait on the lock and read them."""
+    deck = _deck(name)
+    store = spice.ROOT / "build" / "block_runs"
+    store.mkdir(parents=True, exist_ok=True)
+    kept = store / f"{name}_{setting.corner}_{deck_key(setting, deck)}.pickle"
+    with open(kept.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            print(f"{name}: figures of {kept.relative_to(spice.ROOT)}, the same models, deck and cells", file=sys.stderr)
+            values, files = pickle.loads(kept.read_bytes())
+        else:
+            values = spice.run(setting, name, deck, figures=figures)
+            files = {output: (setting.run_dir / output).read_bytes() for output in outputs}
+            partial = kept.with_suffix(".part")
+            partial.write_bytes(pickle.dumps((values, files)))
+            partial.replace(kept)
+    paths = {}
+    for output, data in files.items():
+        paths[output] = setting.run_dir / output
+        paths[output].write_bytes(data)
+    return values, paths
 
 
 def trim_figure(code):
@@ -367,9 +426,9 @@ def distance(path, reference=TT_PARAMS):
 
 # entry points
 
-def make(setting, path, coarse_phase=False):
+def make(setting, path):
     """Measure at the setting's corner and write the parameter file; returns its notes."""
-    parameters, notes = build(measure(setting, coarse_phase))
+    parameters, notes = build(measure(setting))
     write(path, parameters, notes, f"model parameters at {setting.corner}, from the block decks")
     return notes
 

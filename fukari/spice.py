@@ -137,10 +137,11 @@ def signoff_sim(out_dir, name, bench, corners, jobs=1):
              f"cells = {quoted(project['library']['cells'])}",
              f'schematic = "{project["library"]["schematic"]}"',
              "[spice]",
-             f"init = {quoted(project['spice']['init'])}",
-             "[[bench]]",
-             f'name = "{name}"',
-             "minutes = 30"]
+             f"init = {quoted(project['spice']['init'])}"]
+    for cell in project.get("cell", []):
+        lines.append("[[cell]]")
+        lines += [f'{key} = "{value}"' for key, value in cell.items()]
+    lines += ["[[bench]]", f'name = "{name}"', "minutes = 30"]
     for key, value in bench.items():
         lines.append(f"{key} = {quoted(value) if isinstance(value, list) else chr(34) + value + chr(34)}")
     config = out_dir / f"{name}.toml"

@@ -16,21 +16,10 @@ WORDS = 4000
 RJ_UI = 0.01
 
 
-def ber_at(code, params):
-    with model.Lane(params, seed=3, rj_ui=RJ_UI) as lane:
-        steering = model.steering(code) + model.steering(code + 16)
-        for _ in range(20):
-            lane.step(*steering)
-        lane.set("count", 1)
-        for _ in range(WORDS):
-            lane.step(*steering)
-        return lane.get("ber_estimate")
-
-
 def main(out=ROOT / "doc" / "img" / "bathtub_tt.png"):
     params = model_params.TT_PARAMS
     codes = np.arange(64)
-    ber = np.array([ber_at(code, params) for code in codes])
+    ber = np.array([model.fixed_code(params, code, WORDS, seed=3, rj_ui=RJ_UI)[0] for code in codes])
     phase = codes / 32.0
 
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)

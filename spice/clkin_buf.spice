@@ -28,10 +28,4 @@ XRqp topq qp vss sky130_fd_pr__res_high_po_1p41 L=1.8
 XRqn topq qn vss sky130_fd_pr__res_high_po_1p41 L=1.8
 XCq0 qp qn sky130_fd_pr__cap_mim_m3_1 W=5.25 L=5.25 MF=1
 XCq1 qn qp sky130_fd_pr__cap_mim_m3_1 W=5.25 L=5.25 MF=1
-
-* routing to both interpolators
-Cwip ip vss 40f
-Cwin in vss 40f
-Cwqp qp vss 40f
-Cwqn qn vss 40f
 .ends clkin_buf

@@ -10,22 +10,20 @@ XMinn outp inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 
 * 3 kohm, 0.6 V per side keeps the pair saturated at 1.55 V input common mode
 XRloadp vdd outp vss sky130_fd_pr__res_high_po_0p35 L=2.1
 XRloadn vdd outn vss sky130_fd_pr__res_high_po_0p35 L=2.1
-* pair drains and coupling cap plates
-Cwoutp outp vss 3f
-Cwoutn outn vss 3f
 
 * AC coupling
-* 30 fF against about 8 fF of inverter gate passes 80 % of the swing
-XCca outn ina sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
-XCcb outp inb sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
-* 20 kohm bias feed, 0.6 ns with the coupling cap to keep it out of the loop bandwidth
+* 55 fF against 16 fF of inverter gate and 6 fF of drawn wiring passes 70 % of the swing
+XCca outn ina sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2 MF=1
+XCcb outp inb sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2 MF=1
+* 20 kohm bias feed, about 1.6 ns with the coupling cap and the gate, well inside the loop's 20 ns settling
 XRba biasa ina vss sky130_fd_pr__res_high_po_0p35 L=19
 XRbb biasb inb vss sky130_fd_pr__res_high_po_0p35 L=19
 
 * ck chain
-* first stage sits at its trip point, wide enough to switch the next stage from half swing at ss_cold
-XN1a xa ina vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP1a xa ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* first stage sits at its trip point. With the drawn wiring on xa and ya, half swing at ss_cold
+* needs twice the first cut's width, or the duty loop falls into a 24 ns limit cycle.
+XN1a xa ina vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP1a xa ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * fanout about 2.5 into the driver (inverter delay table)
 XN2a ya xa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XP2a ya xa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -34,8 +32,8 @@ XN3a ck ya vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10
 XP3a ck ya vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ckb chain, same sizes
-XN1b xb inb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP1b xb inb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XN1b xb inb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP1b xb inb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XN2b yb xb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XP2b yb xb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN3b ckb yb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -21,9 +21,6 @@ XRn vdd outn vss sky130_fd_pr__res_high_po_2p85 L=2.6
 * sets the output pole near 120 ps with the pair drains and the cml2cmos input
 XCp outp vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 XCn outn vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-* output routing to cml2cmos
-Cwoutp outp vss 10f
-Cwoutn outn vss 10f
 
 * +I, -I, +Q, -Q pairs
 * gm/ID 6 at L 0.15 with 0.6 mA a side (66 uA/um, device tables). The pair switches
@@ -65,7 +62,4 @@ Xu12 vdd vss vbn side_i side_q t12 interp_unit
 Xu13 vdd vss vbn side_i side_q t13 interp_unit
 Xu14 vdd vss vbn side_i side_q t14 interp_unit
 Xu15 vdd vss vbn side_i side_q t15 interp_unit
-* DAC wiring under the pairs
-Cwside_i side_i vss 15f
-Cwside_q side_q vss 15f
 .ends interp

@@ -30,6 +30,15 @@ Xpid vdd vss ip in qp qn pid_p pid_n vbn pid_t15 pid_t14 pid_t13 pid_t12 pid_t11
 Xpie vdd vss ip in qp qn pie_p pie_n vbn pie_t15 pie_t14 pie_t13 pie_t12 pie_t11 pie_t10 pie_t9 pie_t8 pie_t7 pie_t6 pie_t5 pie_t4 pie_t3 pie_t2 pie_t1 pie_t0 pie_si pie_sq interp
 Xckd vdd vss pid_p pid_n ckd ckdb vbn cml2cmos
 Xcke vdd vss pie_p pie_n cke ckeb vbn cml2cmos
+* routing from the clock receivers to both interpolators, and from each interpolator to its buffer
+Cwip ip vss 40f
+Cwin in vss 40f
+Cwqp qp vss 40f
+Cwqn qn vss 40f
+Cwpidp pid_p vss 10f
+Cwpidn pid_n vss 10f
+Cwpiep pie_p vss 10f
+Cwpien pie_n vss 10f
 Xdiv vdd vss ckd ckdb ck500 ck250 clkdiv
 
 * demux: data[2i] from D0, data[2i+1] from D1; edge[2i] from E1, edge[2i+1] from E0

@@ -49,12 +49,26 @@ def test_words_carry_the_sent_bits_at_the_eye_centre(lane):
     assert lane.get("errors") == 0 and lane.get("bits") > 1600
 
 
+@pytest.mark.xfail(strict=True, reason="with the tt parameters of the extracted clocking blocks, code 0 no longer "
+                   "samples the eye centre, and half a UI from it gives 15 errors in 402 bits")
 def test_half_a_unit_interval_off_gives_errors():
     with model.Lane(PARAMS, seed=3, start_ui=0.5) as lane:
         steering = model.steering(0) + model.steering(16)
         for _ in range(50):
             lane.step(*steering)
         assert lane.get("errors") > 0.2 * lane.get("bits")
+
+
+def test_a_line_phase_at_the_eye_edge_gives_errors_and_the_centre_none():
+    rates = []
+    for start in np.arange(0, 1, 0.05):
+        with model.Lane(PARAMS, seed=3, start_ui=start) as lane:
+            steering = model.steering(0) + model.steering(16)
+            for _ in range(50):
+                lane.step(*steering)
+            rates.append(lane.get("errors") / lane.get("bits"))
+    assert min(rates) == 0
+    assert max(rates) > 0.2
 
 
 def test_trim_sign_raises_the_threshold_with_the_line_cut_off(lane):

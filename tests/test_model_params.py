@@ -114,3 +114,71 @@ def test_trim_figure_names_follow_the_deck():
     deck = (model_params.DECKS / "sampler_trim_table.sp").read_text()
     assert all(name in deck for name in names)
 
+
+
+CELLS = """* The cells of bench {bench}
+.subckt amp in out vss
+R1 in out {value}
+.ends amp
+.subckt stage in out vss
+Xa in mid vss amp
+Xb mid out vss amp
+.ends stage
+.subckt other in out vss
+R1 in out 1k
+.ends other
+"""
+
+
+def test_deck_runs_are_shared_only_while_what_they_call_is_unchanged(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_params.spice, "ROOT", tmp_path)
+    monkeypatch.setattr(model_params, "_deck", lambda name: f"* {name}\nXdut a b 0 stage\n")
+    runs = []
+
+    def fake_run(setting, name, body, figures=()):
+        runs.append(setting.run_dir.name)
+        (setting.run_dir / "table.txt").write_text(f"{len(runs)}\n")
+        return {"gain": float(len(runs))}
+
+    monkeypatch.setattr(model_params.spice, "run", fake_run)
+
+    def setting(bench, amp="1k", other="1k"):
+        run_dir = tmp_path / bench
+        run_dir.mkdir()
+        (run_dir / "header.spice").write_text("* tt\n.temp 27\n")
+        cells = CELLS.format(bench=bench, value=amp).replace("R1 in out 1k\n.ends other", f"R1 in out {other}\n.ends other")
+        (run_dir / "cells.spice").write_text(cells)
+        return model_params.spice.Setting("tt", run_dir, run_dir / "header.spice", run_dir / "cells.spice")
+
+    first = model_params.shared_run(setting("model"), "front_ac", ("gain",), ("table.txt",))
+    second = model_params.shared_run(setting("lane"), "front_ac", ("gain",), ("table.txt",))
+    unrelated = model_params.shared_run(setting("patched_other", other="2k"), "front_ac", ("gain",), ("table.txt",))
+    called = model_params.shared_run(setting("patched_amp", amp="2k"), "front_ac", ("gain",), ("table.txt",))
+    assert runs == ["model", "patched_amp"]
+    assert first[0] == second[0] == unrelated[0] == {"gain": 1.0}
+    assert called[0] == {"gain": 2.0}
+    assert (tmp_path / "lane" / "table.txt").read_text() == "1\n"
+    assert second[1]["table.txt"] == tmp_path / "lane" / "table.txt"
+
+
+def test_deck_key_takes_the_whole_netlist_for_an_unknown_call(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_params.spice, "ROOT", tmp_path)
+    keys = []
+    for other in ("1k", "2k"):
+        run_dir = tmp_path / other
+        run_dir.mkdir()
+        (run_dir / "header.spice").write_text(".temp 27\n")
+        (run_dir / "cells.spice").write_text(CELLS.format(bench="x", value="1k").replace(
+            "R1 in out 1k\n.ends other", f"R1 in out {other}\n.ends other"))
+        setting = model_params.spice.Setting("tt", run_dir, run_dir / "header.spice", run_dir / "cells.spice")
+        keys.append((model_params.deck_key(setting, "Xdut a b 0 stage\n"),
+                     model_params.deck_key(setting, "Xdut a b 0 missing_cell\n")))
+    assert keys[0][0] == keys[1][0]
+    assert keys[0][1] != keys[1][1]
+
+
+def test_deck_calls_are_read_outside_the_control_section():
+    deck = "Xdut a b 0 stage\n+ extra_pin\n.control\nx = 3\nxlabel\n.endc\n"
+    assert model_params._instanced(deck) == {"extra_pin"}
+    assert model_params._instanced("Xdut a b 0 stage\n.control\nx = 3\n.endc\n") == {"stage"}
+

@@ -22,6 +22,11 @@ Xbuf vbuf 0 ck0 ck90 ck180 ck270 ip in qp qn vbn clkin_buf
 * data and edge interpolators at codes 8 and 24, half the DAC on each side
 Xdata vdd 0 ip in qp qn dp dn vbn 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 interp
 Xedge vdd 0 ip in qp qn ep en vbn 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 interp
+* routing to both interpolators, as in the lane
+Cwip ip 0 40f
+Cwin in 0 40f
+Cwqp qp 0 40f
+Cwqn qn 0 40f
 
 * 100 MHz copy
 * The 1 GHz output never settles within a half period, so the edge time
@@ -39,6 +44,10 @@ Xslow vslow 0 sck0 sck90 sck180 sck270 sip sin sqp sqn vbn clkin_buf
 
 Xsdata vdd 0 sip sin sqp sqn sdp sdn vbn 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 interp
 Xsedge vdd 0 sip sin sqp sqn sep sen vbn 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 interp
+Cwsip sip 0 40f
+Cwsin sin 0 40f
+Cwsqp sqp 0 40f
+Cwsqn sqn 0 40f
 
 .control
 set num_threads=1

@@ -22,6 +22,15 @@ Xdata vdd 0 ip in qp qn dp dn vbn dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 
 Xedge vdd 0 ip in qp qn ep en vbn et15 et14 et13 et12 et11 et10 et9 et8 et7 et6 et5 et4 et3 et2 et1 et0 esi esq interp
 Xdconv vdd 0 dp dn ck ckb vbn cml2cmos
 Xeconv vdd 0 ep en cke ckeb vbn cml2cmos
+* routing between the blocks, as in the lane
+Cwip ip 0 40f
+Cwin in 0 40f
+Cwqp qp 0 40f
+Cwqn qn 0 40f
+Cwdp dp 0 10f
+Cwdn dn 0 10f
+Cwep ep 0 10f
+Cwen en 0 10f
 
 * clock pin stand-ins
 .subckt pin in vdd vss wn=1 wp=2

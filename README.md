@@ -2,16 +2,18 @@
 
 Fukari is a 2 Gb/s NRZ receiver lane in SKY130 at 1.8 V for accelerator-to-accelerator links over a board trace or a short cable. The line is terminated on chip, equalised by two CML CTLE stages and sampled at half rate by four StrongARM samplers, two for data and two for edges. Two current-mode phase interpolators place the data and edge clocks 90 degrees apart. A bang-bang CDR with Alexander phase detection closes the loop in SystemVerilog (`rtl/`), and an IBIS-AMI GetWave model (`model/`) carries the same loop bit by bit for channel simulation.
 
-Every block of the data path is a hand-written SPICE subcircuit in `spice/`. The logic calibrates the samplers and locks the loop on the model, whose parameters come from the block decks at the same corner, and the transistor lane then carries PRBS7 from the bench transmitter through pads and a 30 cm FR-4 channel at the codes and trims that the logic found. The drawn clocking blocks and the logic's flow are still open (see `signoff/pending`).
+Every block of the data path is a hand-written SPICE subcircuit in `spice/`. The logic calibrates the samplers and locks the loop on the model, whose parameters come from the block decks at the same corner, and the transistor lane then carries PRBS7 from the bench transmitter through pads and a 30 cm FR-4 channel at the codes and trims that the logic found. The clock receivers, the interpolator and the CML-to-CMOS buffers are drawn (`layout/`), and every bench simulates their netlists as Magic extracts them. The logic's flow is still open (see `signoff/pending`).
 
 ```
  rxp,rxn -- rx_term --- ctle_stage --- ctle_stage --+-- sampler D0 (ckd rise)  -- demux --+ data[7:0]
   (pad, ESD, 2x50 ohm   (peaking about 6 dB each)   +-- sampler D1 (ckd fall)  -- demux --+
    to VTERM, cal_en)                                +-- sampler E0 (cke rise)  -- demux --+ edge[7:0]
                                                     +-- sampler E1 (cke fall)  -- demux --+
- ck0,ck90,ck180,ck270 -- clkin_buf --+-- interp (code c)      -- cml2cmos -- ckd, ckdb -- clkdiv -- ck250
-                                     +-- interp (code c + 16) -- cml2cmos -- cke, ckeb
+ ck0,ck90,ck180,ck270 -- clkin_buf* --+-- interp* (code c)      -- cml2cmos* -- ckd, ckdb -- clkdiv -- ck250
+                                      +-- interp* (code c + 16) -- cml2cmos* -- cke, ckeb
  iref -- bias -- vbn to every tail
+
+ * drawn in layout/, simulated as extracted
 
  ck250, data[7:0], edge[7:0] -- rx_digital (rtl/) -- steering, trims, cal_en back to the lane; 16-bit words, lock, registers on clk_cfg
 ```
@@ -80,6 +82,8 @@ Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png` and `doc/
 | `make interp` | the interpolator bench alone |
 | `make offset-corners` | the 20 mismatch samples of the offset bench at ss_cold and ff_cold, outside CI |
 | `make crossed` | every block deck at the crossed corners of `benches/crossed.toml`, outside CI |
+| `make layout` | the GDS of the drawn blocks in `build/gds/`, each from its own Magic script in `layout/` |
+| `make plots-layout` | the pictures of the drawn blocks in `doc/img/layout_*.png` from that GDS |
 | `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` (on the project's own corner header) |
 | `python3 scripts/sim.py DECK CORNER` | one block deck through `signoff sim` |
 
@@ -121,6 +125,7 @@ A sampler trim of magnitude m with sign 0 raises the sampler's threshold by abou
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf block a file, and `rx_lane.spice`, which joins them |
+| `layout/` | the Magic script that draws each drawn block with the PDK's device generators |
 | `rtl/` | the logic, one SystemVerilog module a file, with `rx_digital` on top |
 | `model/` | the GetWave library in C++, its `.ami` and `.ibs` files |
 | `benches/` | the model and lane benches (`lane.py`), the logic bench (`logic.py` and `logic/`), the interpolator post-processing, the block decks in `decks/` and the crossed corners (`crossed.toml`) |

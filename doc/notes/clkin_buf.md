@@ -18,7 +18,7 @@ The two loads of a receiver share a small resistor to vdd. It carries the whole 
 | qp, qn | output | Q clock, high when ck90 is above ck270 |
 | vbn | input | NMOS mirror gate from the bias block |
 
-Every output drives two input pairs in each interpolator, plus the route to them. The route is held in the block as a 40 fF wire estimate on each output.
+Every output drives two input pairs in each interpolator, plus the route to them. The route is not part of the block. The lane netlist and the testbench carry it as a 40 fF wire estimate on each output.
 
 ## Devices
 
@@ -75,3 +75,63 @@ Note that tau_ps is the time constant of a settled step. The running 1 GHz edge 
 **Swing below range at ss_hot.** With 650 ohm loads the 1 GHz swing at ss_hot was 496 mV peak-to-peak, just under the interpolator's +-250 mV linear range. The slow corner's longer time constant keeps the output further from its settled value. The loads were raised to 692 ohm and the edge caps reduced to keep tau, and the common resistor was lowered to hold the common mode.
 
 **ngspice aborts with a 2 ps step limit.** A `tran` step limit of 2 ps stops ngspice 45 at 15.6 ns with timestep too small in this deck. The deck uses a 4 ps limit.
+
+## Layout
+
+The layout is drawn by `layout/clkin_buf.tcl`, which places the PDK's Magic device generators and paints the wiring. From the project root it runs as
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/clkin_buf.tcl
+```
+
+and writes `build/gds/clkin_buf.gds` in about 1.5 s.
+
+The I receiver is on the left and the Q receiver is its mirror image on the right, so that both see the same wiring and the same delay. Each half is one column in signal order from the vss rail at the bottom to the vdd rail at the top: tail, input pair, the two load resistors side by side, then the common resistor. The clock inputs and `vbn` enter at the bottom edge, and the outputs leave at the top edge, as below for the I half (Q mirrors it).
+
+| Edge | Ports, from the outside towards the centre line |
+|---|---|
+| bottom | ck180, ck0, vbn (on the centre line), vss rail |
+| top | ip, in, vdd rail |
+
+Both devices of a pair share one four-finger row inside one guard ring. The device that drives `in` (`qn`) takes the two fingers nearer the centre line and the other device the two outer fingers, with the tail on the middle and end columns. Each drain is then one inner column, so both outputs see the same junction area. At L 0.15 the generator gives adjacent fingers their gate contacts on opposite sides, so each gate is a loop of metal1 stubs above and below the row, closed by a metal2 rail on its own side of the pair. The tail has gate contacts on both sides of every finger, and both rows are tied on the centre side, where one metal1 bar joins the two tails to `vbn`.
+
+Every device sits inside its generator's guard ring. The rings are strapped on metal1 to a vss spine that runs up the outer side of each half, and the inner load ring reaches its neighbour through a short li bridge. The tail ring also lands on the bottom rail. Metal1 carries the device wiring, rails and spine, and metal2 the inputs, drains, outputs, tail straps and `vbn`. Metal3 takes each output out to its cap, and metal4 joins each top plate to the bottom plate of the other cap.
+
+The two edge caps of a receiver sit outboard, stacked one above the other and facing opposite ways. The inner output is the top plate of the upper cap and the bottom plate of the lower one, and the outer output the reverse, so each output sees one top plate, one bottom plate and one equal metal4 jumper. The jumpers leave the top plates through their capm margin rather than along a side, so the plate area stays as drawn.
+
+The figures below come from the signoff DRC, LVS and pex checks of this layout.
+
+| Figure | Value |
+|---|---|
+| size | 47.2 um x 35.5 um |
+| area | 1676 um2 |
+| extracted wiring capacitance, whole cell | 114.1 fF |
+| between the outputs of a receiver (`in` to `ip`) | 7.1 fF |
+| from each output to vss | 4.2 to 4.3 fF |
+
+Signoff finds no DRC error in KLayout or in Magic, and LVS matches 16 devices and 11 ports. Magic extracts with capacitance only. Of the 7.1 fF between the outputs, 5.7 fF is the fringe of the two MIM top plates to their own bottom plates, which the extraction adds on top of the device values. The I and Q halves extract to the same values within 0.01 fF.
+
+### Schematic against extracted
+
+Bench `clkin_buf_tb` at tt through `signoff sim`, once on the schematic and once on the extracted netlist of this layout. The bias and interpolator blocks are schematics in both runs, and no other corner was run on the extracted netlist.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| tau_ps | 217.3 | 231.5 |
+| swing_mv | 526 | 509 |
+| out_cm_v | 1.532 | 1.532 |
+| iq_skew_ps | 0.07 | 0.06 |
+| duty_error_ps | 0.05 | 0.10 |
+| supply_ma | 0.985 | 0.987 |
+
+The extracted time constant is 6.5 % longer and the swing 3 % smaller. Each output carries about 22 fF more than in the schematic: the 7.1 fF across the outputs counts twice, and about 8 fF goes to vss, the tail node, the common node and vdd. I and Q stay matched, and the skew and duty error remain a fraction of a picosecond.
+
+### Problems met while drawing
+
+**Devices off their places.** The first run failed LVS with vdd shorted to vss, vbn and several signal ports through the substrate net. The generator puts the cell's lower-left corner at the box, not its centre, so every device landed half its size away from the floorplan and the wiring met the wrong terminals. The script now moves each instance after it is generated so that its centre lies on the floorplan point.
+
+**Caps too close.** The two caps of a receiver were first stacked 0.35 um apart, which broke capm.2a (0.84 um between capm), capm.2b (1.2 um between bottom plates) and capm.11 (1.34 um from capm to another net's metal3). They now have 1.45 um between their bottom plates.
+
+**Tail ring contacts.** The bottom rail ended flush with the row of contacts on the tail's guard ring (met1.4), and after it was raised, the ring's own metal1 strap came within 0.05 um of it (met1.2). The rail now covers the contact row with margin, and the strap is joined into the rail.
+
+**Top plate straps.** The first cap wiring ran full-height metal4 straps along the sides of the caps. They passed LVS, but they covered about 0.9 um2 more capm on each cap, roughly 1.8 fF at 2 fF/um2, which neither LVS nor the extraction reports because the device value comes from the capm size. The straps were replaced by the short jumpers described above.

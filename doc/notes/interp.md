@@ -84,6 +84,65 @@ Schematic, `benches/decks/interp.sp` with the interp, clkin_buf, cml2cmos and bi
 | ss_cold | 0 | 2.98 | 0.37 | 5.34 | 80 s |
 | ss_hot | 0 | 5.21 | 0.44 | 3.33 | 80 s |
 
+## Layout
+
+`layout/interp.tcl` draws the cell with the PDK's Magic device generators and writes `build/gds/interp.gds`. It runs from the project root with the sky130A magicrc and takes about 7 s. The floorplan follows the signal upwards: the current DAC along the bottom, the sign switches above its centre, the four pairs standing directly on the sign switches, and the loads on top. The cell is 63.8 x 54.3 um (3466 um2).
+
+**DAC array.** The 16 unit cells sit in one row at a 3.16 um pitch, with a dummy column at each end. A dummy has a tail and both steering switches with every terminal on vss, so LVS drops it. Each column holds its tail (two fingers of 3.75 um), the I and Q switches side by side above it, and the local inverter above the I switch. The unit inverters share one n-well along the row.
+
+Since the thermometer code fills from t0 upwards, the order along the row decides how a gradient in the tail currents turns into phase error. The slots, left to right, carry these bits:
+
+| slot | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| bit | t8 | t6 | t10 | t4 | t12 | t2 | t14 | t0 | t15 | t1 | t13 | t3 | t11 | t5 | t9 | t7 |
+
+t0 and t15 sit on either side of the centre line. t1 to t7 step outwards on alternate sides over every other slot, and t8 to t14 come back inwards on the slots left between them. With k bits set, the Q cells (t0 to t(k-1)) and the I cells (the rest) both have their centroid within half a pitch of the centre, for every k. Under a linear gradient, the current moved from one side to the other is proportional to the summed offset of the Q cells from the centre, which stays within 4 pitches (at k = 8). A plain centre-out order keeps the Q side as close, but its last I cell (k = 15) sits at the row end, 7.5 pitches out, and a left-to-right order reaches 32 pitches.
+
+**Wiring.** Metal1 stays on the devices and the short joins inside a column. Metal2 runs along the row: vbn under the tail gates over the full length of the array, vss on the tail sources, side_i, vss and side_q across the switches, and vdd along the top of the inverters. Metal3 carries the vertical runs. Each steering bit goes down to the lower edge, where its port label sits, and side_i and side_q rise to the sign switches. The supply spines at both sides are metal3 as well, and the vss and vdd tracks end on them.
+
+**Pairs and loads.** The eight pair transistors (one 9 um finger each) stand in one row as +I, -I, -Q, +Q, so +I and +Q, and -I and -Q, take mirrored places about the centre line. Each sign switch is two 10 um transistors, drawn in a row directly below on the same 1.58 um column pitch, so each pair's common source drops straight down on metal1 into its sign switch. outp and outn are two metal2 tracks across the whole pair row, which every pair reaches within a few ohms, and each rises on metal3 to its load resistor 1.99 um from the centre line. The outn riser starts 0.8 um lower, so the outp track is 0.8 um longer and both outputs carry the same length of wire. The load resistors abut at the centre line and the MIM caps sit outside them, mirrored, with their bottom plates running on metal3 to the vss spines.
+
+**Taps.** Every device keeps its generator guard ring. The rings abut where the devices do (the switch row, the pair and sign rows, and each inverter's p ring on its I switch) and are tied to vss metal in every column, by a ring via beside each I switch and by li straps from the tail sources. The sign row's end rings carry the tie for the pair row above. Each pfet's n ring is joined to its source and to the vdd track.
+
+Device sizes are those of the schematic. The tail fingers and the split sign switches are parallel devices, which LVS merges, and the extracted netlist keeps the eight dummy transistors with all terminals on vss.
+
+### Extracted figures
+
+A signoff run of drc, lvs and pex on the interp cell alone (a trial configuration) finds zero DRC errors in KLayout and in Magic and an LVS match (100 devices, 27 ports), and pex extracts 316.8 fF of wiring capacitance, C only. Most of it sits on the supplies. The signal nets get
+
+| net | wiring capacitance (fF) |
+|---|---|
+| outp, outn | 26.6, 27.1 |
+| side_i, side_q | 41.0, 41.1 |
+| vbn | 26.2 |
+| spi, smi, spq, smq | 10.5, 10.6, 10.5, 10.6 |
+| each unit's tail node | 3.3 |
+
+The outn figure is 0.5 fF higher, most likely from its two end drains next to the guard ring of the pair row.
+
+`benches/decks/interp.sp` at tt only, run once with the schematic of interp and once with `build/extracted/interp.spice` in its place. clkin_buf, cml2cmos and bias are schematic in both runs. The other corners were not run on the extracted netlist.
+
+| figure | schematic | extracted |
+|---|---|---|
+| nonmonotonic_steps | 0 | 0 |
+| inl_deg | 3.79 | 3.56 |
+| spacing_error_deg | 0.28 | 0.28 |
+| duty_error_ps | 1.66 | 2.00 |
+| ck rise against the schematic | | 11.3 to 13.5 ps later |
+| run time | 7 min | 10 min |
+
+The wiring delays every code by about the same 12.5 ps, which the least-squares offset in inl_deg removes, and the spacing between data and edge clocks does not move.
+
+### Problems met while drawing
+
+**Via enclosures.** The first pass painted each via as Magic's smallest contact (0.26 um for via1, 0.28 um for via2). That leaves too little metal around the cuts (via.5a, m2.5, via2.5 and m3.4), and both KLayout and Magic flagged most of the vias. The via procedure now paints each metal longer along its own wire by the missing amount, and the metal3 risers went from 0.3 to 0.4 um to enclose via2.
+
+**MIM cap spacing.** The via3 that brings a cap's top plate down to metal3 sat 0.5 um from the bottom plate, where capm.11 (Magic) asks for 1.34 um and capm.2b (KLayout) for 1.2 um. The caps moved 1 um outwards, which leaves 1.49 um.
+
+**via2 pairs.** Two via2 cuts side by side on the side_i and side_q risers were 0.1 um apart, against 0.2 um (via2.2). Each junction now has one cut.
+
+**Output imbalance.** With ring vias on the outer guard rings of the pair row, the ring metal ran 0.34 um from the outn drains at both row ends, and outn had 1.2 fF more wiring capacitance than outp. The pair row now relies on the tie of the sign row below, through the shared ring, which brought the difference to 0.5 fF.
+
 ## Problems met
 
 **Output pole too fast.** The first cut had 9 x 9 um MIM caps, and an AC run of the output node gave an 87 ps pole at tt and 65 ps at ff_cold. The caps went to 11 x 11 um, which gives 122 ps at tt with cml2cmos as the load.

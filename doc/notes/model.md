@@ -163,7 +163,7 @@ AMI_Init applies the linear front end to every row of the impulse matrix. AMI_Ge
 
 ## Results
 
-Model figures from the `model` bench of the sign-off run that `.ci/run` made at commit 9f6afa9, with the parameters from the schematic block decks at each corner (the coarse phase table, see below) and the logic's vote register counted (`extra_latency` 1).
+Model figures from the `model` bench of the sign-off run that `.ci/run` made at commit 9f6afa9, with the parameters from the schematic block decks at each corner (a coarse phase table, see below) and the logic's vote register counted (`extra_latency` 1).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -177,7 +177,7 @@ Model figures from the `model` bench of the sign-off run that `.ci/run` made at 
 | lock_word_clocks (rx_digital on the model, worst of 16 cases) | 278 | 278 | 278 | 278 |
 | params_distance | 0.0016 | | | |
 
-The `model` bench builds its phase table with 4.5 ns a code and two cycles averaged (`coarse_interp` in `fukari/model_params.py`), about half the time of the interpolator bench's deck. At ss_cold that moves the fall times by a few ps (duty error 7.4 against 5.1 ps, spacing error 0.97 against 0.34 degrees in a `signoff sim` run of the coarse deck), Between the sign-off runs at commits 286cec8 (full table) and 9f6afa9 (coarse table) the jitter tolerance moved by at most 0.05 UIpp, the peaking by up to 0.24 dB, and the lock time not at all. The `lane` bench, whose timing margins are compared with the transistors', takes the full table.
+The `model`, `lane` and `interp` benches of `signoff/fukari.toml` run the same block decks at a corner, so each deck runs once (`shared_run` in `fukari/model_params.py`). The first bench to need a deck runs it and keeps its figures and output files in `build/block_runs/`, under a hash of the corner's models, the deck with its includes and the cells that the deck calls. The others wait for it and read them, and say so on stderr. A fault that patches the sampler therefore reruns only the sampler decks. The `model` bench used to build a coarse phase table of its own (4.5 ns a code, two cycles), and since the interpolator deck now runs once for all three benches, every bench takes the full table.
 
 The lock time is the same at every corner because the flag rises at the end of a 256-update window, and every case passes its second window.
 
