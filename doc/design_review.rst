@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - Quarter-period clock edges shrink at ff_cold, so mixing I and Q 250 ps apart gives 14 to 26 degrees of INL and steps of 3 to 4 codes.
      - medium
      - ``clkin_buf`` slows its edges to a time constant of at least 150 ps at ff_cold, the interpolator load pole is about 120 ps, I and Q stay in the pairs' linear range, and ``cml2cmos`` switches from half the nominal swing.
-     - Built: interp_monotonic and interp_inl rows at every corner (schematic until the layout is drawn).
+     - Built: interp_monotonic and interp_inl rows at every corner on the extracted clocking blocks, in both configurations. At ff_cold the extracted INL is 2.7 degrees with no backward step (sign-off run at commit 68e8bdb).
    * - R5
      - A pattern that starts at the operating point charges the 100 nF coupling caps to the first bit, and with a 10 us time constant every bit reads wrong.
      - high

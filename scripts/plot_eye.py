@@ -35,7 +35,7 @@ for segment_time, segment in zip(np.split(phase, breaks), np.split(trace, breaks
 axes.axvline(lane.UI * 1e12, color="gray", linestyle=":", linewidth=1)
 axes.set_xlabel("time (ps)")
 axes.set_ylabel("differential voltage at the sampler inputs (mV)")
-axes.set_title(f"Eye at {run_dir.name}, schematic, lane bench: {width:.2f} UI, {height * 1e3:.0f} mV")
+axes.set_title(f"Eye at {run_dir.name}, lane bench, clocking extracted: {width:.2f} UI, {height * 1e3:.0f} mV")
 axes.set_xlim(0, 2 * lane.UI * 1e12)
 axes.grid(alpha=0.3)
 figure.tight_layout()

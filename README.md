@@ -35,40 +35,56 @@ A frequency offset of 300 ppm drifts the phase by 0.077 code an update, and 0.5 
 
 ## Results
 
-Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clone, ngspice 45, every leaf block as a schematic netlist with junction areas and estimated wire loads) at commit 9f6afa9. "Schematic" figures are transistor simulations. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner (the `model` bench takes a coarse interpolator phase table, the `lane` bench the full one). The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering.
+Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clone, ngspice 45) at commit 68e8bdb. "Extracted" figures are transistor simulations with clkin_buf, interp and cml2cmos as Magic extracts them from their layouts (capacitance only) and every other block as its schematic netlist with junction areas and estimated wire loads. "Schematic" figures have no drawn block in them. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner, which the `model`, `lane` and `interp` benches share. The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering. The same figures before the layout, all schematic, are in the block notes and the lane note (sign-off run at commit 9f6afa9).
 
 | Figure | Kind | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors (bits compared) | schematic | 0 (262) | 0 (260) | 0 (262) | 0 (262) | 0, at least 254 bits |
-| Data code found by the logic | model | 59 | 51 | 50 | 2 | |
+| PRBS7 bit errors (bits compared) | extracted | 0 (262) | 0 (258) | 0 (255) | 0 (262) | 0, at least 254 bits |
+| Data code found by the logic | model | 55 | 49 | 13 | 63 | |
 | Trims found by calibration (D0, D1, E0, E1, signed) | model | -1, 1, -1, -1 | -1, 1, 1, -1 | -1, 1, 1, -1 | -1, -1, -1, -1 | |
-| Eye width at the sampler inputs (UI) | schematic | 0.86 | 0.80 | 0.81 | 0.90 | at least 0.40 at the slow corners |
-| Eye height at the sampler inputs (mV) | schematic | 470 | 591 | 557 | 352 | at least 80 at the slow corners |
-| Receiver energy, clock path included (pJ/bit) | schematic | 10.6 | 9.8 | 9.7 | 11.4 | at most 22 at tt |
-| Mean differential input at the pads (mV) | schematic | 2.6 | 2.9 | 2.8 | 2.3 | at most 5 |
-| Alexander votes at the found code, early and late | schematic | 95, 38 | 68, 63 | 71, 62 | 106, 27 | |
-| ck250 to word change (ps) | schematic | 266 to 287 | 361 to 384 | 365 to 376 | 203 to 217 | |
-| AMI eye height against the transistors (%) | model, schematic | 2.4 | 0.6 | 2.8 | 3.2 | at most 20 |
-| AMI eye width against the transistors (%) | model, schematic | 0.4 | 0.1 | 1.7 | 0.4 | at most 20 |
-| Timing-margin difference, model against transistors (UI) | model, schematic | 0.028 | 0.029 | 0.040 | 0.029 | at most 0.05 |
-| Jitter tolerance at 1 MHz, 0.01 UI rms RJ, BER estimate 1e-12 (UIpp) | model | 1.82 | 1.69 | 1.70 | 1.80 | at least 0.5 (stretch 1.0) |
+| Eye width at the sampler inputs (UI) | extracted | 0.86 | 0.80 | 0.81 | 0.90 | at least 0.40 at the slow corners |
+| Eye height at the sampler inputs (mV) | extracted | 470 | 590 | 557 | 352 | at least 80 at the slow corners |
+| Receiver energy, clock path included (pJ/bit) | extracted | 10.7 | 9.8 | 9.5 | 11.4 | at most 22 at tt |
+| Mean differential input at the pads (mV) | extracted | 2.6 | 2.9 | 2.8 | 2.3 | at most 5 |
+| Alexander votes at the found code, early and late | extracted | 98, 35 | 64, 65 | 89, 39 | 99, 34 | |
+| ck250 to word change (ps) | extracted | 266 to 286 | 359 to 383 | 364 to 376 | 203 to 218 | |
+| AMI eye height against the transistors (%) | model, extracted | 2.4 | 0.8 | 2.7 | 3.3 | at most 20 |
+| AMI eye width against the transistors (%) | model, extracted | 0.4 | 0.1 | 1.7 | 0.3 | at most 20 |
+| Timing-margin difference, model against transistors (UI) | model, extracted | 0.026 | 0.033 | 0.045 | 0.030 | at most 0.05 |
+| Jitter tolerance at 1 MHz, 0.01 UI rms RJ, BER estimate 1e-12 (UIpp) | model | 1.83 | 1.67 | 1.72 | 1.84 | at least 0.5 (stretch 1.0) |
 | Lock from +-300 ppm, worst of 16 cases (word clocks) | model, RTL | 278 | 278 | 278 | 278 | at most 4,000 |
-| Jitter-transfer peaking (dB) | model | 3.4 | 3.1 | 0.7 | 2.0 | stretch at most 0.1, not met |
-| Dither when locked (UIpp) | model | 0.22 | 0.20 | 0.15 | 0.13 | |
+| Jitter-transfer peaking (dB) | model | 3.6 | 3.1 | 1.0 | 2.2 | stretch at most 0.1, not met |
+| Dither when locked (UIpp) | model | 0.22 | 0.20 | 0.18 | 0.16 | |
 | Latency from the earliest sample of a word (updates) | model | 3.51 | 3.53 | 3.53 | 3.50 | |
-| Interpolator INL (degrees) | schematic | 3.8 | 5.4 | 3.6 | 3.5 | at most 15 |
-| Interpolator non-monotonic steps | schematic | 0 | 0 | 0 | 0 | 0 |
-| Edge to data clock spacing error (degrees) | schematic | 0.44 | 0.55 | 0.34 | 0.22 | at most 11 |
-| Sampling clock duty-cycle error (ps) | schematic | 2.5 | 3.4 | 5.1 | 1.9 | at most 8 |
+| Interpolator INL (degrees) | extracted | 3.7 | 5.1 | 3.2 | 2.7 | at most 15 |
+| Interpolator non-monotonic steps | extracted | 0 | 0 | 0 | 0 | 0 |
+| Edge to data clock spacing error (degrees) | extracted | 0.34 | 0.46 | 0.91 | 0.27 | at most 11 |
+| Sampling clock duty-cycle error (ps) | extracted | 2.8 | 3.8 | 4.7 | 1.7 | at most 8 |
 | Sampler trim, largest step (mV) | schematic | 0.95 | 0.96 | 0.71 | 0.93 | at most 2 |
 | Sampler trim, reach (mV) | schematic | 106 | 111 | 77 | 101 | at least 60 |
 | Sampler offset after trim, 20 mismatch samples (mV) | schematic | 0.09 to 0.94 | | | | at most 15 |
+
+The interpolator rows are judged twice, in `signoff/fukari.toml` and in `signoff/clocking.toml`, on the same extracted netlists and the same run of the deck.
 
 The logic bench (cocotb on Icarus around the model with the committed typical parameters) ran 26 cases with no failure, and the reset test found no unknown output bit. A transient run shows no low error rate: ngspice's devices are silent in transient, and the PRBS figure is the count of bits simulated, not a rate. A rate from the model is an estimate under 0.01 UI rms random jitter, 2 mV rms sampler noise and offsets of +6 and -6 mV on the data samplers. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed.
 
 The jitter-transfer peaking misses its stretch row. The bang-bang loop with 3.5 updates of latency peaks near 12 MHz, and the peaking grows as the small-signal SJ falls below the loop's own dither (model note). The same 20 offset samples at ss_cold and ff_cold (`make offset-corners`) give at most 0.72 and 1.53 mV (sampler note).
 
-Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png` and `doc/img/eye_ss_cold.png` (transistor eyes at the sampler inputs from the `lane` bench of the sign-off run above, schematic, `scripts/plot_eye.py`), `doc/img/training_tt.png` (data code against word clocks from +300 ppm, rx_digital on the model with the typical parameters, `scripts/plot_training.py`) and `doc/img/bathtub_tt.png` (the model's BER estimate against the data clock phase at tt, estimates below 1e-40 drawn at 1e-40, `scripts/plot_bathtub.py`).
+Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png` and `doc/img/eye_ss_cold.png` (transistor eyes at the sampler inputs from the `lane` bench of the sign-off run above, extracted, `scripts/plot_eye.py`), `doc/img/training_tt.png` (data code against word clocks from +300 ppm, rx_digital on the model with the typical parameters of the extracted blocks, `scripts/plot_training.py`) and `doc/img/bathtub_tt.png` (the model's BER estimate against the data clock phase at tt, estimates below 1e-40 drawn at 1e-40, `scripts/plot_bathtub.py`).
+
+## Drawn blocks
+
+The clock receivers, the interpolator (one cell for both instances) and the CML-to-CMOS buffers are drawn, each by its own Magic script in `layout/` that places the PDK's device generators and paints the wiring. `make layout` writes their GDS into `build/gds/` in about 10 seconds, and no GDS is committed. `signoff/clocking.toml` checks them with the PDK's KLayout deck and Magic's full rules, extracts them with Magic (capacitance only) and compares them with their schematics in netgen. `signoff/fukari.toml` gives the same cells their layouts, so the lane, model and interpolator benches simulate the extracted netlists, and the schematics no longer carry estimated wire loads. The wires between blocks stay as capacitors in `spice/rx_lane.spice` and in the benches.
+
+| Cell | Size (um) | Area (um2) | Extracted wiring (fF) | DRC errors | LVS |
+|---|---|---|---|---|---|
+| clkin_buf | 47.2 x 35.5 | 1,676 | 114.1 | 0 | match, 16 devices |
+| interp | 63.8 x 54.3 | 3,466 | 316.8 | 0 | match, 100 devices |
+| cml2cmos | 64.0 x 94.1 | 6,022 | 359.4 | 0 | match, 55 devices |
+
+The interpolator's 16 unit cells sit in one row in the order t8 t6 t10 t4 t12 t2 t14 t0 t15 t1 t13 t3 t11 t5 t9 t7, so that for every code both the I and the Q cells have their centroid within half a pitch of the row's centre, with a shorted dummy column at each end. Its four pairs stand in one row on their sign switches, with equal wiring to the loads. The I and Q receivers mirror each other, and so do the ck and ckb chains of cml2cmos. Each block note gives its floorplan and the failures met while drawing. The drawn wiring made the first cut of cml2cmos ring at ss_cold, and its first stage is now twice as wide (cml2cmos note).
+
+The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the via2 on each interpolator unit's steering bit, and LVS finds every t input open. Pictures of the three cells are `doc/img/layout_clkin_buf.png`, `layout_interp.png` and `layout_cml2cmos.png` (`scripts/plot_layout.py`, from the GDS of `make layout`).
 
 ## Using it
 
@@ -87,7 +103,7 @@ Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png` and `doc/
 | `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` (on the project's own corner header) |
 | `python3 scripts/sim.py DECK CORNER` | one block deck through `signoff sim` |
 
-`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. `.ci/run` took 43 minutes on 8 cores at commit 9f6afa9, and 230 CPU minutes, most of it the four transistor lanes, the model bench and its planted fault, each of which rebuilds the model's parameters from the block decks.
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. `.ci/run` took 47.5 minutes on 8 cores at commit 68e8bdb, and 224 CPU minutes, which is over the 200 CPU minutes that CI is allowed. Most of it goes to the four transistor lane decks (about 14 CPU minutes each), the interpolator deck on the extracted blocks (about 12 a corner, twice the schematic's) and the other block decks (about 7 a corner), each of which runs once a corner for the `model`, `lane` and `interp` benches of both configurations. The trim bench and its planted fault take about 36.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` and `signoff/clocking.toml` at the typical, slow and fast corners of the locked limits files and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45, the sky130A PDK under `PDK_ROOT`, g++, Icarus Verilog 13 and Yosys with `read_slang`. cocotb and pyibis-ami come from PyPI through `requirements.txt`.
 

@@ -113,7 +113,7 @@ Signoff finds no DRC error in KLayout or in Magic, and LVS matches 16 devices an
 
 ### Schematic against extracted
 
-Bench `clkin_buf_tb` at tt through `signoff sim`, once on the schematic and once on the extracted netlist of this layout. The bias and interpolator blocks are schematics in both runs, and no other corner was run on the extracted netlist.
+Bench `clkin_buf_tb` at tt through `signoff sim`, once on the schematic and once on the extracted netlist of this layout. The bias and interpolator blocks are schematics in both runs, and no other corner of this bench was run on the extracted netlist. The interpolator bench runs on the extracted clkin_buf at every corner in sign-off (interp note).
 
 | Figure | Schematic | Extracted |
 |---|---|---|

@@ -108,7 +108,7 @@ Device sizes are those of the schematic. The tail fingers and the split sign swi
 
 ### Extracted figures
 
-A signoff run of drc, lvs and pex on the interp cell alone (a trial configuration) finds zero DRC errors in KLayout and in Magic and an LVS match (100 devices, 27 ports), and pex extracts 316.8 fF of wiring capacitance, C only. Most of it sits on the supplies. The signal nets get
+In `signoff/clocking.toml` the cell has zero DRC errors in KLayout and in Magic and matches its schematic in netgen (100 devices, 27 ports), and Magic extracts 316.8 fF of wiring capacitance, capacitance only. Most of it sits on the supplies. The signal nets get
 
 | net | wiring capacitance (fF) |
 |---|---|
@@ -120,18 +120,16 @@ A signoff run of drc, lvs and pex on the interp cell alone (a trial configuratio
 
 The outn figure is 0.5 fF higher, most likely from its two end drains next to the guard ring of the pair row.
 
-`benches/decks/interp.sp` at tt only, run once with the schematic of interp and once with `build/extracted/interp.spice` in its place. clkin_buf, cml2cmos and bias are schematic in both runs. The other corners were not run on the extracted netlist.
+The interpolator bench with every clocking block extracted, against the schematic with estimated wire loads. Schematic figures are from the sign-off run at commit 9f6afa9 (before the layout), extracted ones from the sign-off run of `.ci/run` at commit 68e8bdb.
 
-| figure | schematic | extracted |
-|---|---|---|
-| nonmonotonic_steps | 0 | 0 |
-| inl_deg | 3.79 | 3.56 |
-| spacing_error_deg | 0.28 | 0.28 |
-| duty_error_ps | 1.66 | 2.00 |
-| ck rise against the schematic | | 11.3 to 13.5 ps later |
-| run time | 7 min | 10 min |
+| corner | nonmonotonic_steps | inl_deg | spacing_error_deg | duty_error_ps |
+|---|---|---|---|---|
+| tt | 0, 0 | 3.8, 3.71 | 0.44, 0.34 | 2.5, 2.81 |
+| ss_hot | 0, 0 | 5.4, 5.08 | 0.55, 0.46 | 3.4, 3.76 |
+| ss_cold | 0, 0 | 3.6, 3.22 | 0.34, 0.91 | 5.1, 4.67 |
+| ff_cold | 0, 0 | 3.5, 2.72 | 0.22, 0.27 | 1.9, 1.70 |
 
-The wiring delays every code by about the same 12.5 ps, which the least-squares offset in inl_deg removes, and the spacing between data and edge clocks does not move.
+Each cell gives schematic, then extracted. A first comparison at tt with only the interpolator extracted showed the wiring delaying every code by about the same 12.5 ps, which the least-squares offset in inl_deg removes, and the spacing between data and edge clocks did not move. The extracted spacing error at ss_cold (0.91 degrees) is the largest change, and it comes with the larger first stage of cml2cmos (cml2cmos note). With the extracted netlists the bench deck takes about 12 CPU minutes a corner, against about 6 on the schematic.
 
 ### Problems met while drawing
 

@@ -2,7 +2,7 @@
 
 One script, `benches/lane.py`, serves the sign-off benches `model` and `lane`. Both start the same way at the corner:
 
-1. The block decks that the model needs run through sign-off's header and cells (`fukari/model_params.py`): the front end's ac response from the pads, the CTLE swing, the sampler's aperture, regeneration and short trim table, the termination's input capacitance, the divider's ck250 delay and the interpolator phase table.
+1. The block decks that the model needs run through sign-off's header and cells (`fukari/model_params.py`): the front end's ac response from the pads, the CTLE swing, the sampler's aperture, regeneration and short trim table, the termination's input capacitance, the divider's ck250 delay and the interpolator phase table. Each deck runs once for the `model`, `lane` and `interp` benches at a corner, and a bench that finds a run of the same deck on the same models and cells reads it (model note).
 2. They become the model's parameter file, `model.params` in the run folder.
 
 The `model` bench then runs the model's own loop for jitter tolerance, jitter transfer, dither, latency and psi (`fukari/model.py`), and the lock cases of `rx_digital` in Icarus on the model (`benches/logic/runner.py`), worst of +300 and -300 ppm at eight start phases. A lock case that never locks, or that makes errors after the flag, counts as the 8,256 word clocks after which the cases give up.
@@ -15,6 +15,19 @@ The `lane` bench goes on:
 6. The same pattern runs through the AMI model by pyibis-ami (`fukari/ami.py`). Its eye is compared with the transistors' eye at the sampler inputs, and its timing margins at the data sampling instants with the transistors' margins at theirs (the data clock's crossings plus the aperture). `margin_error_ui` is the largest of the four differences.
 
 The transistors' Alexander votes at the found code are printed beside it (`votes_early`, `votes_late`).
+
+## Drawn clocking blocks
+
+With clkin_buf, interp and cml2cmos extracted from their layouts the lane gives nearly the same figures as before the layout. Each cell gives the schematic figure (sign-off run at commit 9f6afa9, estimated wire loads), then the extracted one (sign-off run at commit 68e8bdb).
+
+| Corner | Errors (bits compared) | Eye width (UI) | Eye height (mV) | Energy (pJ/bit) | Data code |
+|---|---|---|---|---|---|
+| tt | 0 (262), 0 (262) | 0.86, 0.86 | 470, 470 | 10.6, 10.7 | 59, 55 |
+| ss_hot | 0 (260), 0 (258) | 0.80, 0.80 | 591, 590 | 9.8, 9.8 | 51, 49 |
+| ss_cold | 0 (262), 0 (255) | 0.81, 0.81 | 557, 557 | 9.7, 9.5 | 50, 13 |
+| ff_cold | 0 (262), 0 (262) | 0.90, 0.90 | 352, 352 | 11.4, 11.4 | 2, 63 |
+
+The longer clock path moves the code that the logic finds, and the loop takes the delay up. The largest move is at ss_cold, where the extracted cml2cmos takes about 400 ps from input to output (cml2cmos note). The eye at the sampler inputs does not depend on the clock path, and the energy moves by at most 0.2 pJ/bit.
 
 ## Run time
 

@@ -163,19 +163,21 @@ AMI_Init applies the linear front end to every row of the impulse matrix. AMI_Ge
 
 ## Results
 
-Model figures from the `model` bench of the sign-off run that `.ci/run` made at commit 9f6afa9, with the parameters from the schematic block decks at each corner (a coarse phase table, see below) and the logic's vote register counted (`extra_latency` 1).
+Model figures from the `model` bench of the sign-off run that `.ci/run` made at commit 68e8bdb, with the parameters from the block decks at each corner (clkin_buf, interp and cml2cmos extracted, the rest schematic) and the logic's vote register counted (`extra_latency` 1).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| jtol_1mhz_uipp (estimated BER 1e-12, 0.01 UI rms RJ, 2 mV noise, +-6 mV offsets) | 1.82 | 1.69 | 1.70 | 1.80 |
+| jtol_1mhz_uipp (estimated BER 1e-12, 0.01 UI rms RJ, 2 mV noise, +-6 mV offsets) | 1.83 | 1.67 | 1.72 | 1.84 |
 | jtol_bits (each trial) | 100,000 | 100,000 | 100,000 | 100,000 |
-| jtf_peaking_db (0.1 UIpp) | 3.42 | 3.12 | 0.74 | 1.96 |
-| dither_uipp | 0.221 | 0.204 | 0.145 | 0.129 |
+| jtf_peaking_db (0.1 UIpp) | 3.56 | 3.08 | 0.99 | 2.24 |
+| dither_uipp | 0.222 | 0.204 | 0.178 | 0.164 |
 | latency_updates | 3.51 | 3.53 | 3.53 | 3.50 |
 | psi | 256 | 256 | 256 | 256 |
 | vote_run_high, vote_run_low | 9, 9 | 8, 7 | 7, 6 | 9, 10 |
 | lock_word_clocks (rx_digital on the model, worst of 16 cases) | 278 | 278 | 278 | 278 |
-| params_distance | 0.0016 | | | |
+| params_distance | 0 | | | |
+
+Against the schematic run at commit 9f6afa9 (coarse phase table), the jitter tolerance moved by at most 0.04 UIpp and the peaking by up to 0.28 dB, and the lock time not at all. The committed typical parameters (`tests/cases/model_tt.params`) now come from the extracted blocks, so params_distance is 0. With them two model tests miss and stay in the suite as expected failures, listed in `signoff/pending`: half a UI from code 0 no longer lands on the eye edge, and the data clock follows 100 kHz SJ with -0.14 dB, because the data and edge interpolators' local slopes at the lock point differ by 1.5 %.
 
 The `model`, `lane` and `interp` benches of `signoff/fukari.toml` run the same block decks at a corner, so each deck runs once (`shared_run` in `fukari/model_params.py`). The first bench to need a deck runs it and keeps its figures and output files in `build/block_runs/`, under a hash of the corner's models, the deck with its includes and the cells that the deck calls. The others wait for it and read them, and say so on stderr. A fault that patches the sampler therefore reruns only the sampler decks. The `model` bench used to build a coarse phase table of its own (4.5 ns a code, two cycles), and since the interpolator deck now runs once for all three benches, every bench takes the full table.
 
@@ -183,7 +185,7 @@ The lock time is the same at every corner because the flag rises at the end of a
 
 With a random payload in place of PRBS7 the locked loop at tt gave 0.187 UIpp of dither and vote runs of 9 up and 8 down over 10,000 updates, and 0.223 UIpp without the hold (`fukari.model.locked` runs with one logic stage, before the vote register was counted). A run of 9 was above the lock detector's first `run_limit` of 8, which is now 16 (Clock and data recovery loop note).
 
-The parameter build and the bench took 8.5 to 10 CPU minutes a corner in the sign-off run with the full phase table, about 4.5 of them in `interp.sp`. The jitter tolerance meets the specification's 0.5 UIpp and its 1.0 UIpp stretch at every corner. The jitter-transfer peaking misses the 0.1 dB stretch: with 3.5 updates of latency the bang-bang loop peaks near 12 MHz, and the peaking grows as the SJ amplitude falls below the dither. Earlier runs of `fukari.model.jitter_transfer` at tt with one logic stage gave about 0.8 dB at 0.2 UIpp, and 0.2 dB at 0.5 UIpp without RJ.
+On the schematic the parameter build and the bench took 8.5 to 10 CPU minutes a corner, about 4.5 of them in `interp.sp`. With the extracted clocking blocks the interpolator deck alone takes about 12 (own runs at tt and ss_cold), and the build, shared with the `lane` and `interp` benches, about 19 at tt. The jitter tolerance meets the specification's 0.5 UIpp and its 1.0 UIpp stretch at every corner. The jitter-transfer peaking misses the 0.1 dB stretch: with 3.5 updates of latency the bang-bang loop peaks near 12 MHz, and the peaking grows as the SJ amplitude falls below the dither. Earlier runs of `fukari.model.jitter_transfer` at tt with one logic stage gave about 0.8 dB at 0.2 UIpp, and 0.2 dB at 0.5 UIpp without RJ.
 
 Before the lane bench compared them, `fukari.ami.lane_eye` on the lane's pattern (390 PRBS7 bits from 5 ns, eye from the 40th bit to the 330th) with the first typical parameters gave 0.861 UI and 481 mV (model), against 0.86 UI and 475 mV of the transistor lane in the README (schematic). With the ss_cold parameters of the bench run above it gives 0.794 UI and 572 mV, against 0.81 UI and 559 mV. These are runs of the model alone at code 0, not the lane bench's comparison.
 
