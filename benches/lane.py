@@ -156,14 +156,14 @@ def line_phase(params):
     return float(np.mod((PATTERN_START + delay - CK0_CROSSING - boundary) / UI + 0.5, 1.0) - 0.5)
 
 
-def parameters(setting):
+def parameters(setting, backwards=False):
     params = setting.run_dir / "model.params"
-    model_params.make(setting, params)
+    model_params.make(setting, params, backwards)
     return params
 
 
 def model_bench(setting):
-    params = parameters(setting)
+    params = parameters(setting, backwards=True)
     figures = model.bench(params)
     worst, cases = runner.lock_time(params, build_dir=setting.run_dir / "logic")
     for name, entry in cases.items():

@@ -224,27 +224,54 @@ def _deck(name):
     return path.read_text()
 
 
-def measure(setting):
-    """Run the block decks at the setting's corner and return the raw figures and tables."""
+def trim_figure(code):
+    """The trim table deck's name for the threshold at a signed trim code, such as trim_table_m96_mv."""
+    sign = "m" if code < 0 else "p" if code > 0 else ""
+    return f"trim_table_{sign}{abs(code)}_mv"
+
+
+TRIM_NAMES = [trim_figure(code) for code in TRIM_CODES]
+
+# each block deck with the figures that it must print and the files that it writes
+BLOCK_DECKS = {
+    "front_ac": (("dc_gain_db", "gain_1ghz_db"), ("front_ac.txt",)),
+    "ctle_swing": ([f"{kind}_mvppd_{index}" for index in range(7) for kind in ("in", "out")], ()),
+    "sampler_aperture": (("aperture_ps", "clk_to_q_ps", "clk_to_q_10mv_ps"), ()),
+    "rx_term_tb": (("c_in_ff", "r_term_ohm"), ()),
+    "clkdiv_tb": (("ck250_delay_ps",), ()),
+    "sampler_regen": (("regen_tau_ps", "late_input_mv"), ()),
+    "sampler_trim_table": (TRIM_NAMES, ()),
+    "interp": ((), ("interp_phase.txt",)),
+}
+
+
+def measure(setting, backwards=False):
+    """Run the block decks at the setting's corner and return the raw figures and tables.
+
+    Benches at one corner share the decks. A deck that another bench is running now is left for
+    later, and one bench takes the list backwards, so that they split the work instead of waiting."""
+    runs = {}
+    waiting = list(reversed(BLOCK_DECKS) if backwards else BLOCK_DECKS)
+    while waiting:
+        for name in waiting:
+            result = shared_run(setting, name, *BLOCK_DECKS[name], wait=False)
+            if result is not None:
+                break
+        else:
+            name = waiting[0]
+            result = shared_run(setting, name, *BLOCK_DECKS[name])
+        runs[name] = result
+        waiting.remove(name)
+
     found = {}
-    values, files = shared_run(setting, "front_ac", ("dc_gain_db", "gain_1ghz_db"), ("front_ac.txt",))
-    found["front"] = read_ac(files["front_ac.txt"])
-
-    names = [f"{kind}_mvppd_{index}" for index in range(7) for kind in ("in", "out")]
-    swing, _ = shared_run(setting, "ctle_swing", names)
+    found["front"] = read_ac(runs["front_ac"][1]["front_ac.txt"])
+    swing = runs["ctle_swing"][0]
     found["swing"] = ([swing[f"in_mvppd_{i}"] for i in range(7)], [swing[f"out_mvppd_{i}"] for i in range(7)])
-
-    found.update(shared_run(setting, "sampler_aperture", ("aperture_ps", "clk_to_q_ps", "clk_to_q_10mv_ps"))[0])
-    found.update(shared_run(setting, "rx_term_tb", ("c_in_ff", "r_term_ohm"))[0])
-    found.update(shared_run(setting, "clkdiv_tb", ("ck250_delay_ps",))[0])
-    found.update(shared_run(setting, "sampler_regen", ("regen_tau_ps", "late_input_mv"))[0])
-
-    names = [trim_figure(code) for code in TRIM_CODES]
-    table, _ = shared_run(setting, "sampler_trim_table", names)
-    found["trim_table"] = (np.array(TRIM_CODES, float), np.array([table[name] for name in names]))
-
-    _, files = shared_run(setting, "interp", (), ("interp_phase.txt",))
-    found["phase"] = interp.read_table(files["interp_phase.txt"])
+    for name in ("sampler_aperture", "rx_term_tb", "clkdiv_tb", "sampler_regen"):
+        found.update(runs[name][0])
+    table = runs["sampler_trim_table"][0]
+    found["trim_table"] = (np.array(TRIM_CODES, float), np.array([table[name] for name in TRIM_NAMES]))
+    found["phase"] = interp.read_table(runs["interp"][1]["interp_phase.txt"])
     return found
 
 
@@ -292,18 +319,22 @@ def deck_key(setting, deck):
     return digest.hexdigest()[:24]
 
 
-def shared_run(setting, name, figures=(), outputs=()):
+def shared_run(setting, name, figures=(), outputs=(), wait=True):
     """One block deck, run once for every bench of this project tree that needs it.
 
     The model and lane benches run the same decks at a corner, and a fault that patches one
     cell changes only the decks that call it. The first bench to get here runs the deck and
-    keeps its figures and output files under deck_key; the others wait on the lock and read them."""
+    keeps its figures and output files under deck_key; the others wait on the lock and read them.
+    Without wait, a deck that another bench holds gives None at once."""
     deck = _deck(name)
     store = spice.ROOT / "build" / "block_runs"
     store.mkdir(parents=True, exist_ok=True)
     kept = store / f"{name}_{setting.corner}_{deck_key(setting, deck)}.pickle"
     with open(kept.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX if wait else fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return None
         if kept.is_file():
             print(f"{name}: figures of {kept.relative_to(spice.ROOT)}, the same models, deck and cells", file=sys.stderr)
             values, files = pickle.loads(kept.read_bytes())
@@ -318,12 +349,6 @@ def shared_run(setting, name, figures=(), outputs=()):
         paths[output] = setting.run_dir / output
         paths[output].write_bytes(data)
     return values, paths
-
-
-def trim_figure(code):
-    """The trim table deck's name for the threshold at a signed trim code, such as trim_table_m96_mv."""
-    sign = "m" if code < 0 else "p" if code > 0 else ""
-    return f"trim_table_{sign}{abs(code)}_mv"
 
 
 def build(found):
@@ -426,9 +451,9 @@ def distance(path, reference=TT_PARAMS):
 
 # entry points
 
-def make(setting, path):
+def make(setting, path, backwards=False):
     """Measure at the setting's corner and write the parameter file; returns its notes."""
-    parameters, notes = build(measure(setting))
+    parameters, notes = build(measure(setting, backwards))
     write(path, parameters, notes, f"model parameters at {setting.corner}, from the block decks")
     return notes
 

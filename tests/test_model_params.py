@@ -1,3 +1,5 @@
+import fcntl
+
 import numpy as np
 import pytest
 
@@ -159,6 +161,13 @@ def test_deck_runs_are_shared_only_while_what_they_call_is_unchanged(tmp_path, m
     assert called[0] == {"gain": 2.0}
     assert (tmp_path / "lane" / "table.txt").read_text() == "1\n"
     assert second[1]["table.txt"] == tmp_path / "lane" / "table.txt"
+
+    busy = setting("busy", amp="3k")
+    key = model_params.deck_key(busy, model_params._deck("front_ac"))
+    with open(tmp_path / "build" / "block_runs" / f"front_ac_tt_{key}.lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        assert model_params.shared_run(busy, "front_ac", ("gain",), ("table.txt",), wait=False) is None
+    assert model_params.shared_run(busy, "front_ac", ("gain",), ("table.txt",), wait=False)[0] == {"gain": 3.0}
 
 
 def test_deck_key_takes_the_whole_netlist_for_an_unknown_call(tmp_path, monkeypatch):

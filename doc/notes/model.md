@@ -179,7 +179,7 @@ Model figures from the `model` bench of the sign-off run that `.ci/run` made at 
 
 Against the schematic run at commit 9f6afa9 (coarse phase table), the jitter tolerance moved by at most 0.04 UIpp and the peaking by up to 0.28 dB, and the lock time not at all. The committed typical parameters (`tests/cases/model_tt.params`) now come from the extracted blocks, so params_distance is 0. With them two model tests miss and stay in the suite as expected failures, listed in `signoff/pending`: half a UI from code 0 no longer lands on the eye edge, and the data clock follows 100 kHz SJ with -0.14 dB, because the data and edge interpolators' local slopes at the lock point differ by 1.5 %.
 
-The `model`, `lane` and `interp` benches of `signoff/fukari.toml` run the same block decks at a corner, so each deck runs once (`shared_run` in `fukari/model_params.py`). The first bench to need a deck runs it and keeps its figures and output files in `build/block_runs/`, under a hash of the corner's models, the deck with its includes and the cells that the deck calls. The others wait for it and read them, and say so on stderr. A fault that patches the sampler therefore reruns only the sampler decks. The `model` bench used to build a coarse phase table of its own (4.5 ns a code, two cycles), and since the interpolator deck now runs once for all three benches, every bench takes the full table.
+The `model`, `lane` and `interp` benches of `signoff/fukari.toml` run the same block decks at a corner, so each deck runs once (`shared_run` in `fukari/model_params.py`). The first bench to need a deck runs it and keeps its figures and output files in `build/block_runs/`, under a hash of the corner's models, the deck with its includes and the cells that the deck calls. The others read them, and say so on stderr. A bench that finds a deck running in another bench goes on to the next one and comes back to it later, and the `model` bench takes the decks in the reverse order of the `lane` bench, so that at a corner they share the work instead of waiting on each other. A fault that patches the sampler therefore reruns only the sampler decks. The `model` bench used to build a coarse phase table of its own (4.5 ns a code, two cycles), and since the interpolator deck now runs once for all three benches, every bench takes the full table.
 
 The lock time is the same at every corner because the flag rises at the end of a 256-update window, and every case passes its second window.
 
