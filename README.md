@@ -84,6 +84,19 @@ The clock receivers, the interpolator (one cell for both instances) and the CML-
 
 The interpolator's 16 unit cells sit in one row in the order t8 t6 t10 t4 t12 t2 t14 t0 t15 t1 t13 t3 t11 t5 t9 t7, so that for every code both the I and the Q cells have their centroid within half a pitch of the row's centre, with a shorted dummy column at each end. Its four pairs stand in one row on their sign switches, with equal wiring to the loads. The I and Q receivers mirror each other, and so do the ck and ckb chains of cml2cmos. Each block note gives its floorplan and the failures met while drawing. The drawn wiring made the first cut of cml2cmos ring at ss_cold, and its first stage is now twice as wide (cml2cmos note).
 
+Schematic against extracted, each cell giving the sign-off run at commit 9f6afa9 (schematic, estimated wire loads) and then the one at commit 68e8bdb (extracted):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Interpolator INL (degrees) | 3.8, 3.7 | 5.4, 5.1 | 3.6, 3.2 | 3.5, 2.7 |
+| Interpolator non-monotonic steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Edge to data clock spacing error (degrees) | 0.44, 0.34 | 0.55, 0.46 | 0.34, 0.91 | 0.22, 0.27 |
+| Sampling clock duty-cycle error (ps) | 2.5, 2.8 | 3.4, 3.8 | 5.1, 4.7 | 1.9, 1.7 |
+| PRBS7 bit errors (bits compared) | 0 (262), 0 (262) | 0 (260), 0 (258) | 0 (262), 0 (255) | 0 (262), 0 (262) |
+| Eye width at the sampler inputs (UI) | 0.86, 0.86 | 0.80, 0.80 | 0.81, 0.81 | 0.90, 0.90 |
+| Eye height at the sampler inputs (mV) | 470, 470 | 591, 590 | 557, 557 | 352, 352 |
+| Receiver energy (pJ/bit) | 10.6, 10.7 | 9.8, 9.8 | 9.7, 9.5 | 11.4, 11.4 |
+
 The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the via2 on each interpolator unit's steering bit, and LVS finds every t input open. Pictures of the three cells are `doc/img/layout_clkin_buf.png`, `layout_interp.png` and `layout_cml2cmos.png` (`scripts/plot_layout.py`, from the GDS of `make layout`).
 
 ## Using it
@@ -103,7 +116,7 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 | `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` (on the project's own corner header) |
 | `python3 scripts/sim.py DECK CORNER` | one block deck through `signoff sim` |
 
-`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. `.ci/run` took 47.5 minutes on 8 cores at commit 68e8bdb, and 224 CPU minutes, which is over the 200 CPU minutes that CI is allowed. Most of it goes to the four transistor lane decks (about 14 CPU minutes each), the interpolator deck on the extracted blocks (about 12 a corner, twice the schematic's) and the other block decks (about 7 a corner), each of which runs once a corner for the `model`, `lane` and `interp` benches of both configurations. The trim bench and its planted fault take about 36.
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. `.ci/run` took 46.7 minutes on 8 cores at commit 63fe612, and 218 CPU minutes, which is over the 200 CPU minutes that CI is allowed. Its sign-off run gave the same lane and model figures as the one at 68e8bdb in the results above. Most of it goes to the four transistor lane decks (about 14 CPU minutes each), the interpolator deck on the extracted blocks (about 12 a corner, twice the schematic's) and the other block decks (about 7 a corner), each of which runs once a corner for the `model`, `lane` and `interp` benches of both configurations. The trim bench and its planted fault take about 36.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` and `signoff/clocking.toml` at the typical, slow and fast corners of the locked limits files and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45, the sky130A PDK under `PDK_ROOT`, g++, Icarus Verilog 13 and Yosys with `read_slang`. cocotb and pyibis-ami come from PyPI through `requirements.txt`.
 

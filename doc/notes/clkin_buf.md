@@ -57,7 +57,7 @@ Measurements are taken from 10 ns to 20 ns. A failed measurement or a crossing f
 
 ## Results
 
-Schematic, `benches/decks/clkin_buf_tb.sp`, run at each corner.
+Schematic with the estimated wire loads of the first cut, before the layout, `benches/decks/clkin_buf_tb.sp`, run at each corner. The extracted figures are under Layout.
 
 | Corner | tau_ps | swing_mv | out_cm_v | iq_skew_ps | duty_error_ps | supply_ma |
 |---|---|---|---|---|---|---|

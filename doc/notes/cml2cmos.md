@@ -18,7 +18,7 @@ We size the drivers for the data clock load of about 70 fF. The edge clocks carr
 
 ## Results
 
-Schematic, `benches/decks/cml2cmos_tb.sp`, one run per corner, with the earlier 1.5/3.5 um first stage and 3.8 um coupling caps. The input is a differential pulse behind 300 ohm per side with a 120 ps RC edge, 400 mVpp per side (nominal) and 200 mVpp per side (half) around 1.4 V, at 1 GHz. Each output drives a stand-in of the data clock load (two sampler clock pins, the clkdiv pin, eight demux pins and 25 fF of wire). `duty_error_ps` is the worst |high time - 500 ps| over ten periods after 70 ns, over both swings and both outputs. `settle_error_ps` is the same taken over the ten periods after 40 ns. Delay, skew and edges are at nominal swing, except skew, which is the larger of both swings.
+Schematic with the estimated wire loads of the first cut, before the layout, `benches/decks/cml2cmos_tb.sp`, one run per corner, with the earlier 1.5/3.5 um first stage and 3.8 um coupling caps. The extracted figures are under Layout. The input is a differential pulse behind 300 ohm per side with a 120 ps RC edge, 400 mVpp per side (nominal) and 200 mVpp per side (half) around 1.4 V, at 1 GHz. Each output drives a stand-in of the data clock load (two sampler clock pins, the clkdiv pin, eight demux pins and 25 fF of wire). `duty_error_ps` is the worst |high time - 500 ps| over ten periods after 70 ns, over both swings and both outputs. `settle_error_ps` is the same taken over the ten periods after 40 ns. Delay, skew and edges are at nominal swing, except skew, which is the larger of both swings.
 
 | Figure | tt | ff_cold | ss_cold | ss_hot | Target |
 |---|---|---|---|---|---|

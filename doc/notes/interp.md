@@ -75,7 +75,7 @@ Every time is the mean over seven clock cycles, starting 0.9 ns after the step. 
 
 ## Results
 
-Schematic, `benches/decks/interp.sp` with the interp, clkin_buf, cml2cmos and bias cells of the tree, one run per corner.
+Schematic with the estimated wire loads of the first cut, before the layout, `benches/decks/interp.sp` with the interp, clkin_buf, cml2cmos and bias cells, one run per corner. The extracted figures are under Layout.
 
 | corner | nonmonotonic_steps | inl_deg | spacing_error_deg | duty_error_ps | run time |
 |---|---|---|---|---|---|
