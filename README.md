@@ -76,6 +76,8 @@ Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png` and `doc/
 
 The clock receivers, the interpolator (one cell for both instances) and the CML-to-CMOS buffers are drawn, each by its own Magic script in `layout/` that places the PDK's device generators and paints the wiring. `make layout` writes their GDS into `build/gds/` in about 10 seconds, and no GDS is committed. `signoff/clocking.toml` checks them with the PDK's KLayout deck and Magic's full rules, extracts them with Magic (capacitance only) and compares them with their schematics in netgen. `signoff/fukari.toml` gives the same cells their layouts, so the lane, model and interpolator benches simulate the extracted netlists, and the schematics no longer carry estimated wire loads. The wires between blocks stay as capacitors in `spice/rx_lane.spice` and in the benches.
 
+From the sign-off run of `signoff/clocking.toml` at commit 68e8bdb (extracted):
+
 | Cell | Size (um) | Area (um2) | Extracted wiring (fF) | DRC errors | LVS |
 |---|---|---|---|---|---|
 | clkin_buf | 47.2 x 35.5 | 1,676 | 114.1 | 0 | match, 16 devices |

@@ -99,7 +99,7 @@ Every device sits inside its generator's guard ring. The rings are strapped on m
 
 The two edge caps of a receiver sit outboard, stacked one above the other and facing opposite ways. The inner output is the top plate of the upper cap and the bottom plate of the lower one, and the outer output the reverse, so each output sees one top plate, one bottom plate and one equal metal4 jumper. The jumpers leave the top plates through their capm margin rather than along a side, so the plate area stays as drawn.
 
-The figures below come from the signoff DRC, LVS and pex checks of this layout.
+The figures below come from the DRC, LVS and pex checks of the sign-off run at commit 68e8bdb (extracted).
 
 | Figure | Value |
 |---|---|

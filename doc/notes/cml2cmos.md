@@ -76,7 +76,7 @@ Device sizes are those of the schematic. The larger devices are split into finge
 | XM3, XM4 (both halves) | 10/1 | 2 of 5 um |
 | all others | | 1 |
 
-In signoff's drc, lvs and pex checks of the layout, the cell is 64.0 by 94.1 um, 6022 um2 (`cml2cmos.area_um2`). DRC finds no errors in KLayout or in Magic's full rules, and LVS matches 55 devices and 7 ports. The extraction holds 359 fF of wiring capacitance (`cml2cmos.wiring_fF`, capacitance only). Most of it lies between vss, vdd and the cap sheet. The signal nets carry the following.
+In the drc, lvs and pex checks of the sign-off run at commit 68e8bdb (extracted), the cell is 64.0 by 94.1 um, 6022 um2 (`cml2cmos.area_um2`). DRC finds no errors in KLayout or in Magic's full rules, and LVS matches 55 devices and 7 ports. The extraction holds 359 fF of wiring capacitance (`cml2cmos.wiring_fF`, capacitance only). Most of it lies between vss, vdd and the cap sheet. The signal nets carry the following.
 
 | Net (either half) | Extracted wiring (fF) |
 |---|---|
@@ -93,7 +93,7 @@ In signoff's drc, lvs and pex checks of the layout, the cell is 64.0 by 94.1 um,
 
 Of the 9.3 fF on ina, 2.9 fF go to outn and only add to the coupling cap. The other 6.4 fF load it, about half in the plate and half in the first stage's gate contacts, bars and gate line. The couplings that the chain's gain multiplies are small: ina to xa 0.39 fF, ina to ck 0.12 fF and ina to inb 0.08 fF.
 
-The figures below are from `scripts/sim.py benches/decks/cml2cmos_tb.sp ss_cold,tt`, which runs the deck through `signoff sim` on the netlist Magic extracts from the layout (extracted, capacitance only, bias from its schematic). No interpolator or lane bench has been run on this extracted cell.
+The figures below are from `scripts/sim.py benches/decks/cml2cmos_tb.sp ss_cold,tt`, which runs the deck through `signoff sim` on the netlist Magic extracts from the layout (extracted, capacitance only, bias from its schematic). The interpolator and lane benches of the sign-off runs at commits 68e8bdb and 63fe612 ran on this extracted cell at every corner (interpolator and lane notes).
 
 | Figure | Extracted, ss_cold | Extracted, tt | Target |
 |---|---|---|---|

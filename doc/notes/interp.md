@@ -108,7 +108,7 @@ Device sizes are those of the schematic. The tail fingers and the split sign swi
 
 ### Extracted figures
 
-In `signoff/clocking.toml` the cell has zero DRC errors in KLayout and in Magic and matches its schematic in netgen (100 devices, 27 ports), and Magic extracts 316.8 fF of wiring capacitance, capacitance only. Most of it sits on the supplies. The signal nets get
+In the sign-off run of `signoff/clocking.toml` at commit 68e8bdb (extracted) the cell has zero DRC errors in KLayout and in Magic and matches its schematic in netgen (100 devices, 27 ports), and Magic extracts 316.8 fF of wiring capacitance, capacitance only. Most of it sits on the supplies. The signal nets get
 
 | net | wiring capacitance (fF) |
 |---|---|
