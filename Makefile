@@ -6,6 +6,7 @@ CORNER ?= tt
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: all venv tables test lane interp offset-corners crossed model rtl logic layout check plots plots-layout clean
+.PHONY: corner-guard datasheet plots-jtol plots-eye
 
 all: venv test
 
@@ -23,11 +24,15 @@ tables: venv
 test: venv model
 	$(PYTHON) -m pytest -q tests
 
+# a bad CORNER, PDK_ROOT or a missing tool stops here in one line, before anything is drawn
+corner-guard:
+	@python3 -m fukari.preflight --corner '$(CORNER)' --tools signoff,magic,ngspice --for 'make $(MAKECMDGOALS)' --kit
+
 # the transistor lane at one corner (typical by default), printing its figures
-lane: venv layout
+lane: corner-guard venv layout
 	signoff sim $(CONFIG) lane --corner $(CORNER) --out build/lane/$(CORNER) -j 1
 
-interp: venv layout
+interp: corner-guard venv layout
 	signoff sim $(CONFIG) interp --corner $(CORNER)
 
 # the offset bench's 20 mismatch samples at ss_cold and ff_cold, recorded in doc/notes/sampler.md
@@ -57,6 +62,7 @@ build/model/fukari_tt.params: tests/cases/model_tt.params
 # rx_digital to generic cells, failing on any warning. ABC runs its default
 # script without scorr, which warns on every purely combinational network.
 rtl:
+	@python3 -m fukari.preflight --tools yosys --for 'make rtl'
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv --top rx_digital; synth -top rx_digital -noabc; abc -script +strash;&get,-n;&fraig,-x;&put;dc2;dretime;strash;&get,-n;&dch,-f;&nf,{D};&put; opt_clean; check -assert; stat; write_verilog -noattr build/rtl/rx_digital.v'
 	@! grep -i 'warning:' build/rtl/synth.log
@@ -78,10 +84,41 @@ build/gds/%.gds: layout/%.tcl
 logic: venv model
 	$(PYTHON) benches/logic.py
 
+# rx_digital through the stock OpenROAD flow into build/flow, and its routed
+# slack with one corner loaded at a time
+.PHONY: flow logic-gates
+flow:
+	flow/run.sh build/flow
+
+# the routed netlist in the logic bench: the reset test and one lock case
+FLOW_NETLIST := build/flow/results/sky130hd/rx_digital/base/6_final.v
+logic-gates: venv model flow
+	@mkdir -p build/logic_gates
+	$(PYTHON) benches/logic/runner.py --netlist $(FLOW_NETLIST) --build build/logic_gates --cases lane_settings \
+	  > build/logic_gates/result.txt; status=$$?; cat build/logic_gates/result.txt; test $$status -eq 0
+	@grep -qx 'failures = 0' build/logic_gates/result.txt && grep -qx 'reset_unknown_bits = 0' build/logic_gates/result.txt
+
 # channel loss, and the eye of the last lane run at $(CORNER)
 plots: venv
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py build/lane/$(CORNER)/spec/lane/$(CORNER) doc/img/eye_$(CORNER).png
+
+# jitter tolerance against SJ frequency on the model, typical parameters
+plots-jtol: venv model
+	$(PYTHON) scripts/plot_jtol.py doc/img/jtol_tt.png
+
+# eyes at the slow corners from the lane runs of a sign-off run: make plots-eye RUN=COMMIT [SIGNOFF_RUN=DIR]
+SIGNOFF_RUN ?= build/signoff
+plots-eye: venv
+	@test -n '$(RUN)' || { echo 'error: give RUN=COMMIT, the commit that $(SIGNOFF_RUN) was run at'; exit 2; }
+	for corner in ss_hot ss_cold; do \
+	  $(PYTHON) scripts/plot_eye.py $(SIGNOFF_RUN)/fukari/spec/lane/$$corner doc/img/eye_$$corner.png --run '$(RUN)' || exit 1; \
+	done
+
+# the datasheet from a sign-off run of both configurations: make datasheet RUN=COMMIT [SIGNOFF_RUN=DIR]
+datasheet: venv
+	@test -n '$(RUN)' || { echo 'error: give RUN=COMMIT, the commit that $(SIGNOFF_RUN) was run at'; exit 2; }
+	$(PYTHON) scripts/datasheet.py --run '$(RUN)' --fukari $(SIGNOFF_RUN)/fukari --clocking $(SIGNOFF_RUN)/clocking
 
 # pictures of the drawn blocks from their GDS
 plots-layout: venv layout

@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 from fukari import ami, channel, interp, measure, model, model_params, spice, tx  # noqa: E402
+from fukari import preflight  # noqa: E402
 import runner  # noqa: E402
 
 UI = 500e-12
@@ -208,6 +209,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("interp", "model", "lane"))
     arguments = parser.parse_args()
+    preflight.run(preflight.lane_bench, arguments.bench)
     setting = spice.Setting.from_environment()
     figures = {"interp": interp_bench, "model": model_bench, "lane": lane_bench}[arguments.bench](setting)
     for name, value in figures.items():

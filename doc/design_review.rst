@@ -21,7 +21,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - An 80 mV eye with +15 mV of sampler offset, +15 mV of CTLE offset and 10 mV of kickback leaves no margin, and trimming with stage 1's tail off put stage 2's gates at VDD.
      - high
      - Per half-eye budget. ``cal_en`` cuts the line off and ties stage 1's gates to VTERM, so the trim cancels both stages and the sampler at their normal common mode. Trim steps of at most 2 mV.
-     - Built: the calibration switches in ``rx_term`` and the sampler's trim (``sampler_trim`` deck). To come: sampler_offset row with a mismatch bench of CTLE and sampler together, eye_height row at the slow corners.
+     - Built: the calibration switches in ``rx_term``, the sampler's trim (``trim`` bench), the ``offset`` bench of both CTLE stages and a sampler with mismatch (``sampler_offset`` row, 20 samples at tt, and ``make offset-corners``), the ``eye_height`` row at the slow corners, and the model's BER estimate with offsets and noise.
    * - R3
      - The edge-to-data interpolator error and a 20 ps duty-cycle error shift the data samplers, and the horizontal budget counted them once, leaving the half eye 0.015 to 0.075 UI short.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - The sampler's aperture delay and a 1 % velocity difference between ladder and AMI channel move the sampling point 0.06 to 0.09 UI, which eye height and width do not show.
      - medium
      - The aperture delay is measured and used. The ladder's absolute delay is tested against the analytic channel. A row holds model and transistor timing margins within 0.05 UI.
-     - Built: ``sampler_aperture`` deck in the lane bench, channel delay test. To come: model_sampling_margin row.
+     - Built: ``sampler_aperture`` deck in the lane bench, the channel delay test, and the ``model_sampling_margin`` row (``margin_error_ui`` of the ``lane`` bench at every corner).
    * - R9
      - The block currents summed to 14.1 mA, not 14.4 mA.
      - low
@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - The ck250 edge on which the demux words change was undefined, so the logic could capture a mixture of two words while every row passes.
      - medium
      - Words change a short delay after ck250 rises. The lane bench measures the smallest and largest ck250-to-word delay at every corner, and the flow will take them as input delays.
-     - Built: ``word_delay_min_ps`` and ``word_delay_max_ps`` of the ``lane`` bench, and the words taken on the falling edge of ck250 in ``rx_alexander``. To come: flow input delays from them.
+     - Built: ``word_delay_min_ps`` and ``word_delay_max_ps`` of the ``lane`` bench, and the words taken on the falling edge of ck250 in ``rx_alexander``. The flow's SDC takes them as input delays on ``data`` and ``edges`` (``flow/constraint.sdc``, flow note).
    * - S3
      - Trim and steering polarities were undefined, so logic and circuit could disagree and a trim search could end on a rail with 90 mV of offset, unseen by any row.
      - medium
@@ -121,7 +121,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - Counting the latency from the word rather than from the sample put L at about 5 and the slew flag inside normal lock.
      - high
      - The words are taken on the falling edge, the vote is registered, and filter and decode follow in one cycle. L is measured by the logic bench and the model, and ``run_limit`` is 16, well above 2L+1.
-     - Built: logic case ``loop_latency``, the model's ``latency_updates``, and the lock cases' vote runs (7 to 9). The loop stage still misses 4 ns by 3.7 ns at ss_100C_1v60 in an unplaced check, which stands with the flow rows in ``signoff/pending``.
+     - Built: logic case ``loop_latency``, the model's ``latency_updates``, and the lock cases' vote runs (7 to 9). The loop stage misses 4 ns at ss_100C_1v60 in the routed flow (``flow_setup_slack``), and three restructured versions did not close it (receiver logic note). The row stands in ``signoff/pending`` with its figure.
    * - P2
      - A circuit fault planted in a block that is later drawn stops being caught once the extracted netlist replaces the schematic.
      - high

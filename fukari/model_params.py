@@ -232,8 +232,11 @@ def trim_figure(code):
 
 TRIM_NAMES = [trim_figure(code) for code in TRIM_CODES]
 
-# each block deck with the figures that it must print and the files that it writes
+# each block deck with the figures that it must print and the files that it writes. The
+# interpolator deck is by far the longest, so it comes first: the lane bench starts it at once,
+# and the model bench, which takes the list backwards, reaches it last.
 BLOCK_DECKS = {
+    "interp": ((), ("interp_phase.txt",)),
     "front_ac": (("dc_gain_db", "gain_1ghz_db"), ("front_ac.txt",)),
     "ctle_swing": ([f"{kind}_mvppd_{index}" for index in range(7) for kind in ("in", "out")], ()),
     "sampler_aperture": (("aperture_ps", "clk_to_q_ps", "clk_to_q_10mv_ps"), ()),
@@ -241,7 +244,6 @@ BLOCK_DECKS = {
     "clkdiv_tb": (("ck250_delay_ps",), ()),
     "sampler_regen": (("regen_tau_ps", "late_input_mv"), ()),
     "sampler_trim_table": (TRIM_NAMES, ()),
-    "interp": ((), ("interp_phase.txt",)),
 }
 
 

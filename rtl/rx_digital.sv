@@ -253,9 +253,20 @@ module rx_digital (
         else
             prbs_clear_seen <= prbs_clear_sync;
 
+    // The word clock reaches its registers through the divider and its own
+    // tree, well after ck250, so the lock flag crosses from the falling edge
+    // like the words do. Launched on the rising edge it breaks hold.
+    logic lane_lock_fall;
+
+    always_ff @(negedge ck250 or negedge lane_reset_n)
+        if (!lane_reset_n)
+            lane_lock_fall <= 1'b0;
+        else
+            lane_lock_fall <= lane_lock;
+
     rx_widen widen (
         .clock(ck125), .reset_n(word_reset_n),
-        .data_word, .data_previous, .edge_word, .edge_previous, .locked(lane_lock),
+        .data_word, .data_previous, .edge_word, .edge_previous, .locked(lane_lock_fall),
         .word_data, .word_edge, .word_valid
     );
 

@@ -1,5 +1,6 @@
-"""Eye at the sampler inputs from a lane run: python3 scripts/plot_eye.py [RUN_DIR] [PNG]."""
+"""Eye at the sampler inputs from a lane run: python3 scripts/plot_eye.py [RUN_DIR] [PNG] [--run COMMIT]."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -14,8 +15,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import lane  # noqa: E402
 from fukari import measure, spice  # noqa: E402
 
-run_dir = Path(sys.argv[1] if len(sys.argv) > 1 else "build/lane/tt")
-output = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/img/eye_tt.png")
+parser = argparse.ArgumentParser(description=__doc__)
+parser.add_argument("run_dir", nargs="?", default="build/lane/tt", type=Path, help="the lane bench's folder at one corner")
+parser.add_argument("output", nargs="?", default="doc/img/eye_tt.png", type=Path)
+parser.add_argument("--run", help="commit of the sign-off run, named in the title")
+arguments = parser.parse_args()
+run_dir, output = arguments.run_dir, arguments.output
+if not (run_dir / "lane.raw").is_file():
+    sys.exit(f"plot_eye: {run_dir / 'lane.raw'} is missing: give the lane bench's folder of a finished run at one corner")
 raw = spice.read_raw(run_dir / "lane.raw")
 time = raw["time"]
 differential = raw["v(xlane.samp_p)"] - raw["v(xlane.samp_n)"]
@@ -35,7 +42,9 @@ for segment_time, segment in zip(np.split(phase, breaks), np.split(trace, breaks
 axes.axvline(lane.UI * 1e12, color="gray", linestyle=":", linewidth=1)
 axes.set_xlabel("time (ps)")
 axes.set_ylabel("differential voltage at the sampler inputs (mV)")
-axes.set_title(f"Eye at {run_dir.name}, lane bench, clocking extracted: {width:.2f} UI, {height * 1e3:.0f} mV")
+source = f"lane bench of the sign-off run at {arguments.run}" if arguments.run else "lane bench"
+axes.set_title(f"Eye at {run_dir.name}, {source}, clocking extracted\n"
+               f"{width:.2f} UI, {height * 1e3:.0f} mV", fontsize=10)
 axes.set_xlim(0, 2 * lane.UI * 1e12)
 axes.grid(alpha=0.3)
 figure.tight_layout()

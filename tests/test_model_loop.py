@@ -26,10 +26,28 @@ def test_first_order_loop_tracks_below_one_step_an_update_and_slips_above(sign):
     assert errors > 0
 
 
-@pytest.mark.xfail(strict=True, reason="with the tt parameters of the extracted clocking blocks the data clock "
-                   "follows 100 kHz SJ with -0.14 dB, the data and edge interpolators' local slopes differing by 1.5 %")
+@pytest.mark.xfail(strict=True, reason="the loop locks near code 0, where the tt phase table's steps (18 to 23 ps) "
+                   "exceed their neighbours', so the data clock follows 100 kHz SJ of 0.2 UIpp with -0.14 dB")
 def test_low_frequency_jitter_transfer_is_unity():
     gain, phase = model.jitter_transfer(PARAMS, 1e5, uipp=0.2)
+    assert abs(20 * np.log10(gain)) < 0.1
+    assert abs(phase) < 0.05
+
+
+def test_low_frequency_jitter_transfer_is_unity_with_an_even_phase_table(tmp_path):
+    # the tt parameters with every interpolator table replaced by steps of exactly 1/64 of the period
+    values = model_params.read(PARAMS)
+    lines = []
+    for line in PARAMS.read_text().splitlines():
+        name = line.split("=")[0].strip()
+        if name in ("ck_rise", "ck_fall", "cke_rise", "cke_fall"):
+            even = (values[name][0] + 1000.0 * np.arange(64) / 64) % 1000.0
+            line = f"{name} = " + " ".join(f"{value:.4f}" for value in even)
+        lines.append(line)
+    even = tmp_path / "even.params"
+    even.write_text("\n".join(lines) + "\n")
+
+    gain, phase = model.jitter_transfer(even, 1e5, uipp=0.2)
     assert abs(20 * np.log10(gain)) < 0.1
     assert abs(phase) < 0.05
 

@@ -191,3 +191,9 @@ def test_deck_calls_are_read_outside_the_control_section():
     assert model_params._instanced(deck) == {"extra_pin"}
     assert model_params._instanced("Xdut a b 0 stage\n.control\nx = 3\n.endc\n") == {"stage"}
 
+
+
+def test_the_interpolator_deck_starts_first_in_the_lane_bench_and_last_in_the_model_bench():
+    names = list(model_params.BLOCK_DECKS)
+    assert names[0] == "interp"
+    assert list(reversed(names))[-1] == "interp"

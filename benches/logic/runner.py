@@ -15,6 +15,12 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "logic_bench"
 TYPICAL = ROOT / "tests" / "cases" / "model_tt.params"
 
+# Gate-level runs take the routed netlist with the cells' functional models. Their flops get a
+# clock-to-Q of 100 ps, which keeps the clock tree's zero-delay buffers from racing the data and
+# still lets the bench read the steering 300 ps after ck250, as it does on the RTL.
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+GATE_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": "#0.1"}
+
 sys.path.insert(0, str(HERE))
 import lane_model  # noqa: E402
 
@@ -45,16 +51,54 @@ def expected_names(tests):
     return names
 
 
-def build(build_dir):
+def cell_models():
+    """The sky130_fd_sc_hd Verilog models, last on the command line: they set their own timescale
+    and default_nettype, which would carry into any file after them."""
+    models = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v"]
+    missing = [str(path) for path in models if not path.is_file()]
+    if missing:
+        raise BenchError(f"cell models missing: {', '.join(missing)}")
+    return models
+
+
+def gate_bench(netlist, build_dir):
+    """logic_bench.sv for the flat netlist: the sequencer state that the bench reads inside the
+    design comes from the Q pins of the state registers."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} is missing")
+    registers = re.findall(r"^\s*sky130_fd_sc_hd__\w+\s+(\\seq\.state\[(\d)\]\S*)\s", netlist.read_text(),
+                           re.MULTILINE)
+    found = {int(bit): name for name, bit in registers}
+    if len(registers) != 4 or sorted(found) != [0, 1, 2, 3]:
+        raise BenchError(f"the four state registers of the sequencer are not in {netlist}: {registers}")
+    state = "{" + ", ".join(f"dut.{found[bit]} .Q" for bit in (3, 2, 1, 0)) + "}"
+    text = (HERE / "logic_bench.sv").read_text()
+    if text.count("dut.seq.state") != 1:
+        raise BenchError("logic_bench.sv no longer reads dut.seq.state once")
+    bench = Path(build_dir) / "logic_bench_gates.sv"
+    bench.write_text(text.replace("dut.seq.state", state))
+    return bench
+
+
+def design_sources(build_dir, netlist=None):
+    """Sources and defines of the bench: the RTL, or the netlist with the cell models."""
+    if netlist is None:
+        return [*RTL, HERE / "logic_bench.sv"], {}
+    return [Path(netlist).resolve(), gate_bench(netlist, build_dir), *cell_models()], GATE_DEFINES
+
+
+def build(build_dir, netlist=None):
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
-    runner.build(sources=[*RTL, HERE / "logic_bench.sv"], hdl_toplevel=TOP, build_dir=build_dir,
+    sources, defines = design_sources(build_dir, netlist)
+    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, defines=defines,
                  build_args=["-g2012"], timescale=("1ps", "1ps"), always=True,
                  log_file=Path(build_dir) / "build.log")
     return runner
 
 
-def run(tests, params=TYPICAL, build_dir=None, library=None, seed=1, environment=None):
+def run(tests, params=TYPICAL, build_dir=None, library=None, seed=1, environment=None, netlist=None):
     """Runs the named cocotb tests; returns {case: record} with a failed record for every case
     that did not report (a crash or a time-out is never a pass). A record named "problem"
     carries the reason when the simulation itself failed."""
@@ -69,7 +113,7 @@ def run(tests, params=TYPICAL, build_dir=None, library=None, seed=1, environment
         lane_model.load(library)
         if not params.is_file():
             raise BenchError(f"parameter file {params} is missing")
-        runner = build(build_dir)
+        runner = build(build_dir, netlist)
         env = {"FUKARI_MODEL_LIBRARY": str(Path(library or lane_model.LIBRARY).resolve()),
                "FUKARI_PARAMS": str(params), "FUKARI_RESULTS": str(results), "FUKARI_SEED": str(seed),
                **(environment or {})}
@@ -106,11 +150,11 @@ def lock_time(params=TYPICAL, build_dir=None, library=None, seed=1):
     return max(times), cases
 
 
-def lane_settings(params=TYPICAL, build_dir=None, library=None, seed=1, ppm=0.0, start_ui=0.0):
+def lane_settings(params=TYPICAL, build_dir=None, library=None, seed=1, ppm=0.0, start_ui=0.0, netlist=None):
     """After lock on the model: the mean code, the four trims (D0, D1, E0, E1, sign and magnitude)
     and rx_pi_decode's steering at the mean code. start_ui sets the phase of the model's line."""
     records = run(["lane_settings"], params, build_dir, library, seed,
-                  {"FUKARI_SETTINGS_PPM": str(ppm), "FUKARI_SETTINGS_START_UI": repr(start_ui)})
+                  {"FUKARI_SETTINGS_PPM": str(ppm), "FUKARI_SETTINGS_START_UI": repr(start_ui)}, netlist)
     entry = records["lane_settings"]
     if not entry["passed"]:
         raise BenchError(f"lane settings: {entry['note']}")
@@ -126,7 +170,7 @@ def training_trace(path, params=TYPICAL, build_dir=None, library=None, seed=1):
     return path
 
 
-def reset_unknown_bits(build_dir=None, source=HERE / "reset_test.sv", planted=False):
+def reset_unknown_bits(build_dir=None, source=HERE / "reset_test.sv", planted=False, netlist=None):
     """Output bits of rx_digital that are X or Z in reset and after its release, from Icarus."""
     build_dir = Path(build_dir or ROOT / "build" / "logic").resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
@@ -134,8 +178,13 @@ def reset_unknown_bits(build_dir=None, source=HERE / "reset_test.sv", planted=Fa
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is missing")
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test",
-                    f"-Preset_test.PLANTED_UNKNOWN={int(planted)}", *map(str, RTL), str(source)],
+    if netlist is None:
+        files, defines = [*RTL, source], []
+    else:
+        files = [source, Path(netlist).resolve(), *cell_models()]
+        defines = [f"-D{name}={value}" for name, value in GATE_DEFINES.items()]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test", *defines,
+                    f"-Preset_test.PLANTED_UNKNOWN={int(planted)}", *map(str, files)],
                    check=True, capture_output=True, text=True)
     output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
     found = re.findall(r"^reset_unknown_bits = (\d+)$", output, re.MULTILINE)
@@ -150,12 +199,13 @@ def main(argv=None):
     parser.add_argument("--build", default=None)
     parser.add_argument("--library", default=None)
     parser.add_argument("--cases", nargs="*", default=CASES)
+    parser.add_argument("--netlist", default=None, help="gate-level netlist to run in place of the RTL")
     args = parser.parse_args(argv)
 
-    records = run(args.cases, args.params, args.build, args.library)
+    records = run(args.cases, args.params, args.build, args.library, netlist=args.netlist)
     problem = records.pop("problem", None)
     try:
-        unknown = reset_unknown_bits(args.build)
+        unknown = reset_unknown_bits(args.build, netlist=args.netlist)
     except (BenchError, subprocess.CalledProcessError, OSError) as error:
         print(f"reset test failed to run: {error}")
         unknown = None

@@ -1,0 +1,42 @@
+# rx_digital on sky130hd, for the stock ORFS Makefile (see flow/run.sh)
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+SKY130HD_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = rx_digital
+export DESIGN_NICKNAME = rx_digital
+export PLATFORM = sky130hd
+
+# design
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# ORFS drops SDC_FILE after synthesis, so the hooks read the SDC under this name
+export RX_DIGITAL_SDC = $(FLOW_DIR)/constraint.sdc
+
+# Synthesis maps against the slow corner, which binds. The platform sets
+# LIB_FILES to the typical view after this file is read, hence the override.
+override export LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+
+# timing corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.08
+
+# floorplan and placement
+export CORE_UTILIZATION = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.50
+
+# word clock root buffer
+export POST_SYNTH_TCL = $(FLOW_DIR)/word_clock.tcl
+
+# Every stage reads an SDC that OpenSTA's write_sdc made, and that drops
+# set_timing_derate, so the derate comes back with the wire RC at each load.
+export LAYER_PARASITICS_FILE = $(FLOW_DIR)/rc_derate.tcl
+
+# ORFS hands ABC the SDC's period as picoseconds, and ours is in nanoseconds
+export ABC_CLOCK_PERIOD_IN_PS = 4000

@@ -1,0 +1,26 @@
+# Root buffer for ck125, between the divider register and the word clock's
+# register pins. The generated clock sits on its output (see constraint.sdc).
+set divider_net [get_nets word_clk]
+set clock_pins {}
+foreach pin [get_pins -of_objects $divider_net -filter "direction == input"] {
+    if {[get_property $pin is_register_clock]} {
+        lappend clock_pins $pin
+    }
+}
+if {[llength $clock_pins] == 0} {
+    error "word_clock.tcl: no register clock pins on net word_clk"
+}
+
+# A plain buffer, because CTS leaves a net alone when a clock buffer already drives it (CTS-0105)
+set root [insert_buffer -buffer_cell sky130_fd_sc_hd__buf_4 -load_pins $clock_pins \
+    -buffer_name word_clock_root -net_name ck125]
+
+# insert_buffer makes the names unique with a suffix, and the SDC wants them plain
+set root_inst [sta::sta_to_db_inst $root]
+$root_inst rename word_clock_root
+[[$root_inst findITerm X] getNet] rename ck125
+set_dont_touch [get_cells word_clock_root]
+puts "word_clock.tcl: word_clock_root drives [llength $clock_pins] register clock pins"
+
+# the SDC read with the netlist placed ck125 on the divider itself
+read_sdc $::env(RX_DIGITAL_SDC)

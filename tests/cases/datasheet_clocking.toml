@@ -1,0 +1,2 @@
+# Datasheet test: the drawn blocks' configuration
+include = "tests/cases/datasheet_clocking.limits.toml"

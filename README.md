@@ -35,6 +35,8 @@ A frequency offset of 300 ppm drifts the phase by 0.077 code an update, and 0.5 
 
 ## Results
 
+The datasheet (`doc/datasheet.md`, written by `make datasheet` from the sign-off run at commit 63fe612) gives every row at every corner with its kind.
+
 Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clone, ngspice 45) at commit 68e8bdb. "Extracted" figures are transistor simulations with clkin_buf, interp and cml2cmos as Magic extracts them from their layouts (capacitance only) and every other block as its schematic netlist with junction areas and estimated wire loads. "Schematic" figures have no drawn block in them. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner, which the `model`, `lane` and `interp` benches share. The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering. The same figures before the layout, all schematic, are in the block notes and the lane note (sign-off run at commit 9f6afa9).
 
 | Figure | Kind | tt | ss_hot | ss_cold | ff_cold | Limit |
@@ -70,7 +72,7 @@ The logic bench (cocotb on Icarus around the model with the committed typical pa
 
 The jitter-transfer peaking misses its stretch row. The bang-bang loop with 3.5 updates of latency peaks near 12 MHz, and the peaking grows as the small-signal SJ falls below the loop's own dither (model note). The same 20 offset samples at ss_cold and ff_cold (`make offset-corners`) give at most 0.72 and 1.53 mV (sampler note).
 
-Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png` and `doc/img/eye_ss_cold.png` (transistor eyes at the sampler inputs from the `lane` bench of the sign-off run above, extracted, `scripts/plot_eye.py`), `doc/img/training_tt.png` (data code against word clocks from +300 ppm, rx_digital on the model with the typical parameters of the extracted blocks, `scripts/plot_training.py`) and `doc/img/bathtub_tt.png` (the model's BER estimate against the data clock phase at tt, estimates below 1e-40 drawn at 1e-40, `scripts/plot_bathtub.py`).
+Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png` (transistor eye at the sampler inputs from the `lane` bench of the sign-off run above, extracted, `scripts/plot_eye.py`), `doc/img/eye_ss_hot.png` and `doc/img/eye_ss_cold.png` (the same at the slow corners from the sign-off run at commit 63fe612, `make plots-eye`), `doc/img/jtol_tt.png` (jitter tolerance from 0.1 to 20 MHz on the model with the committed typical parameters, same criterion as the 1 MHz row, `make plots-jtol`), `doc/img/training_tt.png` (data code against word clocks from +300 ppm, rx_digital on the model with the typical parameters of the extracted blocks, `scripts/plot_training.py`) and `doc/img/bathtub_tt.png` (the model's BER estimate against the data clock phase with the committed typical parameters, estimates below 1e-40 drawn at 1e-40, `scripts/plot_bathtub.py`).
 
 ## Drawn blocks
 
@@ -110,6 +112,10 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 | `make model` | the GetWave library, with its `.ibs`, `.ami` and typical parameters, in `build/model/` |
 | `make rtl` | `rx_digital` through Yosys (`read_slang`) to generic cells, failing on any warning |
 | `make logic` | the logic bench around the model with the typical parameters, and the reset test |
+| `make flow` | `rx_digital` through the stock OpenROAD flow on sky130hd into `build/flow`, then its routed timing at the slow and fast corners one at a time (about 30 minutes on 4 cores) |
+| `make logic-gates` | the routed netlist of `make flow` in Icarus: the reset test and one lock case |
+| `make datasheet RUN=COMMIT` | `doc/datasheet.md` from the sign-off run in `build/signoff` made at that commit |
+| `make plots-jtol`, `make plots-eye RUN=COMMIT` | the jitter tolerance curve, and the eyes at the slow corners of a sign-off run |
 | `make interp` | the interpolator bench alone |
 | `make offset-corners` | the 20 mismatch samples of the offset bench at ss_cold and ff_cold, outside CI |
 | `make crossed` | every block deck at the crossed corners of `benches/crossed.toml`, outside CI |
@@ -120,7 +126,7 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 
 `make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. `.ci/run` took 46.7 minutes on 8 cores at commit 63fe612, and 218 CPU minutes, which is over the 200 CPU minutes that CI is allowed. Its sign-off run gave the same lane and model figures as the one at 68e8bdb in the results above. Most of it goes to the four transistor lane decks (about 14 CPU minutes each), the interpolator deck on the extracted blocks (about 12 a corner, twice the schematic's) and the other block decks (about 7 a corner), each of which runs once a corner for the `model`, `lane` and `interp` benches of both configurations. The trim bench and its planted fault take about 36.
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` and `signoff/clocking.toml` at the typical, slow and fast corners of the locked limits files and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45, the sky130A PDK under `PDK_ROOT`, g++, Icarus Verilog 13 and Yosys with `read_slang`. cocotb and pyibis-ami come from PyPI through `requirements.txt`.
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` and `signoff/clocking.toml` at the typical, slow and fast corners of the locked limits files and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45, the sky130A PDK under `PDK_ROOT`, g++, Icarus Verilog 13, Yosys with `read_slang`, Magic, Netgen, KLayout, and OpenROAD with the stock OpenROAD-flow-scripts under `FLOW_HOME`. cocotb and pyibis-ami come from PyPI through `requirements.txt`.
 
 ## Lane ports
 

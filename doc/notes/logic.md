@@ -4,7 +4,7 @@
 
 ## Clocks and modules
 
-There are three clocks. The loop runs on ck250 from the lane (4 ns, one update a cycle). The data path runs on ck125, which the logic divides from ck250 with one flop, so it needs no synchroniser against ck250. The sequencer and the registers run on `clk_cfg` (50 MHz), which is asynchronous to the lane and keeps running when the lane clock is missing. Each domain has its own reset synchroniser, so reset asserts at once and releases on the second edge of that domain's clock.
+There are three clocks. The loop runs on ck250 from the lane (4 ns, one update a cycle). The data path runs on ck125, which the logic divides from ck250 with one flop, so it needs no synchroniser against ck250. The sequencer and the registers run on `clk_cfg` (50 MHz), which is asynchronous to the lane and keeps running when the lane clock is missing. Each domain has its own reset synchroniser, so reset asserts at once and releases on the second edge of that domain's clock. The lane's lock flag reaches `word_valid` from a copy on the falling edge of ck250, like the words, because the word clock arrives at its registers through the divider and its own tree well after ck250.
 
 | Module | Clock | Function |
 |---|---|---|
@@ -136,7 +136,7 @@ The figures below are model figures, from one run of `benches/logic.py` on the m
 |---|---|
 | lock at +300 and -300 ppm, start phases 0 to 7/8 UI (16 cases) | all locked in 148 or 278 word clocks (worst 278, limit 4,000), with 0 PRBS errors in 8,192 bits each |
 | calibration with D1's offset at 300 mV, beyond the trim's reach | state 9, rail flag of D1 alone, lock never set |
-| lock, 50 us of dead-line noise, PRBS at +300 ppm again | lock dropped within two windows and stayed down through the noise, integral -294 (clamp 630), relock in 146 word clocks, 0 PRBS errors |
+| lock, 50 us of dead-line noise, PRBS at +300 ppm again | lock dropped within two windows and stayed down through the noise, integral 282 (clamp 630), relock in 274 word clocks, 0 PRBS errors |
 | the 14 mixed combinations of static sampler outputs, 1,024 updates each | no lock, largest integral 630 |
 | ck250 held low from reset, and stopped after lock | state 8 both times, `lock` low |
 | silent line, 2,048 updates of acquisition | no lock |
@@ -166,13 +166,30 @@ We timed netlists mapped to sky130_fd_sc_hd against the ss_100C_1v60 Liberty by 
 | ck125 setup | 2.43 | 6.34 |
 | clk_cfg setup | 13.62 | 18.13 |
 
+The stock ORFS flow (`flow/run.sh`, flow note) places and routes this RTL with no route violation. Timed routed with one corner loaded at a time, it gave the figures below (own run of the flow on this RTL before the lock flag moved to the falling edge, 4 cores, extracted parasitics). The worst setup path runs from `filter.phase[0]` to `pi_decode.pid_therm[6]`.
+
+| Worst slack (ns), routed | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|
+| setup | -8.21 (393 endpoints) | 0.17 |
+| hold | -0.98 (the lock flag into `word_valid`) | -0.38 (the same path) |
+
 The constraints for the flow must declare `clk_cfg` asynchronous to ck250 and ck125, because the settings, the sampled status, the rail flags and the trims are read in place across them. With yosys's default script the ck250 setup slack at ss_100C_1v60 is -8.56 ns. The ck250 loop does not meet 4 ns at the slow corner (see Problems met). The paths from the ports pass with half a cycle of hold margin.
 
 ## Problems met
 
 **The vote did not fit in half a cycle.** We took the words on the falling edge and worked out vote, transition count and bad edges for the next rising edge. At ss_100C_1v60 that half cycle missed by about 2.5 ns in the unplaced check, because a popcount and compare of eight decisions is some 15 gates deep and a gate there takes 0.2 to 0.4 ns. We now take each bit's decision from the ports before the falling edge, add pairs in the half cycle and finish the sums in the filter cycle, beside the outcome adders.
 
-**The loop stage misses 4 ns at the slow corner (open).** The filter cycle must add an integral to the 18-bit phase, select by the vote and decode the code before the steering register, and the integral's neighbours must add, clamp and select. At ss_100C_1v60 ABC's 12-bit and 18-bit adders alone take 3 to 6 ns, so those paths miss by 3 to 4 ns, and the counters and sums of the lock detector, the mean code and the calibration miss by up to 2.9 ns as well. The 3-update latency leaves no register to add in the loop. Closing the slow corner needs a change of the loop's clocking or arithmetic, not a retiming.
+**The loop stage misses 4 ns at the slow corner (open).** The filter cycle must add an integral to the 18-bit phase, select by the vote and decode the code before the steering register, and the integral's neighbours must add, clamp and select. The 3-update latency leaves no register to add in the loop, and retiming cannot help, because the phase update feeds itself every cycle. We made three attempts, each bit-exact with the model's filter (`tests/test_rtl.py`) and with L = 3, and kept none of them in the tree. Their figures are from an unplaced check (Yosys and ABC with the flow's speed script and a 4 ns target, OpenSTA with ideal clocks, the derates, constraints and corners above) and from the flow.
+
+- A, increments in registers. Each outcome's phase increment was held in registers, so each outcome became a two-operand prefix add, and the fraction's carry picked between two code sums. Unplaced the ck250 setup slack went from -9.07 to -9.27 ns, because ABC mapped the 12-bit carry as a chain of 14 majority gates and the vote was still summed in the filter's cycle.
+- B, the outcome on the falling edge. The vote, the count and the density hold get the full cycle from the decisions and are registered as one of five outcomes on the next falling edge, and every outcome's code is decoded for both carries of the fraction, so the outcome and the carry only pick. The loop path improved to -3.99 ns unplaced. Routed (flow/run.sh, 10,526 cells after synthesis) the worst ck250 path at ss_100C_1v60 was the mean code at -5.08 ns, ck125 missed by 1.43 ns in the PRBS count, and the logic bench gave the same summary as this RTL. The flow took 70 min of wall time and 122 min of CPU on two cores.
+- C, B with every wide sum and comparison built as a Kogge-Stone adder whose tree levels are kept nets, the values derived from the settings registered one add per cycle and a reset synchroniser on the falling edge. ABC maps every path to the delay of the longest one it sees and rates majority and wide OR cells as fast, although they take 0.7 to 1.0 ns each at ss_100C_1v60, so any adder off that path became a chain of `maj3` cells. C gave -3.52 ns unplaced, but after global routing in the flow the worst path was the vote into the outcome register at -4.86 ns, built from the flow's extracted full adders, with 18,241 cells after synthesis. Its logic bench passed every case up to the loop latency with the same figures, and the longer cases had not finished in an hour of Icarus time, because the kept adder trees slow the simulation.
+
+From the phase register to the steering register an update needs the 12-bit carry (a level of generate and propagate and four of and-or), the pick of carry and outcome with a fanout of about 24, and the 12-way selection, with the 6-bit code sum and its decode beside the carry. That is 10 to 12 levels on the best structure. At ss_100C_1v60 with the 1.05 derate a flop costs about 1.1 ns, so 4 ns leaves 2.9 ns. That holds 10 to 12 inverting two-input gates at low fanout (0.15 to 0.3 ns each), but only three or four of the majority, full-adder and wide OR cells (0.7 to 1.1 ns) that ABC and the flow's adder extraction put on these paths. The row therefore stays open with the routed figure of this RTL.
+
+What would close it is a filter that updates once per 125 MHz word. With 8 ns per update C's structure would meet the period unplaced. The loop would still take 3 updates, but of 16 UI each, 48 UI instead of 24, and the design review's R1 fix asks for updates on ck250, so R1's recurrence would have to be run again at 3 word clocks with a smaller proportional step before such a loop could replace the present one.
+
+**The lock flag broke hold into the word clock.** In the routed runs `lock_detect.lock` on ck250 fed `widen.word_valid` on ck125 with no logic between them, and ck125 reaches its registers through the divider flop and a tree of its own about 1.8 ns after ck250 at ss_100C_1v60. Hold missed by 0.98 ns there and 0.38 ns at ff_n40C_1v95, and the flow's hold repair did not fix it. A copy of the flag on the falling edge of ck250 now feeds `word_valid`, as the words already do.
 
 **Static samplers could pass the lock windows.** With only the first three conditions of the lock criterion, D0 unequal to D1 and E0 equal to E1 tie every word's vote with eight transitions and no bad edge, and the static case locked. The `lock_min_votes` condition was added, and the loop note now includes it.
 

@@ -45,6 +45,24 @@ The data code is `phase[17:12]` and the edge code is that plus 16, modulo 64. `r
 
 The latency L counts updates from the sampling instant of a bit to the interpolator step that its vote causes. One update passes in the lane, from a steering change to the first word that the demux returns with bits sampled at the new phase, and the model accounts for it. The logic takes two more. Each bit's decision is taken with the word on the falling edge of ck250 and the decisions are summed in pairs on the next rising edge. In the following cycle the filter update and `rx_pi_decode` finish and the new steering is registered. So L = 3 updates, the specification's limit. The logic bench measures it on the model (case `loop_latency`).
 
+## Jitter transfer
+
+The model bench measures the jitter transfer with 0.1 UIpp of SJ, which is less than the locked loop's own dither (0.22 UIpp at tt). At that amplitude the dither linearizes the bang-bang detector, and the peaking is set by the latency and Kp. A vote moves the clock by Kp, but only 3.5 updates after the bits that caused it (the model's latency_updates with the vote register), so near 12 MHz the correction arrives late enough to add to the SJ instead of cancelling it. With psi = 256 the integral path takes almost no part, so the bench's 3.56 dB at tt comes from the delay in the proportional path. The peaking falls with less latency, a smaller Kp or a larger SJ, as these own runs of the model at tt over the bench's 13 frequencies show (seed 1, 0.01 UI rms RJ):
+
+| Change from the defaults | Peaking | At |
+|---|---|---|
+| none | 3.56 dB | 12 MHz |
+| Ki 8 (psi 512) | 3.53 dB | 12 MHz |
+| no vote register | 2.18 dB | 12 MHz |
+| Kp 64 | 1.25 dB | 5 MHz |
+| Kp 64, Ki 8 | 0.82 dB | 7 MHz |
+| Kp 64, no vote register | 0.58 dB | 3 MHz |
+| Kp 32, Ki 4 | 0.42 dB | 1 MHz |
+| Kp 32 | 1.76 dB | 3 MHz |
+| SJ of 0.3 UIpp | 0.79 dB | 5 MHz |
+
+Note that Kp lowered alone also lowers psi, and the integral path then peaks at a lower frequency (Kp 32 gives psi 64). None of these changes reaches the 0.1 dB stretch target, and a smaller Kp also lowers the frequency offset and SJ slope that the loop can follow, so the registers keep their defaults.
+
 ## Lock
 
 Lock means that data are being sampled correctly, whatever the payload. It is judged over windows of `lock_window` updates (default 256). A window passes when all of these hold:

@@ -177,15 +177,15 @@ Model figures from the `model` bench of the sign-off run that `.ci/run` made at 
 | lock_word_clocks (rx_digital on the model, worst of 16 cases) | 278 | 278 | 278 | 278 |
 | params_distance | 0 | | | |
 
-Against the schematic run at commit 9f6afa9 (coarse phase table), the jitter tolerance moved by at most 0.04 UIpp and the peaking by up to 0.28 dB, and the lock time not at all. The committed typical parameters (`tests/cases/model_tt.params`) now come from the extracted blocks, so params_distance is 0. With them two model tests miss and stay in the suite as expected failures, listed in `signoff/pending`: half a UI from code 0 no longer lands on the eye edge, and the data clock follows 100 kHz SJ with -0.14 dB, because the data and edge interpolators' local slopes at the lock point differ by 1.5 %.
+Against the schematic run at commit 9f6afa9 (coarse phase table), the jitter tolerance moved by at most 0.04 UIpp and the peaking by up to 0.28 dB, and the lock time not at all. The committed typical parameters (`tests/cases/model_tt.params`) now come from the extracted blocks, so params_distance is 0. With them two model tests miss and stay in the suite as expected failures, listed in `signoff/pending`: half a UI from start_ui 0 does not land on the eye edge, and the data clock follows 100 kHz SJ of 0.2 UIpp with -0.14 dB. Both are explained under Problems met.
 
-The `model`, `lane` and `interp` benches of `signoff/fukari.toml` run the same block decks at a corner, so each deck runs once (`shared_run` in `fukari/model_params.py`). The first bench to need a deck runs it and keeps its figures and output files in `build/block_runs/`, under a hash of the corner's models, the deck with its includes and the cells that the deck calls. The others read them, and say so on stderr. A bench that finds a deck running in another bench goes on to the next one and comes back to it later, and the `model` bench takes the decks in the reverse order of the `lane` bench, so that at a corner they share the work instead of waiting on each other. A fault that patches the sampler therefore reruns only the sampler decks. The `model` bench used to build a coarse phase table of its own (4.5 ns a code, two cycles), and since the interpolator deck now runs once for all three benches, every bench takes the full table.
+The `model`, `lane` and `interp` benches of `signoff/fukari.toml` run the same block decks at a corner, so each deck runs once (`shared_run` in `fukari/model_params.py`). The first bench to need a deck runs it and keeps its figures and output files in `build/block_runs/`, under a hash of the corner's models, the deck with its includes and the cells that the deck calls. The others read them, and say so on stderr. A bench that finds a deck running in another bench goes on to the next one and comes back to it later, and the `model` bench takes the decks in the reverse order of the `lane` bench, so that at a corner they share the work instead of waiting on each other. A fault that patches the sampler therefore reruns only the sampler decks. The interpolator deck is by far the longest, so it comes first in the list: the `lane` bench starts it at once and the `model` bench reaches it last. The `model` bench used to build a coarse phase table of its own (4.5 ns a code, two cycles), and since the interpolator deck now runs once for all three benches, every bench takes the full table.
 
 The lock time is the same at every corner because the flag rises at the end of a 256-update window, and every case passes its second window.
 
 With a random payload in place of PRBS7 the locked loop at tt gave 0.187 UIpp of dither and vote runs of 9 up and 8 down over 10,000 updates, and 0.223 UIpp without the hold (`fukari.model.locked` runs with one logic stage, before the vote register was counted). A run of 9 was above the lock detector's first `run_limit` of 8, which is now 16 (Clock and data recovery loop note).
 
-On the schematic the parameter build and the bench took 8.5 to 10 CPU minutes a corner, about 4.5 of them in `interp.sp`. With the extracted clocking blocks the interpolator deck alone takes about 12 (own runs at tt and ss_cold), and the build, shared with the `lane` and `interp` benches, about 19 at tt. The jitter tolerance meets the specification's 0.5 UIpp and its 1.0 UIpp stretch at every corner. The jitter-transfer peaking misses the 0.1 dB stretch: with 3.5 updates of latency the bang-bang loop peaks near 12 MHz, and the peaking grows as the SJ amplitude falls below the dither. Earlier runs of `fukari.model.jitter_transfer` at tt with one logic stage gave about 0.8 dB at 0.2 UIpp, and 0.2 dB at 0.5 UIpp without RJ.
+On the schematic the parameter build and the bench took 8.5 to 10 CPU minutes a corner, about 4.5 of them in `interp.sp`. With the extracted clocking blocks the interpolator deck alone takes about 12 (own runs at tt and ss_cold), and the build, shared with the `lane` and `interp` benches, about 19 at tt. The jitter tolerance meets the specification's 0.5 UIpp and its 1.0 UIpp stretch at every corner. The jitter-transfer peaking misses the 0.1 dB stretch: with 3.5 updates of latency the bang-bang loop peaks near 12 MHz, and the peaking grows as the SJ amplitude falls below the dither. Earlier runs of `fukari.model.jitter_transfer` at tt with one logic stage gave about 0.8 dB at 0.2 UIpp, and 0.2 dB at 0.5 UIpp without RJ. What sets the peaking and what would lower it is given in the Clock and data recovery loop note.
 
 Before the lane bench compared them, `fukari.ami.lane_eye` on the lane's pattern (390 PRBS7 bits from 5 ns, eye from the 40th bit to the 330th) with the first typical parameters gave 0.861 UI and 481 mV (model), against 0.86 UI and 475 mV of the transistor lane in the README (schematic). With the ss_cold parameters of the bench run above it gives 0.794 UI and 572 mV, against 0.81 UI and 559 mV. These are runs of the model alone at code 0, not the lane bench's comparison.
 
@@ -199,6 +199,17 @@ The bit-by-bit loop runs about 1.1 to 1.3 million bits a CPU second with the BER
 - **GetWave lost its early samples.** The lane keeps 64 ns of waveform, and a block longer than that was appended at once. GetWave now hands the block over 16 ns at a time.
 - **pyibis-ami and several GetWave calls.** pyibis-ami appends each call's whole clock buffer, unused end and terminator included, and ignores the return codes. `ami.py` makes one call and checks the output parameters.
 - **Ill-conditioned fit.** With frequencies in Hz the vector fit lost accuracy from 8 poles up. It now works in GHz.
+- **Half a UI from start_ui 0 gave few errors.** `test_half_a_unit_interval_off_gives_errors` sets start_ui to 0.5, which puts D0 exactly on a bit boundary of the error count (the lone step's half-swing crossing) and D1 a fraction of a picosecond from it (ck_fall[0] - ck_rise[0] - 500 ps, -0.08 ps with the schematic tables and +0.15 ps with the extracted ones). The PRBS7 line's own zero crossings lie from 50 ps before that boundary to 6 ps after it at tt, 20.9 ps before it on average. A sampler just before the boundary is therefore counted against the old bit and errs on nearly every transition, and one on or after it is counted against the new bit and errs only on the 5 latest of the 64 transitions. D0 and D1 gave 7 and 88 errors with the schematic tables and 7 and 7 with the extracted ones, so the test had passed on D1's 0.08 ps. We made two attempts (own runs, model, tt):
+  1. The bit boundaries and start_ui = 0 were taken from the mean zero crossing of the noise-free PRBS7 line, worked out from the step table when the lane opens (2262.4 ps from the TX bit boundary, against 2283.2 ps for the lone step). start_ui 0.5 then gave 102 to 108 errors in 402 bits (seed 3) anywhere from 0.499 to 0.501, and the errors of the line-phase scan lay symmetrically about 0.5. But the line moves 20.9 ps (1.3 codes) against the clocks, and two tests that depend on that position failed: the longest run of -1 votes at seed 1 became 10 against at most 9 (the present position gives 10 too at seeds 6 and 8), and code 50 came nearer the eye edge, where at seed 5 0.04 UI of RJ gave 0.38 of the BER estimate of 0.06 UI against at most a third. It was not kept.
+  2. The bit boundaries were taken from the pattern's mean crossing and start_ui kept on the lone step's. This removes the dependence on fractions of a picosecond (15 errors in 402 bits from 0.499 to 0.501), but at start_ui 0.5 the samplers then sit 20.9 ps after the boundary, where only the 5 latest transitions err. It was not kept either.
+
+  Under the documented convention start_ui 0 puts D0 0.042 UI after the eye centre, not on it, so the test stays a listed miss. `test_a_line_phase_at_the_eye_edge_gives_errors_and_the_centre_none` checks the error count at the eye edge instead.
+- **Jitter transfer at 100 kHz below unity.** `test_low_frequency_jitter_transfer_is_unity` gives -0.141 dB for 0.2 UIpp at tt against at most 0.1 dB. We made three attempts (own runs, model, tt):
+  1. A longer run. 64 SJ periods in place of 16 gave -0.136 dB, and seeds 1 to 6 gave -0.094 to -0.164 dB, so the figure is not an artefact of the window or the run length.
+  2. The spacing of the data and edge interpolators. It varies by less than 2 ps over the table (249.0 to 250.8 ps), and with the edge table set to exactly a quarter period after the data table the data clock still gave -0.133 dB. In the tt table the edge clock itself follows with -0.110 dB. The spacing is not the cause.
+  3. The phase table. With every code step made exactly 15.625 ps (the new test `test_low_frequency_jitter_transfer_is_unity_with_an_even_phase_table`) the gain is +0.015 dB at start_ui 0, and between -0.013 and +0.022 dB at 16 line phases across a UI. With the tt table it moves with the lock point, between -0.141 and +0.110 dB. It is negative where the loop locks near a quadrant boundary (codes 63 to 2 and 14 to 16, where the steps are 18 to 23 ps) and positive in the middle of a quadrant (codes 3 to 13, steps down to 12.6 ps). The votes balance where the edge clock meets the line, so the code that the loop dithers about moves through the local steps, a line shift of d moving it by d / s codes for a local step s. The DFT measures the clock's mean, which is the table averaged over the dither of about 3 codes each way and moves by the mean step of that window per code. The gain is the ratio of the window's mean step to the local one, which is below one where the local steps are the largest. The swing matters too: 0.1 UIpp at the same lock point gives -0.013 dB.
+
+  The shortfall is therefore a property of the interpolator's phase table and is physical in the model, and the test stays a listed miss. It would pass with an interpolator whose steps near the lock point differ less from their neighbours'.
 
 ## Open items
 
