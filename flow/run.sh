@@ -10,7 +10,9 @@ work=$(realpath -m "${1:-$root/build/flow}")
 
 # Yosys's abc hangs when TMPDIR is long
 export TMPDIR=/tmp
-cores=${NUM_CORES:-$(nproc)}
+# Sign-off sets OMP_NUM_THREADS=1 for its simulators, which plain nproc
+# honours, so the flow would route on one thread.
+cores=${NUM_CORES:-$(nproc --all)}
 
 mkdir -p "$work"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores"

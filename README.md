@@ -2,7 +2,7 @@
 
 Fukari is a 2 Gb/s NRZ receiver lane in SKY130 at 1.8 V for accelerator-to-accelerator links over a board trace or a short cable. The line is terminated on chip, equalised by two CML CTLE stages and sampled at half rate by four StrongARM samplers, two for data and two for edges. Two current-mode phase interpolators place the data and edge clocks 90 degrees apart. A bang-bang CDR with Alexander phase detection closes the loop in SystemVerilog (`rtl/`), and an IBIS-AMI GetWave model (`model/`) carries the same loop bit by bit for channel simulation.
 
-Every block of the data path is a hand-written SPICE subcircuit in `spice/`. The logic calibrates the samplers and locks the loop on the model, whose parameters come from the block decks at the same corner, and the transistor lane then carries PRBS7 from the bench transmitter through pads and a 30 cm FR-4 channel at the codes and trims that the logic found. The clock receivers, the interpolator and the CML-to-CMOS buffers are drawn (`layout/`), and every bench simulates their netlists as Magic extracts them. The logic's flow is still open (see `signoff/pending`).
+Every block of the data path is a hand-written SPICE subcircuit in `spice/`. The logic calibrates the samplers and locks the loop on the model, whose parameters come from the block decks at the same corner, and the transistor lane then carries PRBS7 from the bench transmitter through pads and a 30 cm FR-4 channel at the codes and trims that the logic found. The clock receivers, the interpolator and the CML-to-CMOS buffers are drawn (`layout/`), and every bench simulates their netlists as Magic extracts them. The logic goes through the stock OpenROAD flow on sky130hd (`flow/`) and routes with no violation and no hold miss, but its loop stage misses the 4 ns of ck250 at the slow corner (see `signoff/pending`).
 
 ```
  rxp,rxn -- rx_term --- ctle_stage --- ctle_stage --+-- sampler D0 (ckd rise)  -- demux --+ data[7:0]
@@ -66,7 +66,7 @@ Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clon
 | Sampler trim, reach (mV) | schematic | 106 | 111 | 77 | 101 | at least 60 |
 | Sampler offset after trim, 20 mismatch samples (mV) | schematic | 0.09 to 0.94 | | | | at most 15 |
 
-The interpolator rows are judged twice, in `signoff/fukari.toml` and in `signoff/clocking.toml`, on the same extracted netlists and the same run of the deck.
+The interpolator rows are judged twice, in `signoff/fukari.toml` and in `signoff/clocking.toml`, on the same extracted netlists and the same run of the deck. The benches of the `.ci/run` at b85532e, which did not finish (see Using it), gave the same lane, model, interpolator and logic figures at every corner, and the logic bench ran its 26 cases with no failure on the RTL with the lock flag on the falling edge.
 
 The logic bench (cocotb on Icarus around the model with the committed typical parameters) ran 26 cases with no failure, and the reset test found no unknown output bit. A transient run shows no low error rate: ngspice's devices are silent in transient, and the PRBS figure is the count of bits simulated, not a rate. A rate from the model is an estimate under 0.01 UI rms random jitter, 2 mV rms sampler noise and offsets of +6 and -6 mV on the data samplers. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed.
 
@@ -124,7 +124,7 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 | `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` (on the project's own corner header) |
 | `python3 scripts/sim.py DECK CORNER` | one block deck through `signoff sim` |
 
-`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. `.ci/run` took 46.7 minutes on 8 cores at commit 63fe612, and 218 CPU minutes, which is over the 200 CPU minutes that CI is allowed. Its sign-off run gave the same lane and model figures as the one at 68e8bdb in the results above. Most of it goes to the four transistor lane decks (about 14 CPU minutes each), the interpolator deck on the extracted blocks (about 12 a corner, twice the schematic's) and the other block decks (about 7 a corner), each of which runs once a corner for the `model`, `lane` and `interp` benches of both configurations. The trim bench and its planted fault take about 36.
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. The last complete `.ci/run` took 46.7 minutes on 8 cores at commit 63fe612, and 218 CPU minutes, which is over the 200 CPU minutes that CI is allowed, before the flow bench existed. Most of it goes to the four transistor lane decks (about 14 CPU minutes each), the interpolator deck on the extracted blocks (about 12 a corner, twice the schematic's) and the other block decks (about 7 a corner), each of which runs once a corner for the `model`, `lane` and `interp` benches of both configurations. The trim bench and its planted fault take about 36. The `flow` bench adds about 90 CPU minutes (detailed routing alone about 70) and about 30 minutes of wall time on 8 threads, and sign-off starts it only after the lane benches, because its rows come last in the locked limits file. The `.ci/run` at b85532e did not finish in the time available: sign-off runs its benches with `OMP_NUM_THREADS=1`, which `nproc` honours, so the flow routed on one thread (flow note). `flow/run.sh` now takes `nproc --all`.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` and `signoff/clocking.toml` at the typical, slow and fast corners of the locked limits files and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45, the sky130A PDK under `PDK_ROOT`, g++, Icarus Verilog 13, Yosys with `read_slang`, Magic, Netgen, KLayout, and OpenROAD with the stock OpenROAD-flow-scripts under `FLOW_HOME`. cocotb and pyibis-ami come from PyPI through `requirements.txt`.
 

@@ -16,7 +16,7 @@ ORFS reads `rtl/*.sv` itself through Yosys's built-in `read_slang` (`SYNTH_HDL_F
 | `PLACE_DENSITY` | 0.50 | a little below the platform's 0.60, for the same reason |
 | `POST_SYNTH_TCL` | `flow/word_clock.tcl` | root buffer of ck125 (see Constraints) |
 | `LAYER_PARASITICS_FILE` | `flow/rc_derate.tcl` | the platform's wire RC, then the 5 % derate (see Problems met) |
-| `NUM_CORES` | `nproc` unless set | |
+| `NUM_CORES` | `nproc --all` unless set | sign-off sets `OMP_NUM_THREADS=1` for its simulators, and plain `nproc` honours it, so in the sign-off run the flow routed on one thread (see Problems met) |
 
 `TMPDIR` is set to `/tmp` for every run, because Yosys's ABC hangs when it is long.
 
@@ -96,3 +96,5 @@ The cell models give every flop a clock-to-Q of 100 ps (`UNIT_DELAY`) and every 
 **Hold between ck250 and ck125.** ck125 reaches its registers through the divider, its root buffer and a tree of its own, about 1.8 ns after ck250 reaches its own at the slow corner. A ck250 register that fed a ck125 register directly (`lock_detect.lock` to `widen.word_valid`) missed hold by 0.98 ns at the slow corner and 0.38 ns at the fast corner in the routed layout. With both corners in one session the flow gives ck125 the slow corner's latency up to the divider at the fast corner too, so it saw a larger miss there and stopped without repairing it (RSZ-0064). The reports of `flow/corner_report.tcl` load one corner at a time and show the real miss. The flag now crosses from a copy on the falling edge of ck250, as the words do, which gives it half a cycle of margin.
 
 **Floorplan repair on the reset nets.** Before placement the reset synchronisers drive about a thousand pins unbuffered, and the floorplan stage's setup repair spends some 40 s on their recovery paths without effect. Placement buffers them.
+
+**The flow routed on one thread inside sign-off.** `flow/run.sh` took `NUM_CORES` from `nproc`, and sign-off runs its benches with `OMP_NUM_THREADS=1`, which `nproc` honours. In the first `.ci/run` with the flow bench, detailed routing ran with `-threads 1` and would have taken over an hour on its own. The script now takes `nproc --all`.
