@@ -68,7 +68,9 @@ Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clon
 
 The interpolator rows are judged twice, in `signoff/fukari.toml` and in `signoff/clocking.toml`, on the same extracted netlists and the same run of the deck. The benches of the `.ci/run` at b85532e, which did not finish (see Using it), gave the same lane, model, interpolator and logic figures at every corner, and the logic bench ran its 26 cases with no failure on the RTL with the lock flag on the falling edge.
 
-The logic bench (cocotb on Icarus around the model with the committed typical parameters) ran 26 cases with no failure, and the reset test found no unknown output bit. A transient run shows no low error rate: ngspice's devices are silent in transient, and the PRBS figure is the count of bits simulated, not a rate. A rate from the model is an estimate under 0.01 UI rms random jitter, 2 mV rms sampler noise and offsets of +6 and -6 mV on the data samplers. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed.
+The logic bench (cocotb on Icarus around the model with the committed typical parameters) ran 26 cases with no failure, and the reset test found no unknown output bit. The `flow` bench, run alone through `signoff sim signoff/fukari.toml flow` on this tree (commit d4d61af's RTL and flow, routed, extracted parasitics, one corner loaded at a time), routed `rx_digital` with 0 detailed-route violations and 7,589 cells at 41.5 % of a 214,410 um2 core. Hold slack is 0.049 ns at ss_100C_1v60 and 0.128 ns at ff_n40C_1v95. Setup slack is 0.052 ns at the fast corner and -8.557 ns at the slow corner, where the loop stage from the integral and phase registers through the phase add and the decode into the steering register misses the 4 ns of ck250. That row stands in `signoff/pending`, and the receiver logic note records three restructures of the loop that did not close it and what would. The run took 26 minutes of wall time and 92 CPU minutes on 8 threads while other runs shared the machine. The committed datasheet comes from the run at 63fe612, before the flow bench, so its flow rows read "not measured".
+
+A transient run shows no low error rate: ngspice's devices are silent in transient, and the PRBS figure is the count of bits simulated, not a rate. A rate from the model is an estimate under 0.01 UI rms random jitter, 2 mV rms sampler noise and offsets of +6 and -6 mV on the data samplers. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed.
 
 The jitter-transfer peaking misses its stretch row. The bang-bang loop with 3.5 updates of latency peaks near 12 MHz, and the peaking grows as the small-signal SJ falls below the loop's own dither (model note). The same 20 offset samples at ss_cold and ff_cold (`make offset-corners`) give at most 0.72 and 1.53 mV (sampler note).
 
