@@ -144,18 +144,19 @@ def jitter_tolerance_trial(params, uipp, seed=1, hz=JTOL_HZ, rj_ui=JTOL_RJ_UI, p
         return lane.get("ber_estimate"), int(lane.get("bits"))
 
 
-def jitter_tolerance(params, seed=1):
-    """Largest SJ amplitude at 1 MHz (UIpp) whose BER estimate stays at 1e-12 or better, by bisection."""
-    low, high = JTOL_RANGE
-    ber, bits = jitter_tolerance_trial(params, low, seed)
+def jitter_tolerance(params, seed=1, hz=JTOL_HZ, search=JTOL_RANGE):
+    """Largest SJ amplitude at hz (UIpp) whose BER estimate stays at 1e-12 or better, by bisection
+    over search; the top of the range comes back when it passes."""
+    low, high = search
+    ber, bits = jitter_tolerance_trial(params, low, seed, hz=hz)
     if ber > BER_TARGET:
         raise ModelError(f"the BER estimate is {ber:.3g} without SJ")
-    ber, _ = jitter_tolerance_trial(params, high, seed)
+    ber, _ = jitter_tolerance_trial(params, high, seed, hz=hz)
     if ber <= BER_TARGET:
         return high, bits
     while high - low > JTOL_RESOLUTION:
         middle = (low + high) / 2
-        ber, _ = jitter_tolerance_trial(params, middle, seed)
+        ber, _ = jitter_tolerance_trial(params, middle, seed, hz=hz)
         if ber <= BER_TARGET:
             low = middle
         else:

@@ -22,23 +22,10 @@ SEED = 1
 
 
 def tolerance(params, hz):
-    """The jitter_tolerance bisection at any SJ frequency, over a wider range because the loop
-    tracks many UI at low frequencies. Returns the amplitude and whether the range's top passed."""
-    low, high = 0.0, HIGHEST_UIPP
-    ber, _ = model.jitter_tolerance_trial(params, low, SEED, hz=hz)
-    if ber > model.BER_TARGET:
-        raise model.ModelError(f"the BER estimate is {ber:.3g} without SJ")
-    ber, _ = model.jitter_tolerance_trial(params, high, SEED, hz=hz)
-    if ber <= model.BER_TARGET:
-        return high, True
-    while high - low > model.JTOL_RESOLUTION:
-        middle = (low + high) / 2
-        ber, _ = model.jitter_tolerance_trial(params, middle, SEED, hz=hz)
-        if ber <= model.BER_TARGET:
-            low = middle
-        else:
-            high = middle
-    return low, False
+    """The jitter_tolerance search at any SJ frequency, over a wider range because the loop tracks
+    many UI at low frequencies. Returns the amplitude and whether the range's top passed."""
+    amplitude, _ = model.jitter_tolerance(params, SEED, hz=hz, search=(0.0, HIGHEST_UIPP))
+    return amplitude, amplitude >= HIGHEST_UIPP
 
 
 def main(out):
