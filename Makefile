@@ -90,6 +90,13 @@ logic: venv model
 flow:
 	flow/run.sh build/flow
 
+# the flow's synthesis of rx_digital timed without placement at both corners,
+# with the setup slack of every recurrence (flow/unplaced.sh, about a minute)
+.PHONY: timing
+timing:
+	@python3 -m fukari.preflight --tools yosys,openroad --for 'make timing'
+	flow/unplaced.sh build/timing
+
 # the routed netlist in the logic bench: the reset test and one lock case
 FLOW_NETLIST := build/flow/results/sky130hd/rx_digital/base/6_final.v
 logic-gates: venv model flow

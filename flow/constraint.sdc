@@ -24,6 +24,15 @@ set_clock_groups -name lane_and_host -asynchronous -group {ck250 ck125} -group {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# The loop filter's frequency register, the batch it is taken from and the
+# transition history change only at slot 3 of a four-update batch, so every
+# path from them into the frequency register and the history has four ck250
+# cycles (loop note). The slot decode that enables them stays a one-cycle path.
+set batch_from [get_cells {filter.integ* filter.batch_votes* filter.batch_transitions* filter.history*}]
+set batch_to [get_cells {filter.integ* filter.history*}]
+set_multicycle_path -setup 4 -from $batch_from -to $batch_to
+set_multicycle_path -hold 3 -from $batch_from -to $batch_to
+
 # drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]

@@ -1,11 +1,7 @@
 """Model parameters from the block decks at one corner."""
 
 import argparse
-import fcntl
-import hashlib
 import math
-import pickle
-import re
 import sys
 from pathlib import Path
 
@@ -232,9 +228,7 @@ def trim_figure(code):
 
 TRIM_NAMES = [trim_figure(code) for code in TRIM_CODES]
 
-# each block deck with the figures that it must print and the files that it writes. The
-# interpolator deck is by far the longest, so it comes first: the lane bench starts it at once,
-# and the model bench, which takes the list backwards, reaches it last.
+# each block deck with the figures that it must print and the files that it writes
 BLOCK_DECKS = {
     "interp": ((), ("interp_phase.txt",)),
     "front_ac": (("dc_gain_db", "gain_1ghz_db"), ("front_ac.txt",)),
@@ -247,23 +241,25 @@ BLOCK_DECKS = {
 }
 
 
-def measure(setting, backwards=False):
-    """Run the block decks at the setting's corner and return the raw figures and tables.
+def run_deck(setting, name, figures=(), outputs=()):
+    """Run one block deck in the setting's run folder; returns its figures and the paths of its output files.
 
-    Benches at one corner share the decks. A deck that another bench is running now is left for
-    later, and one bench takes the list backwards, so that they split the work instead of waiting."""
-    runs = {}
-    waiting = list(reversed(BLOCK_DECKS) if backwards else BLOCK_DECKS)
-    while waiting:
-        for name in waiting:
-            result = shared_run(setting, name, *BLOCK_DECKS[name], wait=False)
-            if result is not None:
-                break
-        else:
-            name = waiting[0]
-            result = shared_run(setting, name, *BLOCK_DECKS[name])
-        runs[name] = result
-        waiting.remove(name)
+    Output files left in the folder by an earlier run are removed first, so that a deck that
+    does not write one fails here instead of passing on old data."""
+    deck = _deck(name)
+    paths = {output: setting.run_dir / output for output in outputs}
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+    values = spice.run(setting, name, deck, figures=figures)
+    missing = [output for output, path in paths.items() if not path.is_file()]
+    if missing:
+        raise ParameterError(f"{name}: wrote no {', '.join(missing)} (see {setting.run_dir / name}.log)")
+    return values, paths
+
+
+def measure(setting):
+    """Run the block decks at the setting's corner and return the raw figures and tables."""
+    runs = {name: run_deck(setting, name, *BLOCK_DECKS[name]) for name in BLOCK_DECKS}
 
     found = {}
     found["front"] = read_ac(runs["front_ac"][1]["front_ac.txt"])
@@ -275,82 +271,6 @@ def measure(setting, backwards=False):
     found["trim_table"] = (np.array(TRIM_CODES, float), np.array([table[name] for name in TRIM_NAMES]))
     found["phase"] = interp.read_table(runs["interp"][1]["interp_phase.txt"])
     return found
-
-
-def _joined(text):
-    return re.sub(r"\n\+", " ", text)
-
-
-def _instanced(text):
-    """Subcircuit names that the X lines of a netlist or deck call, in lower case, outside .control."""
-    names = set()
-    circuit = re.sub(r"^\.control\b.*?^\.endc\b", "", _joined(text), flags=re.I | re.M | re.S)
-    for line in circuit.splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if line[:1] in "xX" and len(words) > 1:
-            names.add(words[-1].lower())
-    return names
-
-
-def deck_key(setting, deck):
-    """A hash of what a deck simulates: the corner's models, the deck with its includes, and the
-    cells that it calls, directly or through other cells. A subcircuit that the deck or its includes
-    define counts as theirs. Comment lines don't count, since the netlist's first line names the
-    bench. A call that is none of these nor a kit device brings in the whole netlist."""
-    netlist = _joined(setting.netlist.read_text())
-    cells = {match.group(1).lower(): match.group(0)
-             for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", netlist, re.I | re.M | re.S)}
-    included = [spice.ROOT / path for path in re.findall(r"^\.include\s+(\S+)", deck, re.I | re.M)]
-    texts = [setting.header.read_text(), deck] + [path.read_text() for path in included]
-    local = {name.lower() for text in texts[1:] for name in re.findall(r"^\.subckt\s+(\S+)", text, re.I | re.M)}
-    wanted, used = set(_instanced(deck + "".join(texts[2:]))), set()
-    while wanted:
-        name = wanted.pop()
-        if name in used or name in local or name.startswith("sky130_fd_pr__"):
-            continue
-        if name not in cells:
-            texts.append(netlist)
-            break
-        used.add(name)
-        wanted |= _instanced(cells[name])
-    texts += [cells[name] for name in sorted(used)]
-    digest = hashlib.sha256()
-    for text in texts:
-        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:24]
-
-
-def shared_run(setting, name, figures=(), outputs=(), wait=True):
-    """One block deck, run once for every bench of this project tree that needs it.
-
-    The model and lane benches run the same decks at a corner, and a fault that patches one
-    cell changes only the decks that call it. The first bench to get here runs the deck and
-    keeps its figures and output files under deck_key; the others wait on the lock and read them.
-    Without wait, a deck that another bench holds gives None at once."""
-    deck = _deck(name)
-    store = spice.ROOT / "build" / "block_runs"
-    store.mkdir(parents=True, exist_ok=True)
-    kept = store / f"{name}_{setting.corner}_{deck_key(setting, deck)}.pickle"
-    with open(kept.with_suffix(".lock"), "w") as lock:
-        try:
-            fcntl.flock(lock, fcntl.LOCK_EX if wait else fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            return None
-        if kept.is_file():
-            print(f"{name}: figures of {kept.relative_to(spice.ROOT)}, the same models, deck and cells", file=sys.stderr)
-            values, files = pickle.loads(kept.read_bytes())
-        else:
-            values = spice.run(setting, name, deck, figures=figures)
-            files = {output: (setting.run_dir / output).read_bytes() for output in outputs}
-            partial = kept.with_suffix(".part")
-            partial.write_bytes(pickle.dumps((values, files)))
-            partial.replace(kept)
-    paths = {}
-    for output, data in files.items():
-        paths[output] = setting.run_dir / output
-        paths[output].write_bytes(data)
-    return values, paths
 
 
 def build(found):
@@ -453,9 +373,11 @@ def distance(path, reference=TT_PARAMS):
 
 # entry points
 
-def make(setting, path, backwards=False):
-    """Measure at the setting's corner and write the parameter file; returns its notes."""
-    parameters, notes = build(measure(setting, backwards))
+def make(setting, path, *_):
+    """Measure at the setting's corner and write the parameter file; returns its notes.
+
+    A third argument, the deck order that benches once used to share runs, is ignored."""
+    parameters, notes = build(measure(setting))
     write(path, parameters, notes, f"model parameters at {setting.corner}, from the block decks")
     return notes
 

@@ -159,11 +159,11 @@ FK_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors, 
             } else if (leaf.name == "clock_offset_ps") {
                 clock_offset_ps = number(leaf, 0, CLOCK_PS, false);
             } else if (leaf.name == "kp") {
-                loop.kp = static_cast<int>(number(leaf, 0, 255, true));
+                loop.kp = static_cast<int>(number(leaf, 1, 2, true));
             } else if (leaf.name == "ki") {
                 loop.ki = static_cast<int>(number(leaf, 0, 255, true));
             } else if (leaf.name == "integ_limit") {
-                loop.integ_limit = static_cast<int>(number(leaf, 0, 32767, true));
+                loop.integ_limit = static_cast<int>(number(leaf, 0, 2047, true));
             } else if (leaf.name == "noise_mv") {
                 noise_mv = number(leaf, 0, 100, false);
             } else {

@@ -1,4 +1,5 @@
 // Settings, figures and the word-by-word C interface
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 
@@ -36,11 +37,11 @@ void Lane::set(const std::string &name, double value) {
     if (name == "noise_mv") {
         noise_mv = checked(name, value, 0, 100);
     } else if (name == "kp") {
-        settings.kp = whole(name, value, 0, 255);
+        settings.kp = whole(name, value, 1, 2);
     } else if (name == "ki") {
         settings.ki = whole(name, value, 0, 255);
     } else if (name == "integ_limit") {
-        settings.integ_limit = whole(name, value, 0, 32767);
+        settings.integ_limit = whole(name, value, 0, 2047);
     } else if (name == "density_floor") {
         settings.density_floor = whole(name, value, 0, 128);
     } else if (name == "extra_latency") {
@@ -48,8 +49,7 @@ void Lane::set(const std::string &name, double value) {
     } else if (name == "tristate") {
         settings.tristate = whole(name, value, 0, 1);
     } else if (name == "code") {
-        phase_ = static_cast<unsigned>(whole(name, value, 0, CODES - 1)) << 12;
-        integ_ = 0;
+        force_code(whole(name, value, 0, CODES - 1));
     } else if (name == "count") {
         counting_ = whole(name, value, 0, 1);
         if (counting_) {
@@ -120,7 +120,7 @@ double Lane::get(const std::string &name) const {
     if (name == "latency_mean_updates")
         return share(latency_sum_, latency_count_);
     if (name == "psi")
-        return settings.ki > 0 ? 2.0 * settings.kp * 16 / settings.ki : INFINITY;
+        return settings.ki > 0 ? 2.0 * settings.kp * 1024 / settings.ki : INFINITY;
     if (name == "code")
         return data_clock_.code;
     if (name == "clock_ui")
@@ -252,13 +252,60 @@ FK_EXPORT const char *fk_lane_error(fk_lane *lane) { return lane ? lane->error.c
 
 FK_EXPORT void fk_lane_close(fk_lane *lane) { delete lane; }
 
-FK_EXPORT void fk_filter_update(fk_filter *filter, int vote, int hold) {
+FK_EXPORT void fk_filter_update(fk_filter *filter, int vote, int transitions) {
+    fk_filter &f = *filter;
     int v = (vote > 0) - (vote < 0);
-    if (v != 0 && !hold) {
-        long integ = static_cast<long>(filter->integ) + static_cast<long>(v) * filter->ki;
-        integ = std::max<long>(-filter->integ_limit, std::min<long>(filter->integ_limit, integ));
-        filter->integ = static_cast<int>(integ);
+
+    // binary code, one update behind
+    f.code = (f.code + f.moved) & (fukari::CODES - 1);
+
+    // proportional path
+    int proportional = f.fraction + v * f.kp;
+    int proportional_step = proportional >= 4 ? 1 : proportional < 0 ? -1 : 0;
+
+    // integral step, or the one that waited
+    int request = f.carry_top - f.sign_top + f.pending;
+    bool defer = proportional_step != 0 && proportional_step == request;
+    int step = defer ? proportional_step : proportional_step + request;
+    f.fraction = proportional & 3;
+    f.pending = defer ? request : 0;
+    fukari::step_steering(f.therm, f.sign, step);
+    f.moved = step;
+
+    // fine accumulator in 2-bit slices
+    unsigned integ = static_cast<unsigned>(f.integ) & 0xFFF;
+    int carry_in[6] = {0, f.carry[0], f.carry[1], f.carry[2], f.carry[3], f.carry[4]};
+    for (int i = 0; i < 6; ++i) {
+        int sum = f.fine[i] + static_cast<int>((integ >> (2 * i)) & 3) + carry_in[i];
+        f.fine[i] = sum & 3;
+        (i < 5 ? f.carry[i] : f.carry_top) = sum >> 2;
     }
-    long phase = static_cast<long>(filter->phase) + static_cast<long>(v) * (filter->kp << 4) + filter->integ;
-    filter->phase = static_cast<unsigned>(phase & 0x3FFFF);
+    f.sign_top = f.integ < 0;
+
+    // frequency register, once a batch from the batch before
+    if (f.slot == 3) {
+        int batch_sum = 0;
+        for (int count : f.batch_transitions)
+            batch_sum += count;
+        int recent = batch_sum + f.history[0] + f.history[1] + f.history[2];
+        if (recent >= f.density_floor)
+            f.integ = std::clamp(f.integ + f.batch_votes * f.ki, -f.integ_limit, f.integ_limit);
+        f.history[2] = f.history[1];
+        f.history[1] = f.history[0];
+        f.history[0] = batch_sum;
+    }
+
+    // batch of four updates
+    if (f.slot == 3) {
+        f.batch_votes = f.vote_sum + v;
+        f.vote_sum = 0;
+        std::copy(f.word_transitions, f.word_transitions + 3, f.batch_transitions);
+        f.batch_transitions[3] = transitions;
+    } else {
+        f.vote_sum += v;
+    }
+    f.word_transitions[0] = f.word_transitions[1];
+    f.word_transitions[1] = f.word_transitions[2];
+    f.word_transitions[2] = transitions;
+    f.slot = (f.slot + 1) & 3;
 }

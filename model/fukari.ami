@@ -19,11 +19,11 @@
       (Description "time of the lane clock's ck0 rising crossing in the first nanosecond of the waveform"))
     (noise_mv (Usage In) (Type Float) (Range 2 0 100)
       (Description "sampler input noise, rms"))
-    (kp (Usage In) (Type Integer) (Range 128 0 255)
-      (Description "proportional step, LSB 1/256 code"))
+    (kp (Usage In) (Type Integer) (Range 2 1 2)
+      (Description "proportional step in quarter codes"))
     (ki (Usage In) (Type Integer) (Range 16 0 255)
       (Description "integral step, LSB 1/4096 code per update"))
-    (integ_limit (Usage In) (Type Integer) (Range 630 0 32767)
+    (integ_limit (Usage In) (Type Integer) (Range 630 0 2047)
       (Description "integral clamp, LSB 1/4096 code per update"))
   )
 )

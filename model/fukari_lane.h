@@ -18,7 +18,7 @@ fk_lane *fk_lane_open(const char *params_path, unsigned long seed, char *error, 
    dead_noise_mv (rms of the dead line at the sampler inputs), offset_d0_mv, offset_d1_mv, offset_e0_mv,
    offset_e1_mv (sampler offsets at trim 0), count (1 clears and starts the figures' counters, 0 stops them),
    and for fk_lane_loop: kp, ki, integ_limit, density_floor, extra_latency (updates added between vote and filter),
-   tristate (1 no vote without a transition, 0 such a bit repeats the last vote), code (the loop's phase). */
+   tristate (1 no vote without a transition, 0 such a bit repeats the last vote), code (the loop's code, with no fraction). */
 int fk_lane_set(fk_lane *lane, const char *name, double value);
 
 /* one ck250 cycle: the steering and trims that the logic drives now, the words that the demux presents after this edge.
@@ -43,8 +43,20 @@ const char *fk_lane_error(fk_lane *lane);
 
 void fk_lane_close(fk_lane *lane);
 
-typedef struct { int kp, ki, integ_limit; unsigned phase; int integ; } fk_filter;  /* phase: 18 bits, integ: phase LSBs */
-void fk_filter_update(fk_filter *filter, int vote, int hold);
+/* the loop filter of doc/notes/loop.md, field for field the registers of rtl/rx_cdr_filter.sv */
+typedef struct {
+    int kp, ki, integ_limit, density_floor;         /* settings: kp in quarter codes (1 or 2), ki and integ_limit in 2^-12 code */
+    unsigned therm, sign;                           /* code state: data steering, sign = {sq, si} */
+    int fraction, pending;                          /* quarter codes 0 to 3, deferred integral step -1 to 1 */
+    int fine[6], carry[5], carry_top, sign_top;     /* fine accumulator: 2-bit slices and registered carries */
+    int integ;                                      /* 2^-12 code per update */
+    int slot, vote_sum, batch_votes;
+    int word_transitions[3], batch_transitions[4], history[3];
+    int code, moved;                                /* binary code, one update behind, and the step it takes next */
+} fk_filter;
+
+/* one tracking update with the word's vote (-1, 0, +1) and transitions (0 to 8) */
+void fk_filter_update(fk_filter *filter, int vote, int transitions);
 
 #ifdef __cplusplus
 }

@@ -44,6 +44,30 @@ int decode_steering(unsigned therm, unsigned sign) {
     return count >= 1 ? 16 * quadrant + 16 - count : -1;
 }
 
+void steering(int code, unsigned &therm, unsigned &sign) {
+    int quadrant = (code >> 4) & 3, cells = quadrant % 2 ? 16 - (code & 15) : code & 15;
+    therm = (1u << cells) - 1u;
+    sign = (quadrant >> 1) << 1 | ((quadrant >> 1) ^ (quadrant & 1));
+}
+
+void step_steering(unsigned &therm, unsigned &sign, int step) {
+    // The sign pair {sq, si} runs along 00, 01, 11, 10, and the thermometer
+    // fills in quadrants with si == sq and empties in the others.
+    bool rising = (sign & 1) == (sign >> 1);
+    unsigned forward = (sign & 1) << 1 | (~sign >> 1 & 1);
+    unsigned back = (~sign & 1) << 1 | sign >> 1;
+    unsigned more = (therm << 1 | 1) & 0xFFFF, less = therm >> 1;
+    if (step > 0) {
+        bool wrap = rising ? therm >> 14 & 1 : !(therm >> 1 & 1);
+        therm = rising ? more : less;
+        sign = wrap ? forward : sign;
+    } else if (step < 0) {
+        bool wrap = rising ? !(therm & 1) : therm >> 15 & 1;
+        therm = wrap ? (rising ? 0x0001 : 0x7FFF) : (rising ? less : more);
+        sign = wrap ? back : sign;
+    }
+}
+
 Lane::Lane(const Parameters &parameters, unsigned long seed, double wave_step_ps, double clock_offset_ps)
     : ctle_(parameters), clock_offset_ps_(clock_offset_ps) {
     ck_rise_ = table(parameters, "ck_rise");
@@ -290,6 +314,15 @@ void Lane::step(int data_code, int edge_code, const int trims[SAMPLERS], bool ca
     ++word_;
 }
 
+void Lane::force_code(int code) {
+    steering(code, filter_.therm, filter_.sign);
+    filter_.code = code;
+    filter_.moved = filter_.fraction = filter_.pending = 0;
+    filter_.carry_top = filter_.sign_top = 0;
+    std::fill(filter_.fine, filter_.fine + 6, 0);
+    std::fill(filter_.carry, filter_.carry + 5, 0);
+}
+
 void Lane::append(const double *wave, long size) {
     if (!wave_)
         throw ModelError("the lane makes its own line and takes no waveform");
@@ -304,7 +337,9 @@ bool Lane::sent(unsigned &bits) const {
 bool Lane::loop_step(double *clock_ui, double *line_ui, int *vote) {
     if (!ready())
         return false;
-    int code = fixed_code_ >= 0 ? fixed_code_ : static_cast<int>(phase_ >> 12) & (CODES - 1);
+    int code = fixed_code_ >= 0 ? fixed_code_ : decode_steering(filter_.therm, filter_.sign);
+    if (code < 0)
+        throw ModelError("internal: the loop's code state is not a legal steering");
     unsigned data = 0, edge = 0;
     step(code, (code + 16) % CODES, trims_, cal_, data, edge);
 
@@ -329,14 +364,6 @@ bool Lane::loop_step(double *clock_ui, double *line_ui, int *vote) {
     last_data_bit_ = previous;
     int word_vote = (early > late) - (late > early);
 
-    transitions_window_.push_back(transitions);
-    if (transitions_window_.size() > 16)
-        transitions_window_.pop_front();
-    int recent = 0;
-    for (int count : transitions_window_)
-        recent += count;
-    bool hold = recent < settings.density_floor;
-
     // latency from the word's edge samples to the step that its vote causes
     long target = word_ - 2 - settings.extra_latency;
     while (!latencies_.empty() && latencies_.front().word < target)
@@ -350,20 +377,19 @@ bool Lane::loop_step(double *clock_ui, double *line_ui, int *vote) {
     latencies_.push_back({word_ - 1, word_earliest_, word_mean_});
 
     // extra pipeline stages between the vote and the filter
-    delayed_.push_back({word_vote, hold});
-    int applied = 0;
-    bool applied_hold = true;
+    delayed_.push_back({word_vote, transitions});
+    Vote applied{0, 0};
     if (static_cast<int>(delayed_.size()) > settings.extra_latency) {
-        applied = delayed_.front().vote;
-        applied_hold = delayed_.front().hold;
+        applied = delayed_.front();
         delayed_.pop_front();
     }
 
     if (fixed_code_ < 0) {
-        fk_filter filter{settings.kp, settings.ki, settings.integ_limit, phase_, integ_};
-        fk_filter_update(&filter, applied, applied_hold);
-        phase_ = filter.phase;
-        integ_ = filter.integ;
+        filter_.kp = settings.kp;
+        filter_.ki = settings.ki;
+        filter_.integ_limit = settings.integ_limit;
+        filter_.density_floor = settings.density_floor;
+        fk_filter_update(&filter_, applied.vote, applied.transitions);
     }
 
     if (counting_) {

@@ -182,10 +182,14 @@ private:
 // Interpolator steering back to its code after the README's quadrant table, -1 when illegal
 int decode_steering(unsigned therm, unsigned sign);
 
-// One extra update between vote and filter, because the logic registers each word's vote
-// before its filter cycle (doc/notes/logic.md).
+// The steering of a code, and the steering one code up or down from a legal one (loop note)
+void steering(int code, unsigned &therm, unsigned &sign);
+void step_steering(unsigned &therm, unsigned &sign, int step);
+
+// Two updates between vote and filter, because the logic registers each word's pair
+// counts and then its vote before the filter cycle (doc/notes/logic.md).
 struct Loop {
-    int kp = 128, ki = 16, integ_limit = 630, density_floor = 16, extra_latency = 1;
+    int kp = 2, ki = 16, integ_limit = 630, density_floor = 16, extra_latency = 2;
     bool tristate = true;       // no vote without a transition; off, such a bit repeats the last vote
 };
 
@@ -204,6 +208,7 @@ public:
     bool sent(unsigned &bits) const;
     bool loop_step(double *clock_ui, double *line_ui, int *vote);
     void fix_code(int code) { fixed_code_ = code; }
+    void force_code(int code);
     std::vector<double> take_instants() { return std::exchange(instants_, {}); }
     void append(const double *wave, long size);
 
@@ -234,7 +239,7 @@ private:
     };
     struct Vote {
         int vote;
-        bool hold;
+        int transitions;
     };
 
     void move(Clock &clock, int code, bool edge) const;
@@ -276,12 +281,10 @@ private:
     std::normal_distribution<double> normal_{0.0, 1.0};
 
     // the model's own loop, as the logic runs it
-    unsigned phase_ = 0;
-    int integ_ = 0;
+    fk_filter filter_{};
     int last_data_bit_ = 0;
     int last_bit_vote_ = 0;
     int fixed_code_ = -1;
-    std::deque<int> transitions_window_;
     std::deque<Vote> delayed_;
     std::deque<WordTime> latencies_;
 

@@ -55,8 +55,9 @@ module rx_digital (
     // registers and sequencer (clk_cfg)
     logic run, restart, prbs_clear, sample, force_code;
     logic [5:0] forced_code;
-    logic [7:0] kp, ki, density_floor, run_limit, lock_min_votes, cal_words;
-    logic [15:0] integ_limit;
+    logic [1:0] kp;
+    logic [7:0] ki, density_floor, run_limit, lock_min_votes, cal_words;
+    logic [10:0] integ_limit;
     logic [11:0] lock_window;
     logic [14:0] lock_min_transitions, lock_max_bad_edges;
     logic [15:0] clock_timeout, cal_timeout;
@@ -68,8 +69,8 @@ module rx_digital (
     logic lane_toggle, lane_lock;
     logic [3:0] lane_rail;
 
-    logic [17:0] status_phase;
-    logic [15:0] status_integral;
+    logic [21:0] status_phase;
+    logic [11:0] status_integral;
     logic [7:0] status_run_high, status_run_low;
     logic [11:0] status_mean;
     logic [23:0] status_errors;
@@ -143,28 +144,34 @@ module rx_digital (
         .dest_value({lane_force, lane_forced_code, lane_cal_run, lane_cal_count, lane_track, lane_acq_count})
     );
 
-    // entry to acquisition and tracking
+    // Entry to acquisition and tracking. The filter's update enable is
+    // registered from the same inputs as tracking, the clear and the force,
+    // because it gates every step of the loop.
     logic [1:0] acq_seen;
-    logic clear, tracking;
+    logic clear, tracking, updating;
 
     always_ff @(posedge ck250 or negedge lane_reset_n)
         if (!lane_reset_n) begin
             acq_seen <= '0;
             clear <= 1'b0;
             tracking <= 1'b0;
+            updating <= 1'b0;
         end else begin
             acq_seen <= lane_acq_count;
             clear <= lane_acq_count != acq_seen;
             tracking <= lane_track;
+            updating <= lane_track && lane_acq_count == acq_seen && !lane_force;
         end
 
     // CDR loop (ck250)
     logic [7:0] data_word, edge_word, data_previous, edge_previous;
     logic [1:0] vote;
     logic [3:0] transitions, bad_edges;
-    logic [5:0] code_next;
-    logic [17:0] phase;
-    logic [15:0] integral;
+    logic forcing;
+    logic [5:0] forcing_code, code;
+    logic [15:0] forcing_therm;
+    logic [1:0] forcing_sign, fraction, pending;
+    logic [11:0] fine, integral;
     logic [7:0] run_high_longest, run_low_longest;
     logic [11:0] mean_code;
 
@@ -175,12 +182,19 @@ module rx_digital (
         .data_word, .edge_word, .data_previous, .edge_previous
     );
 
+    rx_pi_decode pi_decode (
+        .clock(ck250), .reset_n(lane_reset_n),
+        .force_code(lane_force), .code(lane_forced_code),
+        .forcing, .forced_code(forcing_code), .therm(forcing_therm), .sign(forcing_sign)
+    );
+
     rx_cdr_filter filter (
         .clock(ck250), .reset_n(lane_reset_n),
-        .vote, .transitions, .track(tracking), .clear,
-        .force_code(lane_force), .forced_code(lane_forced_code),
+        .vote, .transitions, .updating, .clear,
+        .forcing, .forced_code(forcing_code), .forced_therm(forcing_therm), .forced_sign(forcing_sign),
         .kp, .ki, .integ_limit, .density_floor,
-        .code_next, .phase, .integral, .mean_code
+        .pid_therm, .pid_sign, .pie_therm, .pie_sign,
+        .code, .fraction, .pending, .fine, .integral, .mean_code
     );
 
     rx_lock_detect lock_detect (
@@ -189,11 +203,6 @@ module rx_digital (
         .word_track(tracking), .word_clear(clear),
         .lock_window, .lock_min_transitions, .run_limit, .lock_max_bad_edges, .lock_min_votes,
         .lock(lane_lock), .run_high_longest, .run_low_longest
-    );
-
-    rx_pi_decode pi_decode (
-        .clock(ck250), .reset_n(lane_reset_n),
-        .code(code_next), .pid_therm, .pid_sign, .pie_therm, .pie_sign
     );
 
     // offset calibration (ck250)
@@ -227,7 +236,7 @@ module rx_digital (
 
     rx_sample #(.WIDTH(86)) status_sample (
         .source_clock(ck250), .source_reset_n(lane_reset_n),
-        .source_value({phase, integral, mean_code, run_high_longest, run_low_longest, errors}),
+        .source_value({fine, pending, fraction, code, integral, mean_code, run_high_longest, run_low_longest, errors}),
         .dest_clock(clk_cfg), .dest_reset_n(cfg_reset_n), .request(sample_request),
         .sample({status_phase, status_integral, status_mean, status_run_high, status_run_low, status_errors}),
         .busy(sampling)

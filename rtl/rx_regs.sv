@@ -17,8 +17,8 @@ module rx_regs (
     input  logic        lock,
     input  logic [3:0]  rail,
     input  logic [7:0]  retries,
-    input  logic [17:0] phase,
-    input  logic [15:0] integral,
+    input  logic [21:0] phase,
+    input  logic [11:0] integral,
     input  logic [11:0] mean_code,
     input  logic [31:0] trims,
     input  logic [7:0]  run_high_longest,
@@ -32,9 +32,9 @@ module rx_regs (
     output logic        sample,
     output logic        force_code,
     output logic [5:0]  forced_code,
-    output logic [7:0]  kp,
+    output logic [1:0]  kp,
     output logic [7:0]  ki,
-    output logic [15:0] integ_limit,
+    output logic [10:0] integ_limit,
     output logic [7:0]  density_floor,
     output logic [11:0] lock_window,
     output logic [14:0] lock_min_transitions,
@@ -83,9 +83,9 @@ module rx_regs (
             sample <= 1'b0;
             force_code <= 1'b0;
             forced_code <= '0;
-            kp <= 8'd128;
+            kp <= 2'd2;
             ki <= 8'd16;
-            integ_limit <= 16'd630;
+            integ_limit <= 11'd630;
             density_floor <= 8'd16;
             lock_window <= 12'd256;
             lock_min_transitions <= 15'd256;
@@ -101,11 +101,14 @@ module rx_regs (
             restart <= cfg_write && cfg_addr == CONTROL && cfg_wdata[1];
             prbs_clear <= cfg_write && cfg_addr == CONTROL && cfg_wdata[2];
             sample <= cfg_write && cfg_addr == CONTROL && cfg_wdata[4];
+            // A write of 0 or 3 leaves KP as it is. Three quarter codes could step
+            // the code in two updates running, which the filter relies on never
+            // doing (loop note).
             if (cfg_write && !settings_locked)
                 case (cfg_addr)
-                    KP:                   kp <= cfg_wdata[7:0];
+                    KP:                   if (cfg_wdata[1] ^ cfg_wdata[0]) kp <= cfg_wdata[1:0];
                     KI:                   ki <= cfg_wdata[7:0];
-                    INTEG_LIMIT:          integ_limit <= cfg_wdata[15:0];
+                    INTEG_LIMIT:          integ_limit <= cfg_wdata[10:0];
                     DENSITY_FLOOR:        density_floor <= cfg_wdata[7:0];
                     LOCK_WINDOW:          lock_window <= cfg_wdata[11:0];
                     LOCK_MIN_TRANSITIONS: lock_min_transitions <= cfg_wdata[14:0];
@@ -134,7 +137,7 @@ module rx_regs (
     logic [11:0] mean_rounded;
     logic [5:0] edge_code;
     assign mean_rounded = mean_code + 12'd32;
-    assign edge_code = phase[17:12] + 6'd16;
+    assign edge_code = phase[5:0] + 6'd16;
 
     // reads
     always_ff @(posedge clock or negedge reset_n)
@@ -145,15 +148,15 @@ module rx_regs (
                 ID:                   cfg_rdata <= IDENTITY;
                 CONTROL:              cfg_rdata <= {18'b0, forced_code, 4'b0, force_code, 2'b0, run};
                 STATUS:               cfg_rdata <= {8'b0, retries, 4'b0, rail, 2'b0, sampling, lock, state};
-                PHASE:                cfg_rdata <= {2'b0, edge_code, 6'b0, phase};
-                INTEGRAL:             cfg_rdata <= {{16{integral[15]}}, integral};
+                PHASE:                cfg_rdata <= {2'b0, edge_code, 2'b0, phase};
+                INTEGRAL:             cfg_rdata <= {{20{integral[11]}}, integral};
                 MEAN_CODE:            cfg_rdata <= {4'b0, mean_code, 10'b0, mean_rounded[11:6]};
                 TRIMS:                cfg_rdata <= trims;
                 VOTE_RUNS:            cfg_rdata <= {16'b0, run_low_longest, run_high_longest};
                 PRBS_ERRORS:          cfg_rdata <= {8'b0, prbs_errors};
-                KP:                   cfg_rdata <= {24'b0, kp};
+                KP:                   cfg_rdata <= {30'b0, kp};
                 KI:                   cfg_rdata <= {24'b0, ki};
-                INTEG_LIMIT:          cfg_rdata <= {16'b0, integ_limit};
+                INTEG_LIMIT:          cfg_rdata <= {21'b0, integ_limit};
                 DENSITY_FLOOR:        cfg_rdata <= {24'b0, density_floor};
                 LOCK_WINDOW:          cfg_rdata <= {20'b0, lock_window};
                 LOCK_MIN_TRANSITIONS: cfg_rdata <= {17'b0, lock_min_transitions};

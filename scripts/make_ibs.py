@@ -109,8 +109,8 @@ def main():
     figures_dir.mkdir(parents=True, exist_ok=True)
     for old in figures_dir.glob("*.json"):
         old.unlink()
-    model_params.signoff_command(OUT, "rx_term", f".venv/bin/python scripts/make_ibs.py --measure {figures_dir}",
-                                 CORNERS, jobs=2)
+    spice.signoff_sim(OUT, "rx_term", {"command": f".venv/bin/python scripts/make_ibs.py --measure {figures_dir}",
+                                       "cell": list(spice.LEAF_CELLS)}, CORNERS, jobs=2)
     figures = {path.stem: json.loads(path.read_text()) for path in figures_dir.glob("*.json")}
     IBS.write_text(ibs_text(figures))
     print(f"wrote {os.path.relpath(IBS, spice.ROOT)}")

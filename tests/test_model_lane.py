@@ -1,9 +1,14 @@
 import ctypes
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from fukari import model, model_params
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
+import lane_model  # noqa: E402
 
 PARAMS = model_params.TT_PARAMS
 
@@ -141,26 +146,117 @@ def test_unknown_setting_and_figure(lane):
         lane.get("volume")
 
 
-class Filter(ctypes.Structure):
-    _fields_ = [("kp", ctypes.c_int), ("ki", ctypes.c_int), ("integ_limit", ctypes.c_int),
-                ("phase", ctypes.c_uint), ("integ", ctypes.c_int)]
+def new_filter(kp=2, ki=16, integ_limit=630, density_floor=16, code=0):
+    therm, sign = model.steering(code)
+    state = lane_model.Filter(kp, ki, integ_limit, density_floor, therm, sign)
+    state.code = code
+    return state
 
 
-def test_filter_follows_the_loop_note():
-    lib = model._library()
-    state = Filter(128, 16, 40, 0, 0)
-    lib.fk_filter_update(ctypes.byref(state), 1, 0)
-    assert (state.phase, state.integ) == (128 * 16 + 16, 16)
-    lib.fk_filter_update(ctypes.byref(state), 1, 1)
-    assert (state.phase, state.integ) == (2 * (2048 + 16), 16)
+def update(state, vote, transitions=8, times=1):
+    for _ in range(times):
+        model._library().fk_filter_update(ctypes.byref(state), vote, transitions)
+    return state
 
-    # clamp at the limit, and the phase wraps below zero to the top of 18 bits
-    for _ in range(3):
-        lib.fk_filter_update(ctypes.byref(state), -1, 0)
-    assert state.integ == -32
-    state.phase = 10
-    lib.fk_filter_update(ctypes.byref(state), -1, 0)
-    assert state.integ == -40
-    assert state.phase == (10 - 2048 - 40) % (1 << 18)
-    lib.fk_filter_update(ctypes.byref(state), 0, 0)
-    assert state.phase == (10 - 2048 - 80) % (1 << 18)
+
+def test_filter_proportional_path_in_quarter_codes():
+    # Kp 1/2: a code every second vote; the binary code follows one update later
+    state = update(new_filter(ki=0, code=10), 1)
+    assert (state.fraction, state.moved, state.code) == (2, 0, 10)
+    update(state, 1)
+    assert (state.fraction, state.moved, state.code) == (0, 1, 10)
+    assert (state.therm, state.sign) == model.steering(11)
+    update(state, 0)
+    assert (state.moved, state.code) == (0, 11)
+
+    # down from a fraction of zero steps at once and leaves half a code
+    update(state, -1)
+    assert (state.fraction, state.moved) == (2, -1)
+    assert (state.therm, state.sign) == model.steering(10)
+
+    # Kp 1/4: four votes a code
+    state = new_filter(kp=1, ki=0, code=0)
+    moves = [update(state, -1).moved for _ in range(8)]
+    assert moves == [-1, 0, 0, 0, -1, 0, 0, 0]
+    assert (state.therm, state.sign) == model.steering(62)
+
+
+def test_filter_steering_steps_through_every_code_both_ways():
+    state = new_filter(ki=0, code=0)
+    for code in list(range(1, 64)) + [0]:
+        update(state, 1, times=2)
+        assert (state.therm, state.sign) == model.steering(code), code
+    for code in [63] + list(range(62, -1, -1)):
+        update(state, -1, times=2)
+        assert (state.therm, state.sign) == model.steering(code), code
+
+
+def test_filter_fine_accumulator_carries_in_slices():
+    # a quarter code an update: the top slice gets 1 an update and carries on the
+    # fourth, and the carry steps the code in the update after
+    state = new_filter(code=5)
+    state.integ = 1024
+    moves = [update(state, 0, transitions=0).moved for _ in range(9)]
+    assert moves == [0, 0, 0, 0, 1, 0, 0, 0, 1]
+    assert (state.therm, state.sign) == model.steering(7)
+
+    # the lowest bit reaches the top through one registered carry a slice
+    state = new_filter()
+    state.integ = 1
+    state.fine[:] = [3] * 6
+    update(state, 0, transitions=0)
+    assert (list(state.fine), list(state.carry), state.carry_top) == ([0, 3, 3, 3, 3, 3], [1, 0, 0, 0, 0], 0)
+    update(state, 0, transitions=0, times=5)
+    assert (list(state.fine), list(state.carry), state.carry_top) == ([1, 1, 0, 0, 0, 0], [0] * 5, 1)
+    update(state, 0, transitions=0)
+    assert state.moved == 1
+
+    # a negative integral: the sign stops every carry but the one it lacks
+    state = new_filter(code=0)
+    state.integ = -1024
+    moves = [update(state, 0, transitions=0).moved for _ in range(9)]
+    assert moves == [0, -1, 0, 0, 0, -1, 0, 0, 0]
+    assert (state.therm, state.sign) == model.steering(62)
+
+
+def test_filter_defers_an_integral_step_that_meets_a_proportional_one():
+    state = new_filter(code=20)
+    state.fraction, state.carry_top = 2, 1
+    update(state, 1, transitions=0)
+    assert (state.moved, state.pending, state.fraction) == (1, 1, 0)
+    update(state, 1, transitions=0)
+    assert (state.moved, state.pending, state.fraction) == (1, 0, 2)
+    assert (state.therm, state.sign) == model.steering(22)
+
+    # opposite steps cancel
+    state = new_filter(code=20)
+    state.fraction, state.carry_top = 0, 1
+    update(state, -1, transitions=0)
+    assert (state.moved, state.pending, state.fraction) == (0, 0, 2)
+
+
+def test_filter_integral_once_a_batch_from_the_batch_before():
+    state = new_filter(ki=16, density_floor=16)
+    for vote in (1, 1, 0, 1):
+        update(state, vote, transitions=4)
+    assert (state.slot, state.batch_votes, state.integ) == (0, 3, 0)
+    assert list(state.batch_transitions) == [4, 4, 4, 4]
+    for vote in (-1, 0, 0, 0):
+        update(state, vote, transitions=2)
+    assert (state.batch_votes, state.integ, list(state.history)) == (-1, 48, [16, 0, 0])
+    update(state, 0, transitions=2, times=4)
+    assert (state.integ, list(state.history)) == (32, [8, 16, 0])
+
+
+def test_filter_holds_below_the_density_floor_and_clamps():
+    # 15 transitions over 16 words hold the integral, 16 move it
+    state = new_filter(ki=100, integ_limit=250, density_floor=16)
+    update(state, 1, transitions=1, times=15)
+    update(state, 1, transitions=0)
+    update(state, 1, transitions=1, times=4)
+    assert state.integ == 0
+    state = new_filter(ki=100, integ_limit=250, density_floor=16)
+    update(state, 1, transitions=1, times=20)
+    assert state.integ == 250
+    update(state, -1, transitions=1, times=24)
+    assert state.integ == -250

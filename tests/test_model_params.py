@@ -1,9 +1,7 @@
-import fcntl
-
 import numpy as np
 import pytest
 
-from fukari import channel, model_params
+from fukari import channel, model_params, spice
 
 FREQ = np.geomspace(1e6, 2e10, 300)
 
@@ -117,83 +115,56 @@ def test_trim_figure_names_follow_the_deck():
     assert all(name in deck for name in names)
 
 
-
-CELLS = """* The cells of bench {bench}
-.subckt amp in out vss
-R1 in out {value}
-.ends amp
-.subckt stage in out vss
-Xa in mid vss amp
-Xb mid out vss amp
-.ends stage
-.subckt other in out vss
-R1 in out 1k
-.ends other
+LOWPASS = """
+V1 a 0 dc 0 ac 1
+R1 a b 1k
+C1 b 0 1p
+.control
+ac dec 10 1e6 1e10
+meas ac gain_db find vdb(b) at=1e8
+let h = v(b)/v(a)
+wrdata lowpass.txt h
+.endc
 """
 
 
-def test_deck_runs_are_shared_only_while_what_they_call_is_unchanged(tmp_path, monkeypatch):
-    monkeypatch.setattr(model_params.spice, "ROOT", tmp_path)
-    monkeypatch.setattr(model_params, "_deck", lambda name: f"* {name}\nXdut a b 0 stage\n")
-    runs = []
+def test_block_decks_run_in_the_bench_folder_and_leave_nothing_elsewhere(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "lowpass.sp").write_text(LOWPASS)
+    (decks / "silent.sp").write_text(LOWPASS.replace("wrdata lowpass.txt h\n", ""))
+    monkeypatch.setattr(model_params, "DECKS", decks)
+    monkeypatch.setattr(spice, "ROOT", tmp_path / "root")
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    header = bench / "header.spice"
+    header.write_text("* tt\n")
+    netlist = bench / "cells.spice"
+    netlist.write_text("* none\n")
+    setting = spice.Setting("tt", bench / "run", header, netlist)
+    outside = sorted(path for path in tmp_path.rglob("*") if setting.run_dir not in path.parents)
 
-    def fake_run(setting, name, body, figures=()):
-        runs.append(setting.run_dir.name)
-        (setting.run_dir / "table.txt").write_text(f"{len(runs)}\n")
-        return {"gain": float(len(runs))}
+    figures, paths = model_params.run_deck(setting, "lowpass", ("gain_db",), ("lowpass.txt",))
+    assert figures["gain_db"] == pytest.approx(-1.45, abs=0.02)
+    assert paths == {"lowpass.txt": setting.run_dir / "lowpass.txt"}
+    assert np.loadtxt(paths["lowpass.txt"]).shape[1] == 3
 
-    monkeypatch.setattr(model_params.spice, "run", fake_run)
+    # a second run simulates again, and a deck that writes no table fails despite the old one
+    (setting.run_dir / "lowpass.log").unlink()
+    model_params.run_deck(setting, "lowpass", ("gain_db",), ("lowpass.txt",))
+    assert (setting.run_dir / "lowpass.log").is_file()
+    with pytest.raises(model_params.ParameterError):
+        model_params.run_deck(setting, "silent", ("gain_db",), ("lowpass.txt",))
 
-    def setting(bench, amp="1k", other="1k"):
-        run_dir = tmp_path / bench
-        run_dir.mkdir()
-        (run_dir / "header.spice").write_text("* tt\n.temp 27\n")
-        cells = CELLS.format(bench=bench, value=amp).replace("R1 in out 1k\n.ends other", f"R1 in out {other}\n.ends other")
-        (run_dir / "cells.spice").write_text(cells)
-        return model_params.spice.Setting("tt", run_dir, run_dir / "header.spice", run_dir / "cells.spice")
-
-    first = model_params.shared_run(setting("model"), "front_ac", ("gain",), ("table.txt",))
-    second = model_params.shared_run(setting("lane"), "front_ac", ("gain",), ("table.txt",))
-    unrelated = model_params.shared_run(setting("patched_other", other="2k"), "front_ac", ("gain",), ("table.txt",))
-    called = model_params.shared_run(setting("patched_amp", amp="2k"), "front_ac", ("gain",), ("table.txt",))
-    assert runs == ["model", "patched_amp"]
-    assert first[0] == second[0] == unrelated[0] == {"gain": 1.0}
-    assert called[0] == {"gain": 2.0}
-    assert (tmp_path / "lane" / "table.txt").read_text() == "1\n"
-    assert second[1]["table.txt"] == tmp_path / "lane" / "table.txt"
-
-    busy = setting("busy", amp="3k")
-    key = model_params.deck_key(busy, model_params._deck("front_ac"))
-    with open(tmp_path / "build" / "block_runs" / f"front_ac_tt_{key}.lock", "w") as held:
-        fcntl.flock(held, fcntl.LOCK_EX)
-        assert model_params.shared_run(busy, "front_ac", ("gain",), ("table.txt",), wait=False) is None
-    assert model_params.shared_run(busy, "front_ac", ("gain",), ("table.txt",), wait=False)[0] == {"gain": 3.0}
+    assert sorted(path for path in tmp_path.rglob("*") if setting.run_dir not in path.parents) == outside
 
 
-def test_deck_key_takes_the_whole_netlist_for_an_unknown_call(tmp_path, monkeypatch):
-    monkeypatch.setattr(model_params.spice, "ROOT", tmp_path)
-    keys = []
-    for other in ("1k", "2k"):
-        run_dir = tmp_path / other
-        run_dir.mkdir()
-        (run_dir / "header.spice").write_text(".temp 27\n")
-        (run_dir / "cells.spice").write_text(CELLS.format(bench="x", value="1k").replace(
-            "R1 in out 1k\n.ends other", f"R1 in out {other}\n.ends other"))
-        setting = model_params.spice.Setting("tt", run_dir, run_dir / "header.spice", run_dir / "cells.spice")
-        keys.append((model_params.deck_key(setting, "Xdut a b 0 stage\n"),
-                     model_params.deck_key(setting, "Xdut a b 0 missing_cell\n")))
-    assert keys[0][0] == keys[1][0]
-    assert keys[0][1] != keys[1][1]
-
-
-def test_deck_calls_are_read_outside_the_control_section():
-    deck = "Xdut a b 0 stage\n+ extra_pin\n.control\nx = 3\nxlabel\n.endc\n"
-    assert model_params._instanced(deck) == {"extra_pin"}
-    assert model_params._instanced("Xdut a b 0 stage\n.control\nx = 3\n.endc\n") == {"stage"}
-
-
-
-def test_the_interpolator_deck_starts_first_in_the_lane_bench_and_last_in_the_model_bench():
-    names = list(model_params.BLOCK_DECKS)
-    assert names[0] == "interp"
-    assert list(reversed(names))[-1] == "interp"
+def test_make_still_takes_the_old_deck_order(monkeypatch, tmp_path):
+    taken = []
+    monkeypatch.setattr(model_params, "measure", lambda setting: taken.append(setting) or {})
+    monkeypatch.setattr(model_params, "build", lambda found: ({"aperture_ps": [40.0]}, ["note"]))
+    setting = type("Setting", (), {"corner": "tt"})()
+    assert model_params.make(setting, tmp_path / "a.params", True) == ["note"]
+    assert model_params.make(setting, tmp_path / "b.params") == ["note"]
+    assert taken == [setting, setting]
+    assert model_params.read(tmp_path / "a.params") == {"aperture_ps": [40.0]}

@@ -1,6 +1,7 @@
 """RTL in Icarus: loop filter against the model's, interpolator decode, Alexander votes, PRBS
 checker, reset test and the latency measurement of the logic bench."""
 
+import random
 import shutil
 import subprocess
 import sys
@@ -17,7 +18,15 @@ import lane_model  # noqa: E402
 import runner  # noqa: E402
 from fukari import tx  # noqa: E402
 
-DEFAULTS = (128, 16, 630, 16)
+DEFAULTS = (2, 16, 630, 16)
+WIDE = (1, 200, 2047, 30)
+
+# filter_tb's columns after "update"; packed arrays are split below
+COLUMNS = ["code", "therm", "sign", "pie_therm", "pie_sign", "fraction", "pending", "fine", "carry", "carry_top",
+           "sign_top", "integ", "slot", "vote_sum", "batch_votes", "word_transitions", "batch_transitions",
+           "history", "moved", "mean_code"]
+PACKED = {"fine": (2, 6), "carry": (1, 5), "word_transitions": (4, 3), "batch_transitions": (4, 4), "history": (6, 3)}
+CODE_OF = {lane_model.steering(code): code for code in range(64)}
 
 
 def simulate(tmp_path, top, plusarg=None):
@@ -41,48 +50,81 @@ def read_votes(path=ROOT / "tests" / "cases" / "votes.txt"):
     return steps
 
 
-def holds(steps, floor):
-    """Hold per update: transitions of the last 16 words, this one included, below the floor."""
-    counts = [transitions for _, transitions in steps]
-    return [sum(counts[max(0, n - 15):n + 1]) < floor for n in range(len(counts))]
-
-
 def run_filter(tmp_path, steps, settings, forced_code=0):
+    """The filter's registers after each update, from filter_tb."""
     stream = tmp_path / "stream.txt"
     stream.write_text(" ".join(map(str, (*settings, forced_code))) + "\n"
                       + "".join(f"{vote} {transitions}\n" for vote, transitions in steps))
-    lines = simulate(tmp_path, "filter_tb", f"+stream={stream}")
-    updates = [tuple(map(int, line[1:])) for line in lines if line[0] == "update"]
-    assert len(updates) == len(steps)
-    return updates
+    rows = []
+    for line in simulate(tmp_path, "filter_tb", f"+stream={stream}"):
+        if line[0] == "update":
+            row = dict(zip(COLUMNS, map(int, line[1:]), strict=True))
+            for name, (width, count) in PACKED.items():
+                row[name] = [(row[name] >> (width * index)) & ((1 << width) - 1) for index in range(count)]
+            rows.append(row)
+    assert len(rows) == len(steps)
+    return rows
+
+
+def check_against_model(rows, expected):
+    """Every register against the model, the step at most one code, the code counter one update
+    behind the steering state, and the edge steering 16 codes on."""
+    for index, (row, model) in enumerate(zip(rows, expected)):
+        assert {name: row[name] for name in model} == model, f"update {index}"
+        assert abs(row["moved"]) <= 1, f"update {index}"
+        code = CODE_OF[(row["therm"], row["sign"])]
+        assert (row["pie_therm"], row["pie_sign"]) == lane_model.steering(code + 16), f"update {index}"
+        if index:
+            assert (rows[index - 1]["therm"], rows[index - 1]["sign"]) == lane_model.steering(row["code"]), \
+                f"update {index}"
+
+
+def held_batches(states, floor):
+    """Batches whose summed vote the density floor kept out of the integral."""
+    return sum(before["slot"] == 3 and before["batch_votes"] != 0
+               and sum(before["batch_transitions"]) + sum(before["history"]) < floor
+               for before in states[:-1])
 
 
 # loop filter
 
-@pytest.mark.parametrize("settings", [DEFAULTS, (255, 200, 1000, 30)])
+@pytest.mark.parametrize("settings", [DEFAULTS, WIDE])
 def test_filter_follows_model_on_recorded_votes(tmp_path, settings):
     library = lane_model.load()
     steps = read_votes()
-    kp, ki, limit, floor = settings
-    expected = lane_model.filter_stream(library, kp, ki, limit,
-                                        [(vote, hold) for (vote, _), hold in zip(steps, holds(steps, floor))])
-    updates = run_filter(tmp_path, steps, settings)
-    for index, ((phase, integral, _, therm, sign), (model_phase, model_integral)) in enumerate(zip(updates, expected)):
-        assert (phase, integral) == (model_phase, model_integral), f"update {index}"
-        assert (therm, sign) == lane_model.steering(phase >> 12), f"update {index}"
-    integrals = [integral for _, integral in expected]
-    assert max(integrals) == limit and min(integrals) == -limit
+    expected = lane_model.filter_stream(library, *settings, steps)
+    check_against_model(run_filter(tmp_path, steps, settings), expected)
 
 
-def test_filter_stream_reaches_hold_and_wrap():
+@pytest.mark.parametrize("settings", [DEFAULTS, WIDE])
+def test_filter_stream_holds_every_case(settings):
     steps = read_votes()
-    held = holds(steps, DEFAULTS[3])
-    assert any(held) and not all(held)
-    library = lane_model.load()
-    phases = [phase for phase, _ in lane_model.filter_stream(library, *DEFAULTS[:3],
-                                                             [(v, h) for (v, _), h in zip(steps, held)])]
-    codes = [phase >> 12 for phase in phases]
-    assert any(abs(b - a) > 32 for a, b in zip(codes, codes[1:])), "the phase never wraps"
+    states = lane_model.filter_stream(lane_model.load(), *settings, steps)
+    _, _, limit, floor = settings
+
+    # an integral step that waits inside a run of equal votes
+    deferred = [index for index, state in enumerate(states) if state["pending"] != 0
+                and 0 < index < len(steps) - 1 and steps[index - 1][0] == steps[index][0] == steps[index + 1][0] != 0]
+    assert len(deferred) >= 10
+
+    integrals = [state["integ"] for state in states]
+    assert integrals.count(limit) >= 4 and integrals.count(-limit) >= 4
+    assert held_batches(states, floor) >= 10
+
+    codes = [state["code"] for state in states]
+    assert sum(a == 63 and b == 0 for a, b in zip(codes, codes[1:])) >= 2
+    assert sum(a == 0 and b == 63 for a, b in zip(codes, codes[1:])) >= 2
+    assert all(abs(state["moved"]) <= 1 for state in states)
+
+
+def test_filter_steps_through_every_code_both_ways(tmp_path):
+    # two votes a code at Kp 1/2 with no integral: 70 codes up through the wrap and back
+    steps = [(1, 8)] * 140 + [(-1, 8)] * 140
+    settings = (2, 0, 630, 16)
+    rows = run_filter(tmp_path, steps, settings)
+    check_against_model(rows, lane_model.filter_stream(lane_model.load(), *settings, steps))
+    codes = [row["code"] for row in rows]
+    assert set(codes[:140]) == set(range(64)) and set(codes[140:]) == set(range(64))
 
 
 def test_filter_model_missing_fails(tmp_path):
@@ -95,17 +137,17 @@ def test_mean_code_across_the_wrap(tmp_path):
     # average of the codes would put at 23.75
     pattern = [-1, -1, 1, 1, 1, 1, -1, -1]
     steps = [(vote, 8) for vote in pattern * 40]
-    updates = run_filter(tmp_path, steps, (128, 0, 630, 16))
-    codes = [phase >> 12 for phase, *_ in updates]
-    assert codes[:8] == [63, 63, 63, 0, 0, 1, 0, 0]
-    assert updates[-1][2] == round(63.75 * 64)
-    assert (updates[-1][2] + 32) // 64 % 64 == 0
+    rows = run_filter(tmp_path, steps, (2, 0, 630, 16))
+    codes = [row["code"] for row in rows]
+    assert codes[1:9] == [63, 63, 63, 0, 0, 1, 0, 0]
+    assert rows[-1]["mean_code"] == round(63.75 * 64)
+    assert (rows[-1]["mean_code"] + 32) // 64 % 64 == 0
 
 
 def test_mean_code_of_a_steady_code(tmp_path):
-    updates = run_filter(tmp_path, [(0, 0)] * 140, (128, 0, 630, 16), forced_code=41)
-    assert {phase >> 12 for phase, *_ in updates} == {41}
-    assert updates[-1][2] == 41 * 64
+    rows = run_filter(tmp_path, [(0, 0)] * 140, (2, 0, 630, 16), forced_code=41)
+    assert {row["code"] for row in rows} == {41}
+    assert rows[-1]["mean_code"] == 41 * 64
 
 
 # interpolator decode
@@ -123,14 +165,14 @@ def test_steering_rule_matches_quadrant_table():
 def test_pi_decode_all_codes(tmp_path):
     lines = simulate(tmp_path, "decode_tb")
     reset = [tuple(map(int, line[1:])) for line in lines if line[0] == "reset"]
-    assert reset == [(*lane_model.steering(0), *lane_model.steering(16))]
+    assert reset == [(0, 0, *lane_model.steering(0))]
     decoded = [tuple(map(int, line[1:])) for line in lines if line[0] == "code"]
     assert [code for code, *_ in decoded] == list(range(64))
-    for code, pid_therm, pid_sign, pie_therm, pie_sign in decoded:
-        assert (pid_therm, pid_sign) == lane_model.steering(code), code
-        assert (pie_therm, pie_sign) == lane_model.steering(code + 16), code
+    for code, forcing, forced_code, therm, sign in decoded:
+        assert (forcing, forced_code) == (code % 2, code)
+        assert (therm, sign) == lane_model.steering(code), code
         if code in QUADRANT_TABLE:
-            assert (pid_therm, pid_sign) == QUADRANT_TABLE[code]
+            assert (therm, sign) == QUADRANT_TABLE[code]
 
 
 # Alexander votes
@@ -149,17 +191,34 @@ WORDS = [
 ]
 
 
-def test_alexander_hand_made_words(tmp_path):
+def run_alexander(tmp_path, pairs):
     words = tmp_path / "words.txt"
-    words.write_text("".join(f"{data} {edge}\n" for data, edge, _ in WORDS))
-    results = [tuple(map(int, line[1:])) for line in simulate(tmp_path, "alexander_tb", f"+words={words}")
-               if line[0] == "word"]
+    words.write_text("".join(f"{data} {edge}\n" for data, edge in pairs))
+    return [tuple(map(int, line[1:])) for line in simulate(tmp_path, "alexander_tb", f"+words={words}")
+            if line[0] == "word"]
+
+
+def test_alexander_hand_made_words(tmp_path):
+    results = run_alexander(tmp_path, [(data, edge) for data, edge, _ in WORDS])
     assert results == [expected for _, _, expected in WORDS]
     last = 0
     for data, edge, (vote, transitions, bad) in WORDS:
         early, late, reference_bad = lane_model.alexander(int(data, 16), int(edge, 16), last)
         assert (int(early > late) - int(late > early), early + late, reference_bad) == (vote, transitions, bad)
         last = int(data, 16) >> 7
+
+
+def test_alexander_random_words(tmp_path):
+    # the sums are built without adders, so every vote and count is checked
+    # against the reference on random words, ties and carries included
+    rng = random.Random(11)
+    pairs = [(rng.randrange(256), rng.randrange(256)) for _ in range(600)]
+    results = run_alexander(tmp_path, [(f"{data:02x}", f"{edge:02x}") for data, edge in pairs])
+    last = 0
+    for index, ((data, edge), result) in enumerate(zip(pairs, results, strict=True)):
+        early, late, bad = lane_model.alexander(data, edge, last)
+        assert result == (int(early > late) - int(late > early), early + late, bad), f"word {index}"
+        last = data >> 7
 
 
 # PRBS checker

@@ -54,7 +54,8 @@ Cl500_2 ck500_2 0 10f
 
 .control
 set num_threads=1
-tran 1p 30n 0 5p
+save v(vdd) v(ck) v(ck250_1) v(ck250_2) v(ck500_1) v(ck500_2) i(vdiv1)
+tran 1p 12n 0 10p
 
 meas tran vsupply find v(vdd) at=1n
 let vhalf = vsupply/2
@@ -66,10 +67,11 @@ let period4_min = 1
 let period2_max = 0
 let period2_min = 1
 
-* delay and period over the third to sixth word clock of each divider
+* delay over the second and third word clock of each divider, and the ck500 period over four
+* cycles, because its rising edges come alternately from a rising and a falling counter bit
 foreach unit 1 2
-  let k = 3
-  while k <= 6
+  let k = 2
+  while k <= 3
     meas tran t250 when v(ck250_$unit)=$&vhalf rise=$&k
     let tback = t250 - 1n
     meas tran tck when v(ck)=$&vhalf rise=1 td=$&tback
@@ -83,8 +85,8 @@ foreach unit 1 2
     let k = k + 1
   end
   meas tran first250 when v(ck250_$unit)=$&vhalf rise=2
-  meas tran last250 when v(ck250_$unit)=$&vhalf rise=6
-  let period = (last250 - first250)/4
+  meas tran last250 when v(ck250_$unit)=$&vhalf rise=3
+  let period = last250 - first250
   if period > period4_max
     let period4_max = period
   end
@@ -92,8 +94,8 @@ foreach unit 1 2
     let period4_min = period
   end
   meas tran first500 when v(ck500_$unit)=$&vhalf rise=2
-  meas tran last500 when v(ck500_$unit)=$&vhalf rise=10
-  let period = (last500 - first500)/8
+  meas tran last500 when v(ck500_$unit)=$&vhalf rise=6
+  let period = (last500 - first500)/4
   if period > period2_max
     let period2_max = period
   end
@@ -116,8 +118,8 @@ if abs(start_offset_ns - 2) > 0.01
   let failures = failures + 1
 end
 
-* supply of one divider over four word clocks
-meas tran idiv avg i(vdiv1) from=10n to=26n
+* supply of one divider over two word clocks
+meas tran idiv avg i(vdiv1) from=4n to=12n
 
 let ck250_delay_ps = delay_max*1e12
 let ck250_delay_spread_ps = (delay_max - delay_min)*1e12

@@ -7,8 +7,13 @@ Iref vdd iref 50u
 Xbias vdd 0 iref vbn bias
 
 * line source, 50 ohm per side behind the board coupling caps
-Vsp srcp 0 dc 0 sin(0 0.05 1e9)
-Vsn srcn 0 dc 0 sin(0 -0.05 1e9)
+* The amplitude per side steps every 2.5 ns through 25, 50, 100, 150, 200, 300 and 400 mV,
+* each time at a zero crossing of the sine. The termination halves it, so the gates see about
+* 50 to 800 mVppd differential.
+Vamp amp 0 pwl(0 0.025 2.495n 0.025 2.505n 0.05 4.995n 0.05 5.005n 0.1 7.495n 0.1 7.505n 0.15
++ 9.995n 0.15 10.005n 0.2 12.495n 0.2 12.505n 0.3 14.995n 0.3 15.005n 0.4)
+Bsp srcp 0 v = v(amp)*sin(2*pi*1e9*time)
+Bsn srcn 0 v = -v(amp)*sin(2*pi*1e9*time)
 Ccp srcp linep 100n
 Ccn srcn linen 100n
 Rsp linep rxp 50
@@ -31,32 +36,22 @@ Xe1 vdd 0 outp outn 0 e1 e1b 0 0 0 0 0 0 0 0 sampler
 
 .control
 set num_threads=1
+save v(inp) v(inn) v(midp) v(midn) v(outp) v(outn)
+tran 20p 17.5n
 
-* Source amplitudes per side. The termination halves them, so the gates see
-* about 50 to 800 mVppd differential.
-let amplitudes = vector(7)
-let amplitudes[0] = 0.025
-let amplitudes[1] = 0.05
-let amplitudes[2] = 0.1
-let amplitudes[3] = 0.15
-let amplitudes[4] = 0.2
-let amplitudes[5] = 0.3
-let amplitudes[6] = 0.4
+* each amplitude settles for 1.5 ns and is measured over the last cycle of its 2.5 ns
+let vin = v(inp) - v(inn)
+let vmid = v(midp) - v(midn)
+let vout = v(outp) - v(outn)
 let small1 = 0
 let small2 = 0
 let step = 0
 while step < 7
-  let a = amplitudes[step]
-  let b = -a
-  alter @vsp[sin] = [ 0 $&a 1e9 ]
-  alter @vsn[sin] = [ 0 $&b 1e9 ]
-  tran 2p 6n 4n
-  let vin = v(inp) - v(inn)
-  let vmid = v(midp) - v(midn)
-  let vout = v(outp) - v(outn)
-  meas tran in_pp pp vin from=4n to=6n
-  meas tran mid_pp pp vmid from=4n to=6n
-  meas tran out_pp pp vout from=4n to=6n
+  let from = step*2.5e-9 + 1.5e-9
+  let to = from + 1e-9
+  meas tran in_pp pp vin from=$&from to=$&to
+  meas tran mid_pp pp vmid from=$&from to=$&to
+  meas tran out_pp pp vout from=$&from to=$&to
   let g1 = 20*log10(mid_pp/in_pp)
   let g2 = 20*log10(out_pp/in_pp)
   if step = 0
@@ -72,7 +67,6 @@ while step < 7
   echo "out_mvppd_$&index = $&out_mv"
   echo "stage1_compression_db_$&index = $&c1"
   echo "cascade_compression_db_$&index = $&c2"
-  destroy
   let step = step + 1
 end
 .endc

@@ -30,7 +30,7 @@ Xe1 vdd 0 outp outn 0 e1 e1b 0 0 0 0 0 0 0 0 sampler
 
 .control
 set num_threads=1
-ac dec 100 1e6 2e10
+ac dec 50 1e6 2e10
 let h = (v(outp) - v(outn))/(v(rxp) - v(rxn))
 let hdb = db(h)
 meas ac dc_gain_db find hdb at=1e6

@@ -18,8 +18,8 @@ Rinn in inn 300
 Cinp inp 0 30f
 Cinn inn 0 30f
 
-* clock through two inverters, rising edges near 1.1, 2.1 and 3.1 ns
-Vck ck0 0 pulse(0 {vdd} 1n 40p 40p 460p 1n)
+* clock through two inverters, rising edges near 0.2, 1.2 and 2.2 ns
+Vck ck0 0 pulse(0 {vdd} 100p 40p 40p 460p 1n)
 Rck ck0 ck1 100
 XMp1 ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn1 ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,6 +32,7 @@ Xloadqb vdd 0 qb flop_stub
 
 .control
 set num_threads=1
+save v(vdd) v(clk) v(inp) v(inn) v(q) v(qb) i(vsup)
 op
 let supply_op = v(vdd)
 set supply = $&supply_op
@@ -42,18 +43,20 @@ setplot const
 * the latch near balance and it can take well over 300 ps to decide at the slow corners.
 * The step time is taken where v(inp,inn) crosses zero at the pins, so the source network
 * is not counted. These runs stop short of the third clock edge, because at ff_cold a run
-* that holds a late decision across that edge can stop with a timestep error.
-let early = 1.85e-9
-let late = 2.35e-9
+* that holds a late decision across that edge can stop with a timestep error. Eleven halvings
+* of 200 ps leave 0.1 ps. Runs take 10 ps steps, which move the aperture by about 0.1 ps
+* against 2 ps.
+let early = 1.15e-9
+let late = 1.35e-9
 let n = 0
-while n < 14
+while n < 11
   let start = (early + late)/2
   let finish = start + 20e-12
   alter @vinp[pwl] = [ 0 1.34 $&start 1.34 $&finish 1.36 ]
   alter @vinn[pwl] = [ 0 1.36 $&start 1.36 $&finish 1.34 ]
-  tran 2p 2.96n
-  meas tran qhigh find v(q) at=2.94n
-  meas tran qlow find v(qb) at=2.94n
+  tran 10p 2.06n
+  meas tran qhigh find v(q) at=2.04n
+  meas tran qlow find v(qb) at=2.04n
   let decision = qhigh - qlow
   set decided = $&decision
   setplot const
@@ -65,11 +68,11 @@ while n < 14
   end
   let n = n + 1
 end
-if early < 1.851e-9
+if early < 1.151e-9
   echo "aperture search did not bracket"
   quit 1
 end
-if late > 2.349e-9
+if late > 1.349e-9
   echo "aperture search did not bracket"
   quit 1
 end
@@ -79,7 +82,7 @@ let start = (early + late)/2
 let finish = start + 20e-12
 alter @vinp[pwl] = [ 0 1.34 $&start 1.34 $&finish 1.36 ]
 alter @vinn[pwl] = [ 0 1.36 $&start 1.36 $&finish 1.34 ]
-tran 2p 2.96n
+tran 10p 2.06n
 let half = $supply/2
 meas tran clock_edge when v(clk)=half rise=2
 let differential = v(inp) - v(inn)
@@ -93,14 +96,14 @@ destroy all
 foreach millivolts 2 10
   let high = 1.35 + $millivolts/2000
   let low = 1.35 - $millivolts/2000
-  alter @vinp[pwl] = [ 0 1.325 1.5n 1.325 1.52n $&high 2.5n $&high 2.52n $&low ]
-  alter @vinn[pwl] = [ 0 1.375 1.5n 1.375 1.52n $&low 2.5n $&low 2.52n $&high ]
-  tran 1p 3.9n
+  alter @vinp[pwl] = [ 0 1.325 0.6n 1.325 0.62n $&high 1.6n $&high 1.62n $&low ]
+  alter @vinn[pwl] = [ 0 1.375 0.6n 1.375 0.62n $&low 1.6n $&low 1.62n $&high ]
+  tran 2p 3n
   let half = $supply/2
   meas tran edge_rise when v(clk)=half rise=2
-  meas tran q_rise when v(q)=half rise=1 from=2n
+  meas tran q_rise when v(q)=half rise=1 from=1.1n
   meas tran edge_fall when v(clk)=half rise=3
-  meas tran q_fall when v(q)=half fall=1 from=3n
+  meas tran q_fall when v(q)=half fall=1 from=2.1n
   let delay_rise = q_rise - edge_rise
   let delay_fall = q_fall - edge_fall
   let delay = 1e12*delay_rise
@@ -108,7 +111,7 @@ foreach millivolts 2 10
     let delay = 1e12*delay_fall
   end
   set delay$millivolts = $&delay
-  meas tran supply_mean avg i(vsup) from=1.05n to=3.05n
+  meas tran supply_mean avg i(vsup) from=0.15n to=2.15n
   let supply_ua = -1e6*supply_mean
   set supply_current = $&supply_ua
   setplot const

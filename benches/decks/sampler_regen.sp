@@ -11,8 +11,11 @@ Vdd vdd 0 {vdd}
 Vsup vdds 0 {vdd}
 
 * CTLE output stand-in at 1.35 V common mode
-Vinp ip 0 pwl(0 1.325 600p 1.325 620p 1.35)
-Vinn in 0 pwl(0 1.375 600p 1.375 620p 1.35)
+* The differential sits on sources of its own, because ngspice writes a vector into a command
+* with six significant digits, which would round levels near 1.35 V to 10 uV.
+Vcm cm 0 1.35
+Vinp ip cm pwl(0 -0.025 600p -0.025 620p 0)
+Vinn in cm pwl(0 0.025 600p 0.025 620p 0)
 Rinp ip inp 300
 Rinn in inn 300
 Cinp inp 0 30f
@@ -40,6 +43,7 @@ Xdm vdd 0 q ckdb ckdb 0 w0 w1 w2 w3 demux
 
 .control
 set num_threads=1
+save v(vdd) v(q) v(qb) v(ckd) v(xdm.c)
 op
 let supply_op = v(vdd)
 set supply = $&supply_op
@@ -52,20 +56,21 @@ let high = $supply
 alter @vckd[pwl] = [ 0 0 100p 0 140p $&high 600p $&high 640p 0 1100p 0 1140p $&high 2100p $&high ]
 
 * balance point after a zero
-* With ckd held high every decision finishes, so this is where the latch balances, 14 halvings
-* of +-4 mV.
-let lo = -0.004
-let hi = 0.004
+* With ckd held high every decision finishes, so this is where the latch balances, 9 halvings
+* of -1 to +1.5 mV, which leave 5 uV. The balance point moves with the time step by several uV,
+* so every run of this deck takes the same 10 ps steps.
+let lo = -0.001
+let hi = 0.0015
 let n = 0
-while n < 14
+while n < 9
   let mid = (lo + hi)/2
-  let vp = 1.35 + mid/2
-  let vn = 1.35 - mid/2
-  let pb = 1.35 + (mid - 0.05)/2
-  let nb = 1.35 - (mid - 0.05)/2
+  let vp = mid/2
+  let vn = -mid/2
+  let pb = (mid - 0.05)/2
+  let nb = -(mid - 0.05)/2
   alter @vinp[pwl] = [ 0 $&pb 600p $&pb 620p $&vp ]
   alter @vinn[pwl] = [ 0 $&nb 600p $&nb 620p $&vn ]
-  tran 5p 2.05n
+  tran 10p 2.05n
   meas tran qhigh find v(q) at=2.0n
   meas tran qlow find v(qb) at=2.0n
   let decision = qhigh - qlow
@@ -79,28 +84,31 @@ while n < 14
   end
   let n = n + 1
 end
-if hi > 0.00399
+if hi > 0.00149
   echo "balance point search left its window"
   quit 1
 end
-if lo < -0.00399
+if lo < -0.00099
   echo "balance point search left its window"
   quit 1
 end
 let balance = (lo + hi)/2
+let balance_mv = 1000*balance
 
-* clock to q at 1, 0.1 and 0.01 mV above the balance point
-let delays = vector(3)
+* clock to q at 1 and 0.1 mV above the balance point
+* Each tenth of the input adds tau ln 10. The decade from 1 to 0.1 mV is the one that the late
+* inputs of the slow corners lie in, and it needs the balance point only to a few uV.
+let delays = vector(2)
 let k = 0
-foreach microvolts 1000 100 10
+foreach microvolts 1000 100
   let level = balance + $microvolts*1e-6
-  let vp = 1.35 + level/2
-  let vn = 1.35 - level/2
-  let pb = 1.35 + (level - 0.05)/2
-  let nb = 1.35 - (level - 0.05)/2
+  let vp = level/2
+  let vn = -level/2
+  let pb = (level - 0.05)/2
+  let nb = -(level - 0.05)/2
   alter @vinp[pwl] = [ 0 $&pb 600p $&pb 620p $&vp ]
   alter @vinn[pwl] = [ 0 $&nb 600p $&nb 620p $&vn ]
-  tran 2p 2.05n
+  tran 10p 2.05n
   meas tran edge when v(ckd)=$half rise=2
   meas tran output when v(q)=$half rise=1 td=1.1n
   let delays[k] = output - edge
@@ -108,11 +116,7 @@ foreach microvolts 1000 100 10
   destroy all
   let k = k + 1
 end
-
-* Each tenth of the input adds tau ln 10, and the lower decade sits deepest in the small-signal
-* regime. The upper one is printed as a check.
-let regen_tau_ps = 1e12*(delays[2] - delays[1])/ln(10)
-let regen_tau_upper_ps = 1e12*(delays[1] - delays[0])/ln(10)
+let regen_tau_ps = 1e12*(delays[1] - delays[0])/ln(10)
 let clk_to_q_100uv_ps = 1e12*delays[1]
 if regen_tau_ps <= 0
   echo "clock to q did not grow as the input fell"
@@ -124,24 +128,29 @@ end
 * rising edge, which is the capture edge. Nothing before the fall changes, so the decision at
 * 0.1 mV keeps its clock to q. At the shift where the capture starts to take it, the window is
 * just long enough, so the deadline of the usual 500 ps window is the clock to q less that shift.
+* The deadline lies near 470 ps at every corner, so five halvings of +-48 ps around it leave
+* 3 ps, and each run stops 650 ps after the capture edge.
 let level = balance + 100e-6
-let vp = 1.35 + level/2
-let vn = 1.35 - level/2
-let pb = 1.35 + (level - 0.05)/2
-let nb = 1.35 - (level - 0.05)/2
+let vp = level/2
+let vn = -level/2
+let pb = (level - 0.05)/2
+let nb = -(level - 0.05)/2
 alter @vinp[pwl] = [ 0 $&pb 600p $&pb 620p $&vp ]
 alter @vinn[pwl] = [ 0 $&nb 600p $&nb 620p $&vn ]
-let short = -300e-12
-let long = 300e-12
+let centre = clk_to_q_100uv_ps*1e-12 - 470e-12
+let short = centre - 48e-12
+let long = centre + 48e-12
 let n = 0
-while n < 10
+while n < 5
   let shift = (short + long)/2
   let fall = 1600e-12 + shift
   let bottom = fall + 40e-12
+  let reading = fall + 600e-12
+  let ending = fall + 650e-12
   alter @vckd[pwl] = [ 0 0 100p 0 140p $&high 600p $&high 640p 0 1100p 0 1140p $&high $&fall $&high $&bottom 0 ]
   alter @vckdb[pwl] = [ 0 $&high 100p $&high 140p 0 600p 0 640p $&high 1100p $&high 1140p 0 $&fall 0 $&bottom $&high ]
-  tran 5p 2.55n
-  meas tran captured find v(xdm.c) at=2.5n
+  tran 10p $&ending
+  meas tran captured find v(xdm.c) at=$&reading
   set taken = $&captured
   setplot const
   destroy all
@@ -152,11 +161,11 @@ while n < 10
   end
   let n = n + 1
 end
-if short < -299e-12
+if short < centre - 47e-12
   echo "the capture took the decision in the shortest window"
   quit 1
 end
-if long > 299e-12
+if long > centre + 47e-12
   echo "the capture missed the decision in the longest window"
   quit 1
 end
@@ -165,8 +174,8 @@ let capture_deadline_ps = clk_to_q_100uv_ps - 1e12*(short + long)/2
 * The input whose clock to q reaches the deadline, 0.1 mV scaled by e per tau of slack.
 let late_input_mv = 0.1*exp(-(capture_deadline_ps - clk_to_q_100uv_ps)/regen_tau_ps)
 
+echo "balance_mv = $&balance_mv"
 echo "regen_tau_ps = $&regen_tau_ps"
-echo "regen_tau_upper_ps = $&regen_tau_upper_ps"
 echo "clk_to_q_100uv_ps = $&clk_to_q_100uv_ps"
 echo "capture_deadline_ps = $&capture_deadline_ps"
 echo "late_input_mv = $&late_input_mv"

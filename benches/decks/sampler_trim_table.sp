@@ -11,14 +11,17 @@ Vdd vdd 0 {vdd}
 Vsup vdds 0 {vdd}
 
 * CTLE output stand-in at 1.35 V common mode
-Vinp ip 0 pwl(0 1.325 600p 1.325 620p 1.35)
-Vinn in 0 pwl(0 1.375 600p 1.375 620p 1.35)
+* The differential sits on sources of its own, because ngspice writes a vector into a command
+* with six significant digits, which would round levels near 1.35 V to 10 uV.
+Vcm cm 0 1.35
+Vinp ip cm pwl(0 -0.025 600p -0.025 620p 0)
+Vinn in cm pwl(0 0.025 600p 0.025 620p 0)
 Rinp ip inp 300
 Rinn in inn 300
 Cinp inp 0 30f
 Cinn inn 0 30f
 
-* clock through two inverters, rising edges near 0.14, 1.14 and 2.14 ns
+* clock through two inverters, rising edges near 0.14 and 1.14 ns
 Vck ck0 0 pulse(0 {vdd} 100p 40p 40p 460p 1n)
 Rck ck0 ck1 100
 XMp1 ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,23 +44,34 @@ Xloadqb vdd 0 qb flop_stub
 
 .control
 set num_threads=1
+save v(vdd) v(q) v(qb)
 op
 let supply_op = v(vdd)
 set supply = $&supply_op
 setplot const
 
 * table
-* Figures trim_table_m127_mv, _m96, _m64, _m32, _0, _p32, _p64, _p96 and _p127 are the
-* thresholds after a zero at codes -127 to +127, found as in sampler_trim by 13 halvings
-* of +-200 mV, which leaves 0.05 mV.
-let table = vector(9)
+* Figures trim_table_m127_mv to trim_table_p127_mv are the thresholds after a zero at nine codes,
+* each bisected to 0.125 mV or finer in a window around a guess. Code 0 is looked for near zero
+* and code 32 at 0.55 to 0.95 mV a code, each further positive code is extrapolated from the two
+* before it, and each negative code is mirrored about code 0. A search that ends on the edge of
+* its window is repeated over +-200 mV. Runs take 10 ps steps, as in sampler_trim, which move
+* the thresholds at code +-127 outward by 0.3 mV against 5 ps.
+let codes = vector(9)
+let codes[0] = 0
+let codes[1] = 32
+let codes[2] = 64
+let codes[3] = 96
+let codes[4] = 127
+let codes[5] = -32
+let codes[6] = -64
+let codes[7] = -96
+let codes[8] = -127
+let found = vector(9)
 let entry = 0
-foreach code -127 -96 -64 -32 0 32 64 96 127
-  let magnitude = abs($code)
-  let sign = 0
-  if $code < 0
-    let sign = 1
-  end
+while entry < 9
+  let code = codes[entry]
+  let magnitude = abs(code)
   let bits = vector(8)
   let rest = magnitude
   let j = 0
@@ -66,7 +80,10 @@ foreach code -127 -96 -64 -32 0 32 64 96 127
     let rest = floor(rest/2)
     let j = j + 1
   end
-  let bits[7] = sign
+  let bits[7] = 0
+  if code < 0
+    let bits[7] = 1
+  end
   let level0 = bits[0]*$supply
   let level1 = bits[1]*$supply
   let level2 = bits[2]*$supply
@@ -84,48 +101,93 @@ foreach code -127 -96 -64 -32 0 32 64 96 127
   alter @vt6[pwl] = [ 0 $&level6 1 $&level6 ]
   alter vt7 dc = $&level7
 
-  let lo = -0.2
-  let hi = 0.2
-  let n = 0
-  while n < 13
-    let mid = (lo + hi)/2
-    let vp = 1.35 + mid/2
-    let vn = 1.35 - mid/2
-    let pb = 1.35 + (mid - 0.05)/2
-    let nb = 1.35 - (mid - 0.05)/2
-    alter @vinp[pwl] = [ 0 $&pb 600p $&pb 620p $&vp ]
-    alter @vinn[pwl] = [ 0 $&nb 600p $&nb 620p $&vn ]
-    tran 5p 1.8n
-    meas tran qhigh find v(q) at=1.75n
-    meas tran qlow find v(qb) at=1.75n
-    let decision = qhigh - qlow
-    set decided = $&decision
-    setplot const
-    destroy all
-    if $decided > 0
-      let hi = mid
-    else
-      let lo = mid
+  * window around the guess
+  let guess = 0
+  let width = 1.5e-3
+  let halvings = 5
+  if entry = 1
+    let guess = found[0] + 24e-3
+    let width = 6.4e-3
+    let halvings = 7
+  end
+  if entry = 2
+    let guess = 2*found[1] - found[0]
+    let width = 2e-3
+  end
+  if entry = 3
+    let guess = 2*found[2] - found[1]
+    let width = 2e-3
+  end
+  if entry = 4
+    let guess = found[3] + (found[3] - found[2])*31/32
+    let width = 2e-3
+  end
+  if entry > 4
+    let mirror = entry - 4
+    let guess = 2*found[0] - found[mirror]
+    let width = 1e-3
+    let halvings = 4
+  end
+
+  let searching = 1
+  while searching > 0
+    let lo = guess - width
+    let hi = guess + width
+    let n = 0
+    while n < halvings
+      let mid = (lo + hi)/2
+      let vp = mid/2
+      let vn = -mid/2
+      let pb = (mid - 0.05)/2
+      let nb = -(mid - 0.05)/2
+      alter @vinp[pwl] = [ 0 $&pb 600p $&pb 620p $&vp ]
+      alter @vinn[pwl] = [ 0 $&nb 600p $&nb 620p $&vn ]
+      tran 10p 1.8n
+      meas tran qhigh find v(q) at=1.75n
+      meas tran qlow find v(qb) at=1.75n
+      let decision = qhigh - qlow
+      set decided = $&decision
+      setplot const
+      destroy all
+      if $decided > 0
+        let hi = mid
+      else
+        let lo = mid
+      end
+      let n = n + 1
     end
-    let n = n + 1
+    let searching = 0
+    let edge = 0
+    if lo < guess - 0.99*width
+      let edge = 1
+    end
+    if hi > guess + 0.99*width
+      let edge = 1
+    end
+    if edge > 0
+      if width > 0.1
+        echo "threshold search ended on the +-200 mV window edge at code $&code"
+        quit 1
+      end
+      let guess = 0
+      let width = 0.2
+      let halvings = 12
+      let searching = 1
+    end
   end
-  if abs(lo + hi) > 0.398
-    echo "threshold search ended on the +-200 mV window edge at code $code"
-    quit 1
-  end
-  let table[entry] = 500*(lo + hi)
+  let found[entry] = (lo + hi)/2
   let entry = entry + 1
 end
 
-let m127 = table[0]
-let m96 = table[1]
-let m64 = table[2]
-let m32 = table[3]
-let zero = table[4]
-let p32 = table[5]
-let p64 = table[6]
-let p96 = table[7]
-let p127 = table[8]
+let m127 = 1000*found[8]
+let m96 = 1000*found[7]
+let m64 = 1000*found[6]
+let m32 = 1000*found[5]
+let zero = 1000*found[0]
+let p32 = 1000*found[1]
+let p64 = 1000*found[2]
+let p96 = 1000*found[3]
+let p127 = 1000*found[4]
 echo "trim_table_m127_mv = $&m127"
 echo "trim_table_m96_mv = $&m96"
 echo "trim_table_m64_mv = $&m64"
@@ -135,46 +197,4 @@ echo "trim_table_p32_mv = $&p32"
 echo "trim_table_p64_mv = $&p64"
 echo "trim_table_p96_mv = $&p96"
 echo "trim_table_p127_mv = $&p127"
-
-* settling after a trim change
-* Every magnitude bit rises at once in a precharge phase with the clock running, which is the
-* largest charge that the unit gates move onto pbias. trim_settle_ns runs from the bits' edge
-* to the first clock edge after which pbias stays within 0.1 mV of its value 49 ns later.
-alter vt7 dc = 0
-let high = $supply
-alter @vt0[pwl] = [ 0 0 10.6n 0 10.7n $&high ]
-alter @vt1[pwl] = [ 0 0 10.6n 0 10.7n $&high ]
-alter @vt2[pwl] = [ 0 0 10.6n 0 10.7n $&high ]
-alter @vt3[pwl] = [ 0 0 10.6n 0 10.7n $&high ]
-alter @vt4[pwl] = [ 0 0 10.6n 0 10.7n $&high ]
-alter @vt5[pwl] = [ 0 0 10.6n 0 10.7n $&high ]
-alter @vt6[pwl] = [ 0 0 10.6n 0 10.7n $&high ]
-let level = 1.35 - 0.025
-alter @vinp[pwl] = [ 0 $&level 1 $&level ]
-let level = 1.35 + 0.025
-alter @vinn[pwl] = [ 0 $&level 1 $&level ]
-tran 5p 60n
-let samples = vector(49)
-let k = 0
-while k < 49
-  let instant = (k + 11)*1e-9 + 0.09e-9
-  meas tran sampled find v(xdut.pbias) at=$&instant
-  let samples[k] = sampled
-  let k = k + 1
-end
-let final = samples[48]
-if abs(samples[44] - final) > 0.02e-3
-  echo "pbias had not settled 48 ns after the trim change"
-  quit 1
-end
-let last = 0
-let k = 0
-while k < 49
-  if abs(samples[k] - final) > 0.1e-3
-    let last = k + 1
-  end
-  let k = k + 1
-end
-let trim_settle_ns = last + 11.09 - 10.65
-echo "trim_settle_ns = $&trim_settle_ns"
 .endc

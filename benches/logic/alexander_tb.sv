@@ -1,6 +1,6 @@
 // Alexander votes on hand-made words: one line in (data, edge in hex), vote and counts out.
 // Each word is presented after a rising edge, as the demux does, and its result is read
-// after the next one.
+// two rising edges later.
 `timescale 1ns/1ps
 module alexander_tb;
 
@@ -15,10 +15,9 @@ module alexander_tb;
 
     always #2 clock = ~clock;
 
-    int file;
+    int file, presented = 0;
     string path;
     logic [7:0] data, edges;
-    bit first = 1'b1;
 
     initial begin
         if (!$value$plusargs("words=%s", path)) $fatal(1, "no +words");
@@ -28,14 +27,16 @@ module alexander_tb;
         while ($fscanf(file, "%h %h\n", data, edges) == 2) begin
             @(posedge clock);
             #0.4;
-            if (!first)
+            if (presented >= 2)
                 $display("word %0d %0d %0d", $signed(vote), transitions, bad_edges);
-            first = 1'b0;
+            presented++;
             data_in = data;
             edge_in = edges;
         end
-        @(posedge clock);
-        #0.4 $display("word %0d %0d %0d", $signed(vote), transitions, bad_edges);
+        repeat (2) begin
+            @(posedge clock);
+            #0.4 $display("word %0d %0d %0d", $signed(vote), transitions, bad_edges);
+        end
         $finish;
     end
 

@@ -14,8 +14,20 @@ class ModelError(RuntimeError):
 
 
 class Filter(ctypes.Structure):
+    """fk_filter of model/fukari_lane.h."""
     _fields_ = [("kp", ctypes.c_int), ("ki", ctypes.c_int), ("integ_limit", ctypes.c_int),
-                ("phase", ctypes.c_uint), ("integ", ctypes.c_int)]
+                ("density_floor", ctypes.c_int), ("therm", ctypes.c_uint), ("sign", ctypes.c_uint),
+                ("fraction", ctypes.c_int), ("pending", ctypes.c_int), ("fine", ctypes.c_int * 6),
+                ("carry", ctypes.c_int * 5), ("carry_top", ctypes.c_int), ("sign_top", ctypes.c_int),
+                ("integ", ctypes.c_int), ("slot", ctypes.c_int), ("vote_sum", ctypes.c_int),
+                ("batch_votes", ctypes.c_int), ("word_transitions", ctypes.c_int * 3),
+                ("batch_transitions", ctypes.c_int * 4), ("history", ctypes.c_int * 3),
+                ("code", ctypes.c_int), ("moved", ctypes.c_int)]
+
+    def snapshot(self):
+        """Every field but the settings, as plain values."""
+        return {name: (list(value) if isinstance(value, ctypes.Array) else value)
+                for name, value in ((name, getattr(self, name)) for name, _ in self._fields_[4:])}
 
 
 def load(path=None):
@@ -89,13 +101,16 @@ class Lane:
             self.handle = None
 
 
-def filter_stream(library, kp, ki, integ_limit, steps):
-    """Phase and integral after each (vote, hold) step, by the model's own filter."""
-    state = Filter(kp, ki, integ_limit, 0, 0)
+def filter_stream(library, kp, ki, integ_limit, density_floor, steps, code=0):
+    """The filter's state after each (vote, transitions) update, by the model's own filter,
+    from a code with no fraction and the rest cleared."""
+    therm, sign = steering(code)
+    state = Filter(kp, ki, integ_limit, density_floor, therm, sign)
+    state.code = code
     out = []
-    for vote, hold in steps:
-        library.fk_filter_update(ctypes.byref(state), vote, int(hold))
-        out.append((state.phase, state.integ))
+    for vote, transitions in steps:
+        library.fk_filter_update(ctypes.byref(state), vote, transitions)
+        out.append(state.snapshot())
     return out
 
 

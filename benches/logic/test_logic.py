@@ -37,6 +37,8 @@ RAIL_OFFSET_MV = 300.0
 SAMPLERS = ["d0", "d1", "e0", "e1"]
 LOCK_PHASES = [index / 8 for index in range(8)]
 LOCK_PPM = [300, -300]
+LATENCY = 4                # updates, 1 in the lane and 3 in the logic (loop note)
+KP_DEFAULT, KP_QUARTER = 2, 1
 
 
 def lock_case_name(ppm, phase):
@@ -389,7 +391,7 @@ async def loop_latency(dut):
         probe.close()
 
     # logic: one late vote after a forced code, on otherwise empty words, with
-    # the integral held at zero so that only the vote moves the phase
+    # the integral held at zero so that only the vote moves the code
     lane = bench.open_lane(line="prbs7")
     await bench.reset(lane)
     await bench.write(KI, 0)
@@ -414,7 +416,7 @@ async def loop_latency(dut):
             break
     moved_to = bench.steering[:2] == lane_model.steering(code - 1)
     latency = model + logic if model is not None and logic is not None else None
-    passed = (acquiring and before[:2] == expected and moved_to and latency is not None and latency <= 3)
+    passed = (acquiring and before[:2] == expected and moved_to and latency == LATENCY)
     bench.record("loop_latency", passed, f"acquiring {acquiring}, forced code held {before[:2] == expected}, "
                  f"model {model} updates, logic {logic} updates, stepped to code {code - 1} {moved_to}",
                  latency_updates=latency if latency is not None else -1)
@@ -461,16 +463,24 @@ async def settings_locked(dut):
     lane = bench.open_lane(ppm=300, rj_ui=RJ_UI, line="prbs7")
     await bench.reset(lane)
     locked = await bench.bring_up() and await bench.acquire() is not None
-    await bench.write(KP, 64)
+    await bench.write(KP, KP_QUARTER)
     while_locked = await bench.read(KP)
     await bench.write(CONTROL, 0)
     for _ in range(20):
         await FallingEdge(dut.clk_cfg)
-    await bench.write(KP, 64)
+    await bench.write(KP, KP_QUARTER)
     stopped = await bench.read(KP)
-    passed = locked and while_locked == 128 and stopped == 64
+
+    # KP takes only 1 and 2
+    await bench.write(KP, 3)
+    after_three = await bench.read(KP)
+    await bench.write(KP, 0)
+    after_zero = await bench.read(KP)
+    passed = (locked and while_locked == KP_DEFAULT and stopped == KP_QUARTER
+              and after_three == KP_QUARTER and after_zero == KP_QUARTER)
     bench.record("settings_locked", passed,
-                 f"locked {locked}, kp after a write in lock {while_locked}, after a write when stopped {stopped}")
+                 f"locked {locked}, kp after a write in lock {while_locked}, after a write when stopped {stopped}, "
+                 f"after writes of 3 and 0 {after_three} and {after_zero}")
 
 
 @cocotb.test(timeout_time=1, timeout_unit="ms")

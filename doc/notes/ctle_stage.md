@@ -39,6 +39,8 @@ The output common mode follows vdd and the load resistance, and it cannot stay i
 
 Deck `ctle_swing` drives a 1 GHz sine into rx_term and compares the peak-to-peak gain with the smallest step. At tt, stage 1 is 0.14 dB compressed at 283 mVppd and 0.93 dB at 735 mVppd at its gates. The cascade reaches 1 dB of compression at about 350 mVppd in (0.6 dB at 283 mVppd) and its output limits near 1.7 Vppd, which is 2 x 2.5 mA x 353 ohm. At ss_cold the cascade reaches 1 dB at about 260 mVppd in because of the higher gain. The compression is in stage 2, whose output is already larger than the samplers need.
 
+The deck is a single transient of 17.5 ns at 20 ps steps. The source amplitude steps every 2.5 ns at a zero crossing of the sine, through the seven amplitudes, and each one is measured over the last cycle of its 2.5 ns after 1.5 ns of settling. It replaced seven runs of 6 ns at 2 ps steps, one for each amplitude, which took 206 CPU seconds at tt against 9.9 now. The gains of the two versions agree within 0.25 % at every amplitude, and the model's limiter fit moves from 898.6 mV and order 3.70 to 899.1 mV and 3.69 (own runs of `fukari.spice.run` on sign-off's header, cells and start-up file under `/usr/bin/time`, working copy, schematic, with other runs sharing the machine). At ss_cold the present deck gives 42.6 to 590 mVppd in and 273 to 1914 mVppd out, a limiter of 978 mV and order 3.81, in 10.9 CPU seconds.
+
 ## Notes
 
 The first cut gave 20.8 dB of peaking at tt. Each of the two Cs plates had been sized for the whole Cs, so the zero sat near 110 MHz. Each plate is now half of Cs.

@@ -34,11 +34,11 @@ ck250 rises about 300 ps after ckd at typical, and the shift registers move on c
 
 ## Results
 
-All figures are schematic, from `benches/decks/clkdiv_tb.sp` and `benches/decks/demux_tb.sp` run through `scripts/sim.py` at each corner. The clkdiv testbench drives two dividers from opposite start states (counter 00 and 11), each loaded by 20 unit-inverter clock pins and 50 fF. The demux testbench runs the lane's four cells from one divider with 10 fF on every output and checks 10 words of each cell against the PRBS7 pattern. The edge cells get the data cells' inputs, whose timing is the tighter one. A fifth capture flop is given data that arrives 10 ps later every cycle. The setup margin is how much later than 250 ps after its sampling edge the data may change and still be captured. Supply currents are averages over four word clocks, and the demux figure is the largest of the four cells.
+All figures are schematic. The demux rows come from `benches/decks/demux_tb.sp` run through `scripts/sim.py` at each corner, and the clkdiv rows from the present `benches/decks/clkdiv_tb.sp` (see below). The clkdiv testbench drives two dividers from opposite start states (counter 00 and 11), each loaded by 20 unit-inverter clock pins and 50 fF. The demux testbench runs the lane's four cells from one divider with 10 fF on every output and checks 10 words of each cell against the PRBS7 pattern. The edge cells get the data cells' inputs, whose timing is the tighter one. A fifth capture flop is given data that arrives 10 ps later every cycle. The setup margin is how much later than 250 ps after its sampling edge the data may change and still be captured. Demux supply currents are averages over four word clocks, and the demux figure is the largest of the four cells. The clkdiv supply is the average over two word clocks.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| ck250 delay from ck (ps) | 297 | 383 | 389 | 241 |
+| ck250 delay from ck (ps) | 300.0 | 385.8 | 392.4 | 245.4 |
 | ck250 period (ns) | 4.000 | 4.000 | 4.000 | 4.000 |
 | ck500 period (ns) | 2.000 | 2.000 | 2.000 | 2.000 |
 | clkdiv supply (uA) | 141 | 137 | 130 | 146 |
@@ -48,6 +48,8 @@ All figures are schematic, from `benches/decks/clkdiv_tb.sp` and `benches/decks/
 | q delay from ck250, max (ps) | 304 | 408 | 405 | 231 |
 | setup margin (ps) | 260 | 250 | 240 | 260 |
 | demux supply (uA) | 164 | 159 | 151 | 168 |
+
+The model takes `ck250_delay_ps` from the clkdiv testbench at every corner, so the deck is kept short. It runs 12 ns at 10 ps steps, takes the delay over the second and third word clock of each divider and the ck500 period over four cycles, because the rising edges of ck500 come alternately from a rising and a falling counter bit. The deck before it ran 30 ns at 5 ps steps over the third to sixth word clock, and took 32 CPU seconds at tt against 6.9 now, and 20 against 5.6 at ss_cold (own runs of `fukari.spice.run` on sign-off's header, cells and start-up file under `/usr/bin/time`, working copy, with other runs sharing the machine). The delay read 299.81 ps at tt and 392.42 ps at ss_cold before, and 300.01 and 392.42 ps now, so the longer steps move it by 0.2 ps at most.
 
 The demux draws about 10 % more than its 0.15 mA budget, mostly because of the extra capture clock stages and the wider shift clock driver. The divider stays well under its 0.3 mA budget, so the five cells together use less than their combined budget.
 

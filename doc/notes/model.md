@@ -48,7 +48,7 @@ v(t_s) + noise - threshold > 0, with threshold = offset + trim table(t),
 
 where t_s is its clock crossing plus the aperture delay of `sampler_aperture.sp`, noise is Gaussian (2 mV rms, the budget's figure, since no deck measures it), and t is the signed trim (t > 0 raises the threshold). The trim table holds the threshold at nine codes and is interpolated between them. `benches/decks/sampler_trim_table.sp` measures it at the corner.
 
-A decision whose input (noise included) lies within `late_input_mv` of the threshold reaches the demux capture late and is read at random. `benches/decks/sampler_regen.sp` gives the regeneration time constant and that level at the corner: 17 ps and about 1e-6 mV at tt, 80 ps and 0.12 mV at ss_cold (sampler note), so late decisions matter only at ss_cold.
+A decision whose input (noise included) lies within `late_input_mv` of the threshold reaches the demux capture late and is read at random. `benches/decks/sampler_regen.sp` gives the regeneration time constant and that level at the corner: 21 ps and about 6e-6 mV at tt, 72 ps and 0.14 mV at ss_cold (sampler note), so late decisions matter only at ss_cold.
 
 With `cal_en` set the sampler input is zero, as in the lane, where the CTLE inputs are tied to VTERM, and only noise, offset and trim decide.
 
@@ -68,7 +68,7 @@ Steering, trims and `cal_en` given at ck250 edge k reach the samplers `steer_del
 
 ### The model's own loop
 
-`fk_lane_loop` runs the logic's loop on the model's words, exactly as `doc/notes/loop.md` gives it: votes on transitions only, a majority over the word, the density hold over 16 words, and the filter of `fk_filter_update`. The word of edge k is taken on the falling edge and its vote is registered, and filter and decode follow in the next cycle, as in the logic. `extra_latency` counts the pipeline stages between the vote and the filter (default 1, the logic's vote register), and `tristate = 0` lets a bit without a transition repeat the last vote, as bbsim does without -z.
+`fk_lane_loop` runs the logic's loop on the model's words, exactly as `doc/notes/loop.md` gives it: votes on transitions only, a majority over the word, and the filter of `fk_filter_update`, which takes each word's vote and transitions and keeps the density hold inside. `fk_filter` in `model/fukari_lane.h` holds the filter's whole state, field for field the registers of `rx_cdr_filter`, and `fk_filter_update` is one update while the loop tracks. `extra_latency` counts the pipeline stages between the word and the filter (default 2, the logic's registers of the pair counts and of the vote), and `tristate = 0` lets a bit without a transition repeat the last vote, as bbsim does without -z. The `code` setting puts the filter at a code with no fraction, as a forced code does in the logic.
 
 ## C interface
 
@@ -81,7 +81,7 @@ Steering, trims and `cal_en` given at ck250 edge k reach the samplers `steer_del
 | line | 0 PRBS7, 1 silence (zero input), 2 dead line (Gaussian input, `dead_noise_mv` rms, new at every instant), 3 random bits from the model's own generator |
 | noise_mv, offset_d0_mv ... offset_e1_mv | sampler noise and offsets |
 | count | 1 clears and starts the counters behind the figures, 0 stops them |
-| kp, ki, integ_limit, density_floor, extra_latency, tristate, code | the model's own loop |
+| kp (1 or 2 quarter codes), ki, integ_limit (0 to 2047), density_floor, extra_latency, tristate, code | the model's own loop |
 
 A new line starts from an idle (zero) line at the last sample taken. The seed of `fk_lane_open` sets the jitter, noise and payload draws.
 
@@ -103,6 +103,25 @@ A new line starts from an idle (zero) line at the last sample taken. The seed of
 | steer_delay_ps | ck250 edge to the moved clock | estimate |
 
 `python -m fukari.model_params --generate` runs the tt decks through `signoff sim`, as sign-off runs them, and writes `tests/cases/model_tt.params`. Inside a sign-off bench, `--write PATH` writes the corner's set. `distance()` returns the largest relative difference of the key figures (the front end's gain at 0.1, 0.5, 1 and 2 GHz, the limiter level, aperture, regeneration time constant, c_in, r_term, ck250 delay and the pad step's final value) and of the interpolator phases against the clock period. The `model` bench prints it at tt as `params_distance`. `scripts/make_ibs.py` runs rx_term_tb at the four corners and writes `model/fukari.ibs`.
+
+### Block decks
+
+The `model` and `lane` benches each run every block deck of `BLOCK_DECKS` themselves, in their own run folder (`run_deck`), and the `interp` bench runs the interpolator deck in the same way. Nothing is kept between benches or between runs, and a deck that does not write its table fails even when an older one lies in the folder. CI runs these decks in two benches at each of four corners, and again for the planted faults of the sampler, so they are kept short:
+
+| Deck | Parameters | A run | CPU s at tt, before | now |
+|---|---|---|---|---|
+| front_ac | ctle_poles, ctle_residues, ctle_direct | ac analysis at 50 points a decade | 4.2 | 3.4 |
+| ctle_swing | ctle_swing_mv, ctle_limit_order | one transient through seven amplitudes (CTLE stage note) | 206 | 9.9 |
+| sampler_aperture | aperture_ps | 11 halvings at 10 ps steps (sampler note) | 46 | 11.0 |
+| rx_term_tb | c_in_ff, r_term_ohm | unchanged | 1.3 | 0.9 |
+| clkdiv_tb | ck250_delay_ps | 12 ns at 10 ps steps (demux note) | 32 | 6.9 |
+| sampler_regen | regen_tau_ps, late_input_mv | 16 runs at 10 ps steps (sampler note) | 109 | 27.3 |
+| sampler_trim_table | trim_codes, trim_mv | 43 runs in windows around guesses (sampler note) | 96 | 14.1 |
+| interp | ck_rise, ck_fall, cke_rise, cke_fall | not changed here (interpolator note) | 1039 | 1039 |
+
+The times are user and system time from `/usr/bin/time` around own runs of `fukari.spice.run` on sign-off's header, cells and start-up file at tt, one deck after another, on the working copy, schematic but for the extracted clocking blocks of the interpolator deck, with other runs sharing the machine (load average 10 to 12 on 8 cores, which inflates CPU time). Without the interpolator the decks took 494 CPU seconds before and take 73.5 now. At ss_cold they take 83.4 (3.5, 10.9, 8.5, 1.0, 5.6, 37.4 and 16.5 in the order of the table). The vector fit on 50 points a decade gives the same poles and key gains as on 100 to within 1e-6 dB. At tt and ss_cold the aperture moved by at most 0.12 ps, the ck250 delay by 0.2 ps, the trim table by at most 0.35 mV (at the largest codes, from the longer steps) and the limiter level at tt by 0.05 %. The regeneration figures changed more, because their earlier values came from input levels that ngspice had rounded to 10 uV (sampler note, Problems met).
+
+The committed typical set was regenerated from these decks with `python -m fukari.model_params --generate` on the working copy, with the interpolator deck as committed at 68e8bdb. Its distance from the set before is 0.21, all of it in regen_tau_ps (17.16 to 20.72 ps). The other key figures moved by at most 0.26 % (the aperture), and the phase table not at all.
 
 ## Figures
 
@@ -155,7 +174,7 @@ The .ibs describes one Input model for the pins rxp and rxn (a differential pair
 | seed | seed of the sampler noise |
 | clock_offset_ps | time of the lane's ck0 rising crossing in the first nanosecond of the waveform |
 | noise_mv | sampler input noise |
-| kp, ki, integ_limit | the loop's registers |
+| kp, ki, integ_limit | the loop's registers (kp 1 or 2 quarter codes, integ_limit 0 to 2047) |
 
 AMI_Init applies the linear front end to every row of the impulse matrix. AMI_GetWave takes the pad waveform, returns the sampler input waveform in its place, and returns one clock time per recovered bit (the sampling instant less half a UI). The bit time must be 500 ps and a whole number of samples. Every entry point returns 1 for success and 0 for failure, as IBIS requires, with the reason in `msg` (AMI_Init) or as `(fukari (error "..."))` in the output parameters. A garbled or unknown parameter, a missing parameter file, a waveform that is empty, not a whole number of bits or not finite, and a non-finite impulse each fail this way.
 
@@ -177,15 +196,17 @@ Model figures from the `model` bench of the sign-off run that `.ci/run` made at 
 | lock_word_clocks (rx_digital on the model, worst of 16 cases) | 278 | 278 | 278 | 278 |
 | params_distance | 0 | | | |
 
-Against the schematic run at commit 9f6afa9 (coarse phase table), the jitter tolerance moved by at most 0.04 UIpp and the peaking by up to 0.28 dB, and the lock time not at all. The committed typical parameters (`tests/cases/model_tt.params`) now come from the extracted blocks, so params_distance is 0. With them two model tests miss and stay in the suite as expected failures, listed in `signoff/pending`: half a UI from start_ui 0 does not land on the eye edge, and the data clock follows 100 kHz SJ of 0.2 UIpp with -0.14 dB. Both are explained under Problems met.
+These figures are of the first loop, with its 18-bit phase and L = 3. With the revised filter and L = 4, own runs of the same functions of `fukari.model` on the committed typical parameters (working copy, model, tt, not a sign-off run) gave a dither of 0.222 UIpp, `latency_updates` 4.52, vote runs of 11 and 11, psi 256, `jtol_1mhz_uipp` 1.71 and `jtf_peaking_db` 4.28, where the first loop gives 0.222, 3.51, 9 and 9, 256, 1.83 and 3.56 on the same parameters. The loop note gives the peaking against the settings.
 
-The `model`, `lane` and `interp` benches of `signoff/fukari.toml` run the same block decks at a corner, so each deck runs once (`shared_run` in `fukari/model_params.py`). The first bench to need a deck runs it and keeps its figures and output files in `build/block_runs/`, under a hash of the corner's models, the deck with its includes and the cells that the deck calls. The others read them, and say so on stderr. A bench that finds a deck running in another bench goes on to the next one and comes back to it later, and the `model` bench takes the decks in the reverse order of the `lane` bench, so that at a corner they share the work instead of waiting on each other. A fault that patches the sampler therefore reruns only the sampler decks. The interpolator deck is by far the longest, so it comes first in the list: the `lane` bench starts it at once and the `model` bench reaches it last. The `model` bench used to build a coarse phase table of its own (4.5 ns a code, two cycles), and since the interpolator deck now runs once for all three benches, every bench takes the full table.
+Against the schematic run at commit 9f6afa9 (coarse phase table), the jitter tolerance moved by at most 0.04 UIpp and the peaking by up to 0.28 dB, and the lock time not at all. The committed typical parameters (`tests/cases/model_tt.params`) now come from the extracted blocks, so params_distance is 0. With them two model tests miss and stay in the suite as expected failures, listed in `signoff/pending`: half a UI from start_ui 0 does not land on the eye edge, and the data clock follows 100 kHz SJ of 0.2 UIpp with -0.14 dB. Both are explained under Problems met. With the revised filter a third one, the dither of a random payload with and without the hold on bits without transitions, gives the same 0.222 UIpp both ways at seed 1 (loop note, Problems met).
+
+The `model`, `lane` and `interp` benches of `signoff/fukari.toml` each run the block decks that they need (Parameters, Block decks). The `model` bench used to build a coarse phase table of its own (4.5 ns a code, two cycles), and now takes the full table from its own run of the interpolator deck.
 
 The lock time is the same at every corner because the flag rises at the end of a 256-update window, and every case passes its second window.
 
 With a random payload in place of PRBS7 the locked loop at tt gave 0.187 UIpp of dither and vote runs of 9 up and 8 down over 10,000 updates, and 0.223 UIpp without the hold (`fukari.model.locked` runs with one logic stage, before the vote register was counted). A run of 9 was above the lock detector's first `run_limit` of 8, which is now 16 (Clock and data recovery loop note).
 
-On the schematic the parameter build and the bench took 8.5 to 10 CPU minutes a corner, about 4.5 of them in `interp.sp`. With the extracted clocking blocks the interpolator deck alone takes about 12 (own runs at tt and ss_cold), and the build, shared with the `lane` and `interp` benches, about 19 at tt. The jitter tolerance meets the specification's 0.5 UIpp and its 1.0 UIpp stretch at every corner. The jitter-transfer peaking misses the 0.1 dB stretch: with 3.5 updates of latency the bang-bang loop peaks near 12 MHz, and the peaking grows as the SJ amplitude falls below the dither. Earlier runs of `fukari.model.jitter_transfer` at tt with one logic stage gave about 0.8 dB at 0.2 UIpp, and 0.2 dB at 0.5 UIpp without RJ. What sets the peaking and what would lower it is given in the Clock and data recovery loop note.
+On the schematic the parameter build and the bench took 8.5 to 10 CPU minutes a corner, about 4.5 of them in `interp.sp`. With the extracted clocking blocks the interpolator deck alone took about 12 (own runs at tt and ss_cold), and the build about 19 at tt while the benches shared their deck runs. The jitter tolerance meets the specification's 0.5 UIpp and its 1.0 UIpp stretch at every corner. The jitter-transfer peaking misses the 0.1 dB stretch: with 3.5 updates of latency the bang-bang loop peaks near 12 MHz, and the peaking grows as the SJ amplitude falls below the dither. Earlier runs of `fukari.model.jitter_transfer` at tt with one logic stage gave about 0.8 dB at 0.2 UIpp, and 0.2 dB at 0.5 UIpp without RJ. What sets the peaking and what would lower it is given in the Clock and data recovery loop note.
 
 Before the lane bench compared them, `fukari.ami.lane_eye` on the lane's pattern (390 PRBS7 bits from 5 ns, eye from the 40th bit to the 330th) with the first typical parameters gave 0.861 UI and 481 mV (model), against 0.86 UI and 475 mV of the transistor lane in the README (schematic). With the ss_cold parameters of the bench run above it gives 0.794 UI and 572 mV, against 0.81 UI and 559 mV. These are runs of the model alone at code 0, not the lane bench's comparison.
 
