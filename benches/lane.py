@@ -157,14 +157,14 @@ def line_phase(params):
     return float(np.mod((PATTERN_START + delay - CK0_CROSSING - boundary) / UI + 0.5, 1.0) - 0.5)
 
 
-def parameters(setting, backwards=False):
+def parameters(setting):
     params = setting.run_dir / "model.params"
-    model_params.make(setting, params, backwards)
+    model_params.make(setting, params)
     return params
 
 
 def model_bench(setting):
-    params = parameters(setting, backwards=True)
+    params = parameters(setting)
     figures = model.bench(params)
     worst, cases = runner.lock_time(params, build_dir=setting.run_dir / "logic")
     for name, entry in cases.items():
@@ -201,7 +201,7 @@ def lane_bench(setting):
 
 
 def interp_bench(setting):
-    _, files = model_params.shared_run(setting, "interp", (), ("interp_phase.txt",))
+    _, files = model_params.run_deck(setting, "interp", (), ("interp_phase.txt",))
     return interp.figures(interp.read_table(files["interp_phase.txt"]))
 
 

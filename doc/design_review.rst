@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and each finding below came with a failing case worked by hand. A second reading added cases S1 to S5. The first transistor lane was then read as a whole (L1 to L7), and the plan for the logic and the model once more before they were built (P1 to P5). The table keeps the case, how bad it was, what changed, and what covers it now. "Built" means the cover exists and runs in ``make check``; "to come" means the part that carries the fix is not built yet and the case stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the specification and the plan, and each finding below came with a failing case worked by hand. A second reading added cases S1 to S5. The first transistor lane was then read as a whole (L1 to L7), and the plan for the logic and the model once more before they were built (P1 to P5). The drawn lane, the model and the revised loop plan were read last (D6 and V1 to V4 so far). The table keeps the case, how bad it was, what changed, and what covers it now. "Built" means the cover exists and runs in ``make check``; "to come" means the part that carries the fix is not built yet and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - Votes on 125 MHz words with Kp of 1 code and 5 word clocks of latency swing the loop by about 11 codes (0.34 UIpp), and the tracking error under 0.5 UIpp SJ and 300 ppm reaches 0.29 UI, more than the half eye.
      - high
      - Vote and filter on ck250 (8 UI updates), at most 3 cycles from sampler to interpolator step, Kp of 0.5 code with fractional bits, and the lane takes the mean code of the last 64 updates.
-     - Built: ``jitter_tolerance`` and ``lock_time`` rows (``model`` bench), ``dither_uipp`` and ``latency_updates`` of the model, the logic case ``loop_latency``, and a model test of dither against latency. The words are taken on the falling edge of ck250 and each word's vote is registered before the filter cycle, so L is 3 updates counted in whole words (``loop_latency``) and 3.5 updates from the earliest sampling instant of a word (model). One stage less did not meet timing either (see P1).
+     - Built: ``jitter_tolerance`` and ``lock_time`` rows (``model`` bench), ``dither_uipp`` and ``latency_updates`` of the model, the logic case ``loop_latency``, and a model test of dither against latency. The loop now takes 5 updates (V3), and its recurrence at that latency is in the loop note (Tracking budget).
    * - R2
      - An 80 mV eye with +15 mV of sampler offset, +15 mV of CTLE offset and 10 mV of kickback leaves no margin, and trimming with stage 1's tail off put stage 2's gates at VDD.
      - high
@@ -121,7 +121,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - Counting the latency from the word rather than from the sample put L at about 5 and the slew flag inside normal lock.
      - high
      - The words are taken on the falling edge, the vote is registered, and filter and decode follow in one cycle. L is measured by the logic bench and the model, and ``run_limit`` is 16, well above 2L+1.
-     - Built: logic case ``loop_latency``, the model's ``latency_updates``, and the lock cases' vote runs (7 to 9). The loop stage misses 4 ns at ss_100C_1v60 in the routed flow (``flow_setup_slack``), and three restructured versions did not close it (receiver logic note). The row stands in ``signoff/pending`` with its figure.
+     - Built: logic case ``loop_latency``, the model's ``latency_updates``, and the lock cases' vote runs (7 to 9). The latency is now 5 updates, with the run limit of 16 still above 2L+1 = 11 (V3).
    * - P2
      - A circuit fault planted in a block that is later drawn stops being caught once the extracted netlist replaces the schematic.
      - high
@@ -142,3 +142,28 @@ The plan was reviewed before design work by readers who had only the specificati
      - medium
      - A current trim of sign and 7 bits with steps that track over the corners, carried through the ports, the RTL, the model and the decks.
      - Built: the ``trim`` bench rows at every corner and the ``offset`` bench.
+   * - D6
+     - The model, lane and interpolator benches of both configurations read block-deck figures from a store under ``build/block_runs/`` that outlived the sign-off run and whose key left out the start-up file.
+     - high
+     - The store is gone. Every bench runs its own block decks in its own run folder, and the decks were made cheaper instead (block decks about 74 CPU seconds at tt instead of about 500, a shorter interpolator deck, a cheaper lane deck and trim bench).
+     - Built: ``fukari/model_params.py`` (``run_deck``) and its test that a run writes nothing outside its folder and reruns every time (``tests/test_model_params.py``). CI's time per bench is in the README.
+   * - V1
+     - Besides the code, the frequency register, the mean code, the density sum, the lock windows, the run lengths and the PRBS count all had carries of 8 to 24 bits in one-cycle recurrences.
+     - high
+     - The code is held as its steering and moves one code an update, the proportional fraction is two bits, the fine accumulator is sliced with registered carries, the frequency register changes once every four updates over a declared multicycle path, and the other counts are sliced, Johnson-coded or carry-save. The model copies the filter register for register.
+     - Built: ``make timing`` (the flow's synthesis timed unplaced, a row per recurrence), the ``flow_setup_slack`` row (routed, both corners), and ``tests/test_rtl.py`` (filter against the model on recorded vote streams, update by update).
+   * - V2
+     - CI took 285 CPU minutes with the store and would take about 400 without it, against 200.
+     - high
+     - Cheaper block decks, interpolator deck, lane deck and trim bench, and the flow on a die sized to the logic. Each bench's CPU time is measured and listed.
+     - Built: the README's table of CPU minutes per bench, from the clean-clone ``.ci/run`` recorded there.
+   * - V3
+     - A vote register makes L = 4 while the plan, the bench and the budget held 3.
+     - medium
+     - L is stated once (loop note, Latency) and used by the latency case, the run limit, the README and the budget. The routed logic drives the steering about 3 ns after ck250 at the slow corner, so the lane itself takes two updates and L = 5. The model takes that steering delay, and the recurrence was rerun at L = 5: 0.176 UI of one-sided tracking error, so the slow corners need a 0.62 UI eye against the 0.80 UI measured.
+     - Built: logic case ``loop_latency`` (5), ``tests/test_model_loop.py``, ``run_limit`` 16 against 2L+1 = 11, ``scripts/loop_budget.py`` and the loop note's budget.
+   * - V4
+     - With a step of one code per vote, an integral carry deferred behind the proportional path could wait for a whole run, and a second carry could arrive first.
+     - medium
+     - Kp is 1/4 or 1/2 code only (a two-bit register), the clamp stays below 0.5 code an update (11-bit INTEG_LIMIT), and a deferred step always lands on the next update, so the code never moves two codes.
+     - Built: the recorded vote stream ``tests/cases/votes.txt`` with carries inside runs of equal votes, both clamps, held batches and both wraps, run against the model in ``tests/test_rtl.py`` with a check that no update moves more than one code.

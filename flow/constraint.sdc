@@ -45,11 +45,13 @@ set lane_words [get_ports {data[*] edges[*]}]
 set_input_delay -clock ck250 -max 0.400 $lane_words
 set_input_delay -clock ck250 -min 0.180 $lane_words
 
-# The interpolators should see a new code early in the cycle (the logic bench
-# applies it 300 ps after ck250), so the steering, trims and cal_en get half of
-# the 4 ns period.
+# The steering, trims and cal_en must settle within the update that registered
+# them, with 0.5 ns left for the interpolators and converters before the next
+# ck250 edge. The routed clock tree alone puts them about 3 ns after ck250 at
+# ss_100C_1v60, so the lane takes two updates to return words sampled at a new
+# code, and the model's steering delay is that figure (loop note, Latency).
 set lane_controls [get_ports {pid_therm[*] pid_sign[*] pie_therm[*] pie_sign[*] trim_d0[*] trim_d1[*] trim_e0[*] trim_e1[*] cal_en}]
-set_output_delay -clock ck250 -max 2.0 $lane_controls
+set_output_delay -clock ck250 -max 0.5 $lane_controls
 set_output_delay -clock ck250 -min 0.0 $lane_controls
 
 # words leave on ck125 for a receiver clocked by word_clk, with half its period

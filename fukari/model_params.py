@@ -29,9 +29,11 @@ NOISE_MV = 2.0
 # trim codes of the short trim table
 TRIM_CODES = (-127, -96, -64, -32, 0, 32, 64, 96, 127)
 
-# No deck measures how long the steering takes to move the clock. This is the logic's
-# clock to output (about 300 ps) plus the interpolator's load pole and cml2cmos (about 200 ps).
-STEER_DELAY_PS = 500.0
+# No deck measures how long the steering takes to move the clock. The routed logic drives
+# the steering about 3.0 ns after ck250 at ss_100C_1v60, almost all of it its clock tree and
+# clock to output (flow note), and the interpolator's load pole and cml2cmos add about 200 ps.
+# We take that slow figure at every corner.
+STEER_DELAY_PS = 3200.0
 
 # figures that the distance to the typical set compares
 KEY_FREQUENCIES = (1e8, 5e8, 1e9, 2e9)
@@ -313,7 +315,7 @@ def build(found):
         f"front end: {poles.size} poles, largest error to 10 GHz {fit_error:.2%}",
         f"limiter: largest error {swing_error:.2%} over the swing deck's amplitudes",
         f"pad step: {settle:.2%} short of its DC level at {PAD_SPAN * 1e9:g} ns",
-        f"noise: {NOISE_MV:g} mV rms assumed; steering delay: {STEER_DELAY_PS:g} ps estimated",
+        f"noise: {NOISE_MV:g} mV rms assumed; steering delay: {STEER_DELAY_PS:g} ps from the routed logic at the slow corner",
     ]
     return parameters, notes
 

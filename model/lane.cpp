@@ -86,7 +86,7 @@ Lane::Lane(const Parameters &parameters, unsigned long seed, double wave_step_ps
         !std::is_sorted(trim_codes_.begin(), trim_codes_.end()) ||
         std::adjacent_find(trim_codes_.begin(), trim_codes_.end()) != trim_codes_.end())
         throw ModelError("trim_codes must rise strictly from -127 or below to 127 or above");
-    if (steer_delay_ps_ < 0 || steer_delay_ps_ > 2000 || late_input_mv_ < 0 || noise_mv < 0)
+    if (steer_delay_ps_ < 0 || steer_delay_ps_ >= UPDATE_PS || late_input_mv_ < 0 || noise_mv < 0)
         throw ModelError("steer_delay_ps, late_input_mv or noise_mv is out of range");
     if (parameters.has("offset_mv")) {
         const auto &offsets = parameters.values("offset_mv", SAMPLERS);

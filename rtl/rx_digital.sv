@@ -234,13 +234,28 @@ module rx_digital (
         else if (sample && !sampling)
             sample_request <= ~sample_request;
 
-    rx_sample #(.WIDTH(86)) status_sample (
+    // The PRBS count lives on ck125, whose tree starts behind the divider, so
+    // a copy taken on ck250 would have under half a cycle. Each domain takes
+    // its own copy on the same request.
+    logic lane_sampling, word_sampling;
+
+    rx_sample #(.WIDTH(62)) status_sample (
         .source_clock(ck250), .source_reset_n(lane_reset_n),
-        .source_value({fine, pending, fraction, code, integral, mean_code, run_high_longest, run_low_longest, errors}),
+        .source_value({fine, pending, fraction, code, integral, mean_code, run_high_longest, run_low_longest}),
         .dest_clock(clk_cfg), .dest_reset_n(cfg_reset_n), .request(sample_request),
-        .sample({status_phase, status_integral, status_mean, status_run_high, status_run_low, status_errors}),
-        .busy(sampling)
+        .sample({status_phase, status_integral, status_mean, status_run_high, status_run_low}),
+        .busy(lane_sampling)
     );
+
+    rx_sample #(.WIDTH(24)) errors_sample (
+        .source_clock(ck125), .source_reset_n(word_reset_n),
+        .source_value(errors),
+        .dest_clock(clk_cfg), .dest_reset_n(cfg_reset_n), .request(sample_request),
+        .sample(status_errors),
+        .busy(word_sampling)
+    );
+
+    assign sampling = lane_sampling || word_sampling;
 
     // 16-bit words and PRBS check (ck125)
     logic prbs_clear_toggle, prbs_clear_sync, prbs_clear_seen;

@@ -1,7 +1,9 @@
 """Tracking error of the loop on the model under the jitter-tolerance stimulus, and the horizontal half-eye budget."""
 
 import argparse
+import re
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +23,22 @@ RANDOM_JITTER = 7.03 * RJ_UI
 SPACING = 11 / 360
 DUTY = 8e-12 / 500e-12
 APERTURE = 0.015
+
+
+# the latency in whole updates for each steering delay (ps) that the table compares: the
+# first estimate of 500 ps, and the routed logic at the slow corner with the interpolator
+STEERING = ((4, 500.0), (5, 3200.0))
+
+
+def with_steering(params, delay, folder):
+    """A copy of the parameter file with another steering delay."""
+    text = Path(params).read_text()
+    text, count = re.subn(r"^steer_delay_ps = .*$", f"steer_delay_ps = {delay:g}", text, flags=re.M)
+    if count != 1:
+        raise model_params.ParameterError(f"{params}: no single steer_delay_ps line")
+    path = Path(folder) / f"steer_{delay:g}.params"
+    path.write_text(text)
+    return path
 
 
 def tracking(params, extra_latency, seed):
@@ -51,8 +69,11 @@ def main():
     print("| L (updates) | dither, no SJ (UIpp) | one-sided tracking error (UI) | longest vote run, locked / under SJ"
           " | half eye needed (UI) | eye needed (UI) |")
     print("|---|---|---|---|---|---|")
-    for extra, latency in ((1, 3), (2, 4)):
-        results = [tracking(arguments.params, extra, seed) for seed in range(1, arguments.seeds + 1)]
+    with tempfile.TemporaryDirectory() as folder:
+        rows = [(latency, with_steering(arguments.params, delay, folder)) for latency, delay in STEERING]
+        results_by_row = [(latency, [tracking(params, 2, seed) for seed in range(1, arguments.seeds + 1)])
+                          for latency, params in rows]
+    for latency, results in results_by_row:
         worst = {name: max(result[name] for result in results) for name in results[0]}
         half = worst["tracking_ui"] + others
         print(f"| {latency} | {worst['dither_uipp']:.3f} | {worst['tracking_ui']:.3f} | "

@@ -20,11 +20,12 @@ def lane():
 
 
 def test_every_code_decodes_back(lane):
-    # the steering reaches the clock after its delay, so a code shows in the next word's samples
+    # the steering reaches the clock 3.2 ns after ck250, so a code shows in the samples of the
+    # word after next
     for code in list(range(64)) + [0, 63]:
         steering = model.steering(code) + model.steering(code + 16)
-        lane.step(*steering)
-        lane.step(*steering)
+        for _ in range(3):
+            lane.step(*steering)
         assert lane.get("code") == code
 
 
@@ -54,8 +55,6 @@ def test_words_carry_the_sent_bits_at_the_eye_centre(lane):
     assert lane.get("errors") == 0 and lane.get("bits") > 1600
 
 
-@pytest.mark.xfail(strict=True, reason="start_ui 0 puts D0 21 ps after the PRBS7 line's mean crossing (tt), so half a "
-                   "UI from it only the 5 latest of 64 transitions err, 15 errors in 402 bits")
 def test_half_a_unit_interval_off_gives_errors():
     with model.Lane(PARAMS, seed=3, start_ui=0.5) as lane:
         steering = model.steering(0) + model.steering(16)

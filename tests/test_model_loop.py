@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -9,7 +11,7 @@ PARAMS = model_params.TT_PARAMS
 STEP_PPM = 0.5 / (8 * 32) * 1e6
 
 # updates from a bit's sampling instant to the step its vote causes, with the logic's two registers
-LATENCY = 4
+LATENCY = 5
 
 
 def first_order(ppm, updates=4000):
@@ -60,11 +62,16 @@ def test_jitter_transfer_falls_well_above_the_loop_bandwidth():
     assert gain < 0.5
 
 
-def test_dither_grows_with_latency_as_two_l_plus_one_steps():
+def test_dither_grows_with_latency_as_two_l_plus_one_steps(tmp_path):
     # The dither is a peak-to-peak figure, and a single update in a run can reach a code
     # beyond the swing (seed 1 without the logic's registers), so we take the median of three seeds.
+    # The lane's own part of the latency is held at one update (a steering delay of 500 ps),
+    # so that the loop runs from L = 2 to L = 6.
+    params = tmp_path / "steering_500ps.params"
+    params.write_text(re.sub(r"^steer_delay_ps = .*$", "steer_delay_ps = 500", PARAMS.read_text(), flags=re.M))
+
     def median(extra_latency):
-        runs = [model.locked(PARAMS, seed=seed, updates=6000, extra_latency=extra_latency) for seed in (1, 2, 3)]
+        runs = [model.locked(params, seed=seed, updates=6000, extra_latency=extra_latency) for seed in (1, 2, 3)]
         return {name: float(np.median([run[name] for run in runs]))
                 for name in ("latency_updates", "dither_uipp", "vote_run_high")}
 
@@ -87,13 +94,14 @@ def test_psi_and_vote_runs_flag_slew_limiting():
 
 
 def test_latency_counts_from_the_sample_to_the_step():
+    # the steering reaches the clock 3.2 ns after ck250, so the lane alone takes two updates
     one_stage = model.locked(PARAMS, updates=2000, extra_latency=0)
-    assert 1.5 < one_stage["latency_mean_updates"] < one_stage["latency_updates"] <= 3.0
+    assert 2.0 < one_stage["latency_mean_updates"] < one_stage["latency_updates"] <= 4.0
 
     # the logic's registers of the pair counts and of the vote add two updates
     logic = model.locked(PARAMS, updates=2000)
     assert logic["latency_updates"] - one_stage["latency_updates"] == pytest.approx(2.0, abs=0.05)
-    assert LATENCY < logic["latency_mean_updates"] < logic["latency_updates"] <= LATENCY + 1
+    assert LATENCY - 0.5 < logic["latency_mean_updates"] < logic["latency_updates"] <= LATENCY + 0.5
 
 
 def test_windowed_amplitude_known_sine():

@@ -7,13 +7,17 @@ Iref vdd iref 50u
 Xbias vdd 0 iref vbn bias
 
 * clock phases behind 50 ohm
-Vck0 s0 0 pulse(1.2 1.6 0 133p 133p 367p 1n)
+* These are the lane's pulse(1.2 1.6 delay 133p 133p 367p 1n) sources written as B sources. A pulse
+* source puts a breakpoint on each corner, and the small steps after them made a fifth of the time points.
+.func trapezoid(x) {max(0, min(1, min(x/133p, (633p - x)/133p)))}
+.func clock_wave(delay) {time < delay ? 1.2 : 1.2 + 0.4*trapezoid(time - delay - 1n*floor((time - delay)/1n))}
+Bck0 s0 0 V = clock_wave(0)
 Rck0 s0 ck0 50
-Vck90 s90 0 pulse(1.2 1.6 250p 133p 133p 367p 1n)
+Bck90 s90 0 V = clock_wave(250p)
 Rck90 s90 ck90 50
-Vck180 s180 0 pulse(1.2 1.6 500p 133p 133p 367p 1n)
+Bck180 s180 0 V = clock_wave(500p)
 Rck180 s180 ck180 50
-Vck270 s270 0 pulse(1.2 1.6 750p 133p 133p 367p 1n)
+Bck270 s270 0 V = clock_wave(750p)
 Rck270 s270 ck270 50
 Xbuf vdd 0 ck0 ck90 ck180 ck270 ip in qp qn vbn clkin_buf
 
@@ -95,16 +99,22 @@ Vet15 et15 0 0
 Vesi esi 0 0
 Vesq esq 0 0
 
+* KLU gives the same crossings as the default solver in less time
+.option klu
+
 .control
 set num_threads=1
 
 * code timing
+* The duty loops of cml2cmos trail every code step by several ns and ring at ss_cold, so
+* each code is read in the last two cycles of its dwell, and the start-up lets the loops
+* settle from the operating point. 15 ps steps move crossings by about 0.5 ps against 10 ps.
 let period = 1n
-let startup = 50n
-let dwell = 9n
+let startup = 45n
+let dwell = 6n
 let ramp = 100p
-let settle = 0.9n
-let cycles = 7
+let settle = 3.2n
+let cycles = 2
 let stop = startup + 64*dwell
 let high = @vdd[dc]
 let half = high/2
@@ -126,8 +136,8 @@ let edge_si = (edge_quadrant eq 1) | (edge_quadrant eq 2)
 let data_sq = data_quadrant ge 2
 let edge_sq = edge_quadrant ge 2
 
-* Each steering input steps once per code with a slow ramp. Code c is held from
-* startup + c*dwell on, and code 0 also through the start-up.
+* Each steering input steps once per code. Code c is held from startup + c*dwell on,
+* and code 0 also through the start-up.
 let wave = vector(256)
 let bit = 0
 while bit < 18
@@ -180,13 +190,13 @@ while bit < 18
   let bit = bit + 1
 end
 
-save ck0 ck ckb cke ckeb dp dn ep en ip in qp qn
-tran 10p $&stop
+save ck0 ck cke
+tran 15p $&stop
 
 * crossings per code
-* Every time is the mean over seven cycles, so that the settling of the duty
-* loop in cml2cmos after each code step averages out. A cycle that lands a
-* period away from the first one is folded back before it is added.
+* Each cycle is the period that starts at window + k*period, and its first rise and first fall
+* of each clock are taken, whatever their order. Times are folded into one period after the
+* reference, and a fall is written after its rise.
 echo "# code ck_rise ck_fall cke_rise cke_fall, in ps after the ck0 rise through 1.40 V" > interp_phase.txt
 let c = 0
 while c < 64
@@ -198,21 +208,31 @@ while c < 64
   let firsts = vector(4)*0
   let k = 0
   while k < cycles
-    let start = reference + k*period
+    let start = window + k*period
     let ck_rise = -1
     let ck_fall = -1
     let cke_rise = -1
     let cke_fall = -1
     meas tran ck_rise when v(ck)=$&half rise=1 td=$&start > /dev/null
-    meas tran ck_fall when v(ck)=$&half fall=1 td=$&ck_rise > /dev/null
+    meas tran ck_fall when v(ck)=$&half fall=1 td=$&start > /dev/null
     meas tran cke_rise when v(cke)=$&half rise=1 td=$&start > /dev/null
-    meas tran cke_fall when v(cke)=$&half fall=1 td=$&cke_rise > /dev/null
+    meas tran cke_fall when v(cke)=$&half fall=1 td=$&start > /dev/null
     let good = good & (ck_rise gt 0) & (ck_fall gt 0) & (cke_rise gt 0) & (cke_fall gt 0)
+    * A crossing less than one time step after td comes out several ps early, so every
+    * edge is measured again from half a period before it.
+    let td_rise = ck_rise - period/2
+    let td_fall = ck_fall - period/2
+    let td_edge_rise = cke_rise - period/2
+    let td_edge_fall = cke_fall - period/2
+    meas tran ck_rise when v(ck)=$&half rise=1 td=$&td_rise > /dev/null
+    meas tran ck_fall when v(ck)=$&half fall=1 td=$&td_fall > /dev/null
+    meas tran cke_rise when v(cke)=$&half rise=1 td=$&td_edge_rise > /dev/null
+    meas tran cke_fall when v(cke)=$&half fall=1 td=$&td_edge_fall > /dev/null
     let times = vector(4)
-    let times[0] = ck_rise - start
-    let times[1] = ck_fall - start
-    let times[2] = cke_rise - start
-    let times[3] = cke_fall - start
+    let times[0] = ck_rise - reference - k*period
+    let times[1] = ck_fall - reference - k*period
+    let times[2] = cke_rise - reference - k*period
+    let times[3] = cke_fall - reference - k*period
     if k eq 0
       let firsts = times
     end
@@ -221,11 +241,13 @@ while c < 64
     let k = k + 1
   end
   if good
-    let mean_ps = sums*1e12/cycles
-    let rise_ps = mean_ps[0]
-    let fall_ps = mean_ps[1]
-    let edge_rise_ps = mean_ps[2]
-    let edge_fall_ps = mean_ps[3]
+    let average = sums/cycles
+    let high_time = average[1] - average[0] - period*floor((average[1] - average[0])/period)
+    let edge_high_time = average[3] - average[2] - period*floor((average[3] - average[2])/period)
+    let rise_ps = 1e12*(average[0] - period*floor(average[0]/period))
+    let fall_ps = rise_ps + 1e12*high_time
+    let edge_rise_ps = 1e12*(average[2] - period*floor(average[2]/period))
+    let edge_fall_ps = edge_rise_ps + 1e12*edge_high_time
     echo $&c $&rise_ps $&fall_ps $&edge_rise_ps $&edge_fall_ps >> interp_phase.txt
   else
     echo $&c failed >> interp_phase.txt

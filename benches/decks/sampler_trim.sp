@@ -11,15 +11,18 @@ Vdd vdd 0 {vdd}
 Vsup vdds 0 {vdd}
 
 * CTLE output stand-in at 1.35 V common mode
-Vinp ip 0 pwl(0 1.325 600p 1.325 620p 1.35)
-Vinn in 0 pwl(0 1.375 600p 1.375 620p 1.35)
+* The level sources carry only the differential half, so the 6 digits of a control-language
+* value resolve it to far below a microvolt.
+Vcm cm 0 1.35
+Vinp ip cm pwl(0 -0.025 510p -0.025 530p 0)
+Vinn in cm pwl(0 0.025 510p 0.025 530p 0)
 Rinp ip inp 300
 Rinn in inn 300
 Cinp inp 0 30f
 Cinn inn 0 30f
 
-* clock through two inverters, rising edges near 0.14, 1.14 and 2.14 ns
-Vck ck0 0 pulse(0 {vdd} 100p 40p 40p 460p 1n)
+* clock through two inverters, rising edges near 0.11 and 1.11 ns
+Vck ck0 0 pulse(0 {vdd} 10p 40p 40p 460p 1n)
 Rck ck0 ck1 100
 XMp1 ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn1 ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,26 +44,54 @@ Xloadqb vdd 0 qb flop_stub
 
 .control
 set num_threads=1
+* keeping only what the search reads saves about a third of the run time
+save v(vdd) v(clk) v(q) v(qb) v(xdut.outp) v(xdut.outn)
+option noinit
 op
 let supply_op = v(vdd)
 set supply = $&supply_op
+let crossing = 0.75*supply_op
+set cm_level = $&crossing
 setplot const
 
-* Codes run from -127 to +127. Each run starts from the operating point at its code, takes a
-* decision 50 mV below the level under test, so every threshold is the one after a zero, and
-* reads the test decision 600 ps after the second edge, because near the threshold the latch
-* takes long to leave balance.
-* The threshold moves smoothly with the code, so each one is first tried in a window of one
-* resolution around a straight line fitted to the last eight and extrapolated. A window that
-* misses is walked outward with doubling steps until it brackets the threshold, then bisected.
-* The first two codes are bisected from +-200 mV.
-let resolution = 0.08e-3
-let count = 255
+* Codes run from -127 to +127, then code 0 once more after a one. Each run starts from the
+* operating point at its code and takes a decision 50 mV below the level under test (above it
+* after a one) before the test decision.
+* The test decision is read as outp - outn a fixed delay after their common mode falls through
+* 0.75 vdd, while the latch is still linear, so one run gives the threshold as level - out/gain.
+* Every 32nd code takes a second run on the other side of its threshold to measure the gain
+* again. The first code is bisected on the sign and sets the delay, the latest of 50 to 150 ps
+* with a gain of at most 1000. There the balance point is within 0.05 mV of the finished
+* decision's.
+* 7 ps steps put the thresholds at code +-127 0.18 mV outward of a 2 ps bisection at a reltol
+* of 1e-5, and adjacent steps within 0.003 mV of it. 10 ps steps doubled the error and made it
+* depend on reltol.
+let linear = 0.25
+let spread = 0.1e-3
+let delays = vector(5)*25e-12 + 50e-12
+let started = 0
+let reading = 0
 let thresholds = vector(255)
 let runs = 0
+let gain = 0
+let delay = 150e-12
+let stop = 1.55e-9
+let outs = vector(5)
+let lo_outs = vector(5)
+let hi_outs = vector(5)
 let k = 0
-while k < count
+while k < 256
   let code = k - 127
+  let before = -0.05
+  let calibrate = 0
+  if k - 32*floor(k/32) = 0
+    let calibrate = 1
+  end
+  if k = 255
+    let code = 0
+    let before = 0.05
+    let calibrate = 1
+  end
   let magnitude = abs(code)
   let sign = 0
   if code < 0
@@ -92,11 +123,18 @@ while k < count
   alter vt6 dc = $&level6
   alter vt7 dc = $&level7
 
-  * Phases: 1 and 2 try the window ends, 3 walks up, 4 walks down, 5 bisects, 0 is done.
-  * A level that decides 1 becomes hi, one that decides 0 becomes lo.
+  * first guess
+  * Phase 1 bisects the first code on the sign, phase 2 reads the linear output.
+  let phase = 2
+  let level = 0
   let lo = -0.2
   let hi = 0.2
-  let phase = 5
+  if k = 0
+    let phase = 1
+  end
+  if k = 1
+    let level = thresholds[0]*126/127/1000
+  end
   if k > 1
     let fit = k
     if fit > 8
@@ -107,161 +145,171 @@ while k < count
     let index_mean = mean(index)
     let recent_mean = mean(recent)
     let slope = mean((index - index_mean)*(recent - recent_mean))/mean((index - index_mean)^2)
-    let guess = (recent_mean + slope*(fit - index_mean))/1000
-    let lo = guess - resolution/2
-    let hi = guess + resolution/2
-    let phase = 1
+    let level = (recent_mean + slope*(fit - index_mean))/1000
   end
-  let step = resolution
-  while phase > 0
-    let level = (lo + hi)/2
-    if phase = 1
-      let level = lo
-    end
-    if phase = 2
-      let level = hi
-    end
-    if phase = 3
-      let level = hi
-    end
-    if phase = 4
-      let level = lo
-    end
+  if k = 255
+    let level = thresholds[127]/1000
+  end
 
-    let vp = 1.35 + level/2
-    let vn = 1.35 - level/2
-    let pb = 1.35 + (level - 0.05)/2
-    let nb = 1.35 - (level - 0.05)/2
-    alter @vinp[pwl] = [ 0 $&pb 600p $&pb 620p $&vp ]
-    alter @vinn[pwl] = [ 0 $&nb 600p $&nb 620p $&vn ]
-    tran 5p 1.8n
-    meas tran qhigh find v(q) at=1.75n
-    meas tran qlow find v(qb) at=1.75n
-    let decision = qhigh - qlow
-    set decided = $&decision
+  let have_lo = 0
+  let have_hi = 0
+  let found = 0
+  let walk = 0.25e-3
+  let tries = 0
+  while phase > 0
+    if phase = 1
+      let level = (lo + hi)/2
+    end
+    let vp = level/2
+    let vn = -level/2
+    let pb = (level + before)/2
+    let nb = -(level + before)/2
+    alter @vinp[pwl] = [ 0 $&pb 510p $&pb 530p $&vp ]
+    alter @vinn[pwl] = [ 0 $&nb 510p $&nb 530p $&vn ]
+    tran 7p $&stop
+    let cm = (v(xdut.outp) + v(xdut.outn))/2
+    let diff = v(xdut.outp) - v(xdut.outn)
+    meas tran start when cm=$cm_level fall=1 from=1n
+    set started = $&start
+    let latest = start + delay
+    if phase = 1
+      let latest = start + 150e-12
+    end
+    if latest > stop - 10e-12
+      echo "read time beyond the end of the run at code $&code"
+      quit 1
+    end
+    if phase = 1
+      let read = start + 50e-12
+      meas tran out0 find diff at=$&read
+      let read = start + 75e-12
+      meas tran out1 find diff at=$&read
+      let read = start + 100e-12
+      meas tran out2 find diff at=$&read
+      let read = start + 125e-12
+      meas tran out3 find diff at=$&read
+      let read = start + 150e-12
+      meas tran out4 find diff at=$&read
+      set reading0 = $&out0
+      set reading1 = $&out1
+      set reading2 = $&out2
+      set reading3 = $&out3
+      set reading = $&out4
+    else
+      let read = start + delay
+      meas tran out find diff at=$&read
+      set reading = $&out
+    end
     setplot const
     destroy all
-    let runs = runs + 1
-
-    let one = 0
-    if $decided > 0
-      let one = 1
-    end
-    let next = phase
+    let reading = $reading
+    let started = $started
     if phase = 1
-      let next = 2
-      if one = 1
-        let hi = lo
-        let step = 2*step
-        let lo = hi - step
-        let next = 4
-      end
+      let outs[0] = $reading0
+      let outs[1] = $reading1
+      let outs[2] = $reading2
+      let outs[3] = $reading3
+      let outs[4] = reading
     end
-    if phase = 2
-      let next = 5
-      if one = 0
-        let lo = hi
-        let step = 2*step
-        let hi = lo + step
-        let next = 3
-      end
+    let runs = runs + 1
+    let tries = tries + 1
+
+    if reading > 0
+      let hi = level
+      let have_hi = 1
+      let hi_outs = outs
+    else
+      let lo = level
+      let have_lo = 1
+      let lo_outs = outs
     end
-    if phase = 3
-      let next = 5
-      if one = 0
-        let lo = hi
-        let step = 2*step
-        let hi = lo + step
-        let next = 3
-      end
+    let direction = 1
+    if reading > 0
+      let direction = -1
     end
-    if phase = 4
-      let next = 5
-      if one = 1
-        let hi = lo
-        let step = 2*step
-        let lo = hi - step
-        let next = 4
+
+    if phase = 1
+      if hi - lo < 0.2e-3
+        * delay and gain from the last pair
+        let gains = (hi_outs - lo_outs)/(hi - lo)
+        let pick = 0
+        let j = 1
+        while j < 5
+          if gains[j] <= 1000
+            let pick = j
+          end
+          let j = j + 1
+        end
+        let delay = delays[pick]
+        let gain = gains[pick]
+        let stop = started + delay + 30e-12
+        if gain <= 0
+          echo "no gain at the first code"
+          quit 1
+        end
+        let level = lo - lo_outs[pick]/gain
+        let lo = -0.2
+        let hi = 0.2
+        let have_lo = 0
+        let have_hi = 0
+        let calibrate = 1
+        let phase = 2
       end
-    end
-    if phase = 5
-      if one = 1
-        let hi = level
+    else
+      if abs(reading) <= linear
+        if found = 0
+          let found = 1
+          let first_level = level
+          let first_reading = reading
+          let estimate = level - reading/gain
+          if calibrate = 1
+            let level = estimate + direction*spread
+          else
+            let phase = 0
+          end
+        else
+          if abs(level - first_level) < spread/4
+            let level = level + direction*spread
+          else
+            let gain = (reading - first_reading)/(level - first_level)
+            if gain <= 0
+              echo "gain not positive at code $&code"
+              quit 1
+            end
+            let estimate = level - reading/gain
+            let phase = 0
+          end
+        end
       else
-        let lo = level
+        if have_lo = 1 & have_hi = 1
+          let level = (lo + hi)/2
+        else
+          let level = level + direction*walk
+          let walk = 2*walk
+        end
       end
     end
-    let phase = next
-    if phase = 5
-      if hi - lo < 1.01*resolution
-        let phase = 0
-      end
-    end
-    if abs(lo) > 0.2
-      echo "threshold search left the +-200 mV window at code $&code"
+
+    if tries > 30
+      echo "threshold search did not settle at code $&code"
       quit 1
     end
-    if abs(hi) > 0.2
+    if abs(level) > 0.2
       echo "threshold search left the +-200 mV window at code $&code"
       quit 1
     end
   end
-  if abs(lo + hi) > 0.398
-    echo "threshold search ended on the +-200 mV window edge at code $&code"
-    quit 1
+  if k < 255
+    let thresholds[k] = 1000*estimate
+  else
+    let after_one = 1000*estimate
   end
-  let thresholds[k] = 500*(lo + hi)
   let k = k + 1
 end
 
-* code 0 again after a one
-* The band between the two histories is the hysteresis, and its centre is the offset.
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = 0
-alter vt5 dc = 0
-alter vt6 dc = 0
-alter vt7 dc = 0
-let lo = thresholds[127]/1000 - 0.008
-let hi = thresholds[127]/1000 + 0.002
-let lo_start = lo
-let hi_start = hi
-let n = 0
-while n < 8
-  let mid = (lo + hi)/2
-  let vp = 1.35 + mid/2
-  let vn = 1.35 - mid/2
-  let pb = 1.35 + (hi_start + 0.05)/2
-  let nb = 1.35 - (hi_start + 0.05)/2
-  alter @vinp[pwl] = [ 0 $&pb 600p $&pb 620p $&vp ]
-  alter @vinn[pwl] = [ 0 $&nb 600p $&nb 620p $&vn ]
-  tran 5p 1.8n
-  meas tran qhigh find v(q) at=1.75n
-  meas tran qlow find v(qb) at=1.75n
-  let decision = qhigh - qlow
-  set decided = $&decision
-  setplot const
-  destroy all
-  if $decided > 0
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let n = n + 1
-end
-if hi = hi_start
-  echo "code 0 search after a one left its window"
-  quit 1
-end
-if lo = lo_start
-  echo "code 0 search after a one left its window"
-  quit 1
-end
-let after_one = 500*(lo + hi)
-
 * figures
+* threshold_mv is the centre between the code 0 thresholds after a zero and after a one, so it
+* is the offset without the hysteresis.
 let steps = thresholds[1,254] - thresholds[0,253]
 let threshold_mv = (thresholds[127] + after_one)/2
 let threshold_max_mv = thresholds[254]
@@ -280,6 +328,7 @@ while k < 254
   end
   let k = k + 1
 end
+let read_delay_ps = delay*1e12
 echo "threshold_mv = $&threshold_mv"
 echo "threshold_max_mv = $&threshold_max_mv"
 echo "threshold_min_mv = $&threshold_min_mv"
@@ -288,5 +337,6 @@ echo "trim_step_min_mv = $&trim_step_min_mv"
 echo "trim_nonmonotonic = $&trim_nonmonotonic"
 echo "trim_range_mv = $&trim_range_mv"
 echo "trim_runs = $&runs"
+echo "read_delay_ps = $&read_delay_ps"
 print thresholds > thresholds.txt
 .endc

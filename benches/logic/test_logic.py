@@ -37,7 +37,7 @@ RAIL_OFFSET_MV = 300.0
 SAMPLERS = ["d0", "d1", "e0", "e1"]
 LOCK_PHASES = [index / 8 for index in range(8)]
 LOCK_PPM = [300, -300]
-LATENCY = 4                # updates, 1 in the lane and 3 in the logic (loop note)
+LATENCY = 5                # updates, 2 in the lane and 3 in the logic (loop note)
 KP_DEFAULT, KP_QUARTER = 2, 1
 
 

@@ -52,17 +52,17 @@ The output swings about 0.55 to 0.65 V peak to peak differential, less in mid-qu
 
 ## Testbench
 
-`benches/decks/interp.sp` runs clkin_buf from the four bench clock phases (each behind 50 ohm), the data and edge interpolators with their cml2cmos, and the bias cell with 50 uA into `iref`. ck/ckb and cke/ckeb carry stand-ins for the lane's clock pins (one sampler with its 12 um NMOS and 8 um PMOS clock gates, clkdiv and the demux pins) plus 40 fF of routing. The edge clock gets the same load, which in the lane is made up by a dummy clkdiv and four dummy demux cells.
+`benches/decks/interp.sp` runs clkin_buf from the four bench clock phases (each behind 50 ohm), the data and edge interpolators with their cml2cmos, and the bias cell with 50 uA into `iref`. ck/ckb and cke/ckeb carry stand-ins for the lane's clock pins (one sampler with its 12 um NMOS and 8 um PMOS clock gates, clkdiv and the demux pins) plus 40 fF of routing. The edge clock gets the same load, which in the lane is made up by a dummy clkdiv and four dummy demux cells. The clock phases are the lane's trapezoids (1.2 to 1.6 V, 133 ps edges, 1 GHz), written as B sources rather than pulse sources, because ngspice puts a breakpoint on every corner of a pulse source and restarts with small steps after each one.
 
-The steering sources are rewritten from the decoding table in `.control` as slow PWL steps, one code every 9 ns after 50 ns of start-up. For each code the deck measures ck and cke against the rising crossing of ck0 through 1.40 V, and writes them to `interp_phase.txt` in the run folder:
+The steering sources are rewritten from the decoding table in `.control` as PWL steps with 100 ps ramps, one code every 6 ns after 45 ns of start-up at code 0. For each code the deck reads ck and cke in the two clock cycles that start 3.2 ns after the step, against the rising crossing of ck0 through 1.40 V that follows, and writes them to `interp_phase.txt` in the run folder:
 
 ```
 # code ck_rise ck_fall cke_rise cke_fall, in ps after the ck0 rise through 1.40 V
-0 471.326 973.001 721.304 1222.99
-1 494.821 997.071 745.19 1247.35
+0 540.03 1039.87 789.87 1289.77
+1 562.9 1064.2 813.46 1313.91
 ```
 
-Every time is the mean over seven clock cycles, starting 0.9 ns after the step. A row that reads `failed` means a crossing was missing, and the post script rejects the table. Times may exceed one period, so readers should take them modulo 1000 ps.
+Each time is the mean of the two cycles. A rise is folded into the period after the reference, and each fall is written after its rise, so `ck_fall - ck_rise` is the high time. Readers should still take times modulo 1000 ps. A row that reads `failed` means a crossing was missing, and the reader rejects the table. The `interp` bench turns the table into its figures with `fukari/interp.py`, and the `model` and `lane` benches run the same deck for the model's phase table (`interp` in `BLOCK_DECKS`).
 
 `benches/interp_post.py` reads the table (from `$SIGNOFF_DIR` or a path) and prints the figures, using `fukari/interp.py`.
 
@@ -72,6 +72,67 @@ Every time is the mean over seven clock cycles, starting 0.9 ns after the step. 
 | inl_deg | largest deviation of the ck rise phase from offset + c x 5.625 degrees, offset by least squares | 15 |
 | spacing_error_deg | largest deviation of cke rise minus ck rise from 90 degrees | 11 |
 | duty_error_ps | largest high time minus 500 ps, of ck and of cke | 8 |
+
+### Settling after a code step
+
+What limits the deck is the duty loop of cml2cmos, not the interpolator. After a step of one code the mid-point of a rise and the following fall is within 0.25 ps of its final value in the first full cycle (1.5 to 2.5 ns after the step) at tt, and within 0.55 ps at ss_cold. Next to a quadrant end, where one side's current goes to zero, it is up to 1 ps off in that cycle and takes about 4.5 ns to come within 0.3 ps. The high time is another matter. A step changes the swing that reaches cml2cmos and stretches one half-period by the phase step, and the duty loop answers slowly. In the first cycle after a step the high time is off by up to 4.8 ps at tt and 6.7 ps at ss_cold, and rise and fall each by about half of that, in opposite directions. Holding codes for 35 ns gave these times until all four crossings stay within 0.5 ps of the mean of the hold's last three cycles:
+
+| step | tt | ss_cold |
+|---|---|---|
+| code 0 to 1 | 11.6 ns | 26.6 ns |
+| code 48 to 49 | 5.6 ns | 18.6 ns |
+| start-up from the operating point, code 0 | 31.6 ns | not within 50 ns |
+
+At ss_cold the loop rings with a period of about 24 ns. From the operating point the high time starts 83 ps short, overshoots by 12.5 ps at 21 ns, and still swings by 1 to 2 ps at 45 to 50 ns. At tt it starts 13 ps short and creeps back without overshoot.
+
+A sweep therefore always reads the loop on its way, and no practical dwell reads the static value. Against the final values of those 35 ns holds (9 codes, B sources, 10 ps steps), the deck as committed at 68e8bdb (9 ns a code, seven cycles from 0.9 ns on) was up to 2.0 ps off at tt and 3.0 ps at ss_cold, and its duty error of 2.8 ps at tt was mostly the trailing loop, since the held codes settle within 0.7 ps of 500 ps. At ss_cold the held codes settle up to 4.8 ps long (code 17), so there the duty error is largely real.
+
+### Timing of the deck
+
+The dwell is the one setting that moves the figures. Full sweeps at shorter dwells, read with the deck's rule (two cycles, or one where the dwell leaves no room), gave at tt, over codes 1 to 63 for the sweeps that read code 0 elsewhere:
+
+| dwell | read from | duty_error_ps | largest phase difference from the 9 ns deck (ps) |
+|---|---|---|---|
+| 2 ns | 1.2 ns, one cycle | 8.8 | 5.3 |
+| 2.5 ns | 1.5 ns, one cycle | 5.4 | 3.3 |
+| 3.5 ns | 2.3 ns, one cycle | 4.7 | 2.5 |
+| 4 ns | 2.2 ns, two cycles | 4.7 | 1.8 |
+| 5 ns | 3.2 ns, one cycle | 3.3 | 1.6 |
+| 6 ns (the deck) | 3.2 ns, two cycles | 2.55 | 1.2 |
+| 9 ns (as at 68e8bdb) | 0.9 ns, seven cycles | 2.81 | |
+
+At ss_cold 4 ns gave a duty error of 7.1 to 8.2 ps, depending on the cycles read, against the limit of 8 ps, and phases 2.8 to 4.1 ps from the 9 ns deck. 6 ns gives 5.4 ps and 2.6 ps, which is why the deck stays there. Within a dwell the last cycles are the best, so the deck reads the two cycles that end 0.8 ns before the next step. The 2 to 4 ns sweeps used 10 ps steps and 30 or 40 ns of start-up, and the 2 and 4 ns sweeps the pulse sources. We also moved every step by half a period (2 ns dwell) and the high times changed by up to 8 ps, so the disturbance depends on which half-period takes the phase step. Placing consecutive steps half a period apart (2.5 and 3.5 ns dwell) did not cancel it.
+
+The start-up stays at 45 ns because of the ringing at ss_cold. Code 0 is read at the end of the start-up, as before. We tried holding code 0 through the start-up and reading it last, after a step from 63, so that every code follows its lower neighbour. At tt code 0 then came out 2.4 ps (rise) to 3.0 ps (fall) late, because after that step the side that goes to zero current settles for several ns (the rise was still 1.9 ps late 5 ns after the step). After the start-up the 9 ns deck and a 35 ns hold agree on code 0 within 0.1 ps (rise) and 0.5 ps (fall).
+
+The step size was checked on a 44 ns stretch (20 ns start-up, codes 30 to 37 at 3 ns each, tt) against 5 ps steps (9882 time points):
+
+| steps | time points | rms, largest difference of the crossings (ps) |
+|---|---|---|
+| 10 ps, pulse sources, as at 68e8bdb | 5576 | 0.3, 0.7 |
+| 10 ps, B sources | 4545 | 0.3, 0.7 |
+| 15 ps, B sources (the deck) | 3170 | 0.8, 1.0 |
+| 20 ps, B sources | 2489 | 1.4, 1.7 |
+| 40 ps, pulse sources | 3006 | 1.9, 2.9 |
+
+The B sources move the crossings by at most 0.21 ps (0.07 ps rms) against the pulse sources at 10 ps. 15 ps steps make every crossing 0.3 to 0.5 ps later on average than 10 ps steps, and at most 0.74 ps. 20 ps steps add another 0.4 to 0.7 ps on average (1.05 ps largest) in the full deck at tt, which is why the deck stays at 15 ps. KLU gives the same crossings as the default solver with 12 and 15 % less CPU time in two pairs of runs. The deck saves only ck0, ck and cke.
+
+### Figures and cost, before and after
+
+Both decks were run alone through `signoff sim` (as `python3 scripts/sim.py benches/decks/interp.sp CORNER` runs them, with the run folder under `build/interp/`), extracted clocking cells from `build/gds/`, on the working copy (at commits bba7408 and 48641b6, which hold the same cells and layouts as 68e8bdb), with the deck as committed at 68e8bdb for "before". CPU is user plus system time from `/usr/bin/time` around the whole `signoff sim`, extraction included (about 6 s), with other runs sharing the machine (load average 4 to 12 on 8 cores). The same deck varied by up to a third in CPU time between runs, so the ratio of two runs started together is the better measure.
+
+| corner | deck | nonmonotonic_steps | inl_deg | spacing_error_deg | duty_error_ps | CPU s | largest phase difference (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | before | 0 | 3.71 | 0.34 | 2.81 | 1213, 1287, 1162 | |
+| tt | after | 0 | 3.68 | 0.38 | 2.55 | 509 | 1.18 |
+| ss_cold | before | 0 | 3.22 | 0.91 | 4.67 | 1154, with more vectors saved and written | |
+| ss_cold | after | 0 | 3.33 | 0.52 | 5.40 | 372 | 2.55 |
+| ff_cold | before (sign-off run at 68e8bdb) | 0 | 2.7 | 0.27 | 1.7 | not recorded | |
+| ff_cold | after | 0 | 2.75 | 0.31 | 1.76 | 1119 on a loaded machine | not compared |
+
+The "before" figures equal those of the sign-off run at 68e8bdb to the digits given there. The last column is the largest difference of any of the four times at any code from the deck as committed at 68e8bdb at the same corner. The rms differences are 0.4 to 0.6 ps at tt and 0.6 to 0.7 ps at ss_cold, and every time is 0.2 to 0.6 ps later on average, most of it from the 15 ps steps. The tt run of the new deck was started together with the third run of the old one, so the new deck takes 0.44 of the old one's CPU time (0.40 in an earlier pair).
+
+The duty error at ss_cold moved from 4.67 to 5.40 ps, 2.6 ps inside the limit. Both decks read the loop on its way, and at the nine held codes both differ from the static high time by up to about 3 ps at ss_cold, in either direction. INL, steps and spacing are far from their limits and moved by at most 0.4 degrees.
 
 ## Results
 
@@ -129,7 +190,7 @@ The interpolator bench with every clocking block extracted, against the schemati
 | ss_cold | 0, 0 | 3.6, 3.22 | 0.34, 0.91 | 5.1, 4.67 |
 | ff_cold | 0, 0 | 3.5, 2.72 | 0.22, 0.27 | 1.9, 1.70 |
 
-Each cell gives schematic, then extracted. A first comparison at tt with only the interpolator extracted showed the wiring delaying every code by about the same 12.5 ps, which the least-squares offset in inl_deg removes, and the spacing between data and edge clocks did not move. The extracted spacing error at ss_cold (0.91 degrees) is the largest change, and it comes with the larger first stage of cml2cmos (cml2cmos note). With the extracted netlists the bench deck takes about 12 CPU minutes a corner, against about 6 on the schematic.
+Each cell gives schematic, then extracted. A first comparison at tt with only the interpolator extracted showed the wiring delaying every code by about the same 12.5 ps, which the least-squares offset in inl_deg removes, and the spacing between data and edge clocks did not move. The extracted spacing error at ss_cold (0.91 degrees) is the largest change, and it comes with the larger first stage of cml2cmos (cml2cmos note). With the extracted netlists the deck as it was then (9 ns a code, 10 ps steps) took about 12 CPU minutes a corner, against about 6 on the schematic. Its time now is under Testbench.
 
 ### Problems met while drawing
 
@@ -154,3 +215,9 @@ Each cell gives schematic, then extracted. A first comparison at tt with only th
 **Duty error over 8 ps at ss_cold.** With the sampler's larger clock gates and 40 fF of routing on every clock net, the duty error at ss_cold reached 8.7 ps. The fix was in cml2cmos (a 20 um output PMOS, see its note), which brought it to 5.3 ps.
 
 **Real clock loads made the bench too slow.** With two samplers, clkdiv and four demux cells on each clock pair in place of the gate stand-ins, one run at tt had not finished after 17 CPU minutes, against about 80 s, because the flops and latches switch through all 64 codes. The bench keeps gate stand-ins sized from the cells' clock gates (the sampler's 12 um NMOS and 8 um PMOS), and the lane itself carries the real cells.
+
+**Duty error from short dwells.** Cutting the dwell from 9 to 2 ns raised the duty error at tt from 2.8 to 8.8 ps, over the limit, and moved phases by up to 5.3 ps. The duty loop of cml2cmos trails each step by several ns, so a fast sweep reads it far from its settled value. The deck keeps 6 ns and reads the last two cycles of each dwell (Timing of the deck).
+
+**Crossings read early after td.** With one `meas` per edge from the start of each cycle, code 27 at ss_cold came out 3.7 ps early, because its rise fell less than one time step after `td`. Loading the saved waveform into ngspice showed the same crossing 3.6 ps apart when measured from 210.2 ns and from 209.7 ns. The deck now finds each edge and then measures it again from half a period before it, which matches an interpolation of the saved points within 0.1 ps.
+
+**Code 0 read after the step from 63.** Reading code 0 last, so that every code followed its lower neighbour, put it 2.4 to 3.0 ps late at tt, because the side that loses its last cell settles slowly. Code 0 is read at the end of the start-up again.

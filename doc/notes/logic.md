@@ -44,7 +44,7 @@ In the next cycle the pairs are summed into the word's vote, transition count an
 
 The filter cycle follows (loop note, Filter). The data code is held as its steering, which drives `pid_therm` and `pid_sign` straight from registers, and each update moves it by one code at most. The state one code up and one code down is formed from the registers, the outcome of the update for each of the three votes is kept decoded in registers, and the registered vote picks the outcome, which picks the state. The edge steering is the data state rewired one quadrant on, its thermometer reversed and inverted and its sign pair {sq, si} taken as {si, ~sq}. The frequency register changes once every four updates over a declared multicycle path. `rx_pi_decode` decodes a forced code into its steering and registers it with the force, so the filter loads a forced code from registers. The update enable is registered in `rx_digital` from the inputs of the tracking, clear and force registers.
 
-The latency is L = 4 updates, one in the lane and three in the logic (loop note, Latency; case `loop_latency`).
+The latency is L = 5 updates, two in the lane and three in the logic (loop note, Latency; case `loop_latency`). The lane takes two because the routed logic drives the steering about 3 ns after ck250 at the slow corner.
 
 ## Crossings
 
@@ -150,7 +150,7 @@ The lane deck runs open loop at one code, so the logic keeps the mean of the app
 
 `make logic` runs `benches/logic.py`, which builds the cocotb bench on Icarus, runs every case around the model with the typical parameter file `tests/cases/model_tt.params`, then runs the reset test. The bench steps the model once per ck250 cycle through its C interface. It passes the steering, trims and `cal_en` that the logic drives 300 ps after ck250 rises, and presents the model's words from then until the next edge. Lock time counts 125 MHz word clocks from the sequencer's entry into acquisition to the `lock` port. Lock cases start with the line wait set to 20 cycles, and each checks 512 word clocks (8,192 bits) of PRBS after lock. Reads of the lane status sample it first. `benches/logic/runner.py` also gives `lock_time(params)`, the worst lock time on any parameter file, and `lane_settings(params)`, the mean code, trims and steering after lock.
 
-The figures below are model figures, from one run of `make logic` on the working copy with the rebuilt filter, its typical parameter file as regenerated there (26 cases, 7 min 17 s of CPU on a shared machine, where the committed tree's run took 3 min 25 s).
+The figures below are model figures, from one run of `make logic` on the working copy of commit 48641b6 with the steering delay of 3.2 ns and L = 5, and its typical parameter file regenerated there (26 cases, 0 failures, 448 CPU s). The same cases at L = 4 on the commit itself gave the same lock times.
 
 | Case | Result |
 |---|---|
@@ -162,7 +162,7 @@ The figures below are model figures, from one run of `make logic` on the working
 | silent line, 2,048 updates of acquisition | no lock |
 | dead-line noise, 2,048 updates of acquisition | no lock |
 | PRBS15 payload at +300 ppm | locked in 278 word clocks, held for 512 |
-| loop latency L | 4 updates (model 1, logic 3) |
+| loop latency L | 5 updates (model 2, logic 3) |
 | a write of 1 to KP in lock, one with `run` cleared, then writes of 3 and 0 | dropped in lock, taken when stopped, 3 and 0 left KP at 1 |
 | default line wait, and a bring-up from reset at it | 300,000 cycles (6.0 ms), locked 6.004 ms after reset with 0 PRBS errors |
 | reset test (Icarus) | 0 unknown output bits in reset and after its release |
@@ -231,7 +231,7 @@ From the phase register to the steering register an update needs the 12-bit carr
 
 What would close it is a filter that updates once per 125 MHz word. With 8 ns per update C's structure would meet the period unplaced. The loop would still take 3 updates, but of 16 UI each, 48 UI instead of 24, and the design review's R1 fix asks for updates on ck250, so R1's recurrence would have to be run again at 3 word clocks with a smaller proportional step before such a loop could replace the present one.
 
-The filter has since been rebuilt on ck250 with the code held as its steering, a registered vote and L = 4 (loop note, Filter and Problems met), which removes every wide carry from the loop. The routed figures above are of the earlier RTL, and the flow has not been run on the rebuilt filter.
+The filter has since been rebuilt on ck250 with the code held as its steering, a registered vote and L = 5 (loop note, Filter, Latency and Problems met), which removes every wide carry from the loop. The routed figures above are of the earlier RTL, and the flow has not been run on the rebuilt filter.
 
 **The lock flag broke hold into the word clock.** In the routed runs `lock_detect.lock` on ck250 fed `widen.word_valid` on ck125 with no logic between them, and ck125 reaches its registers through the divider flop and a tree of its own about 1.8 ns after ck250 at ss_100C_1v60. Hold missed by 0.98 ns there and 0.38 ns at ff_n40C_1v95, and the flow's hold repair did not fix it. A copy of the flag on the falling edge of ck250 now feeds `word_valid`, as the words already do.
 

@@ -13,7 +13,7 @@ The loop is a bang-bang CDR with Alexander phase detection. It runs once a ck250
 | Ki (register `ki`, 8 bits, LSB 2^-12 code per update) | 16, that is 0.0039 code per update per vote |
 | psi = 2 Kp / Ki | 256 |
 | integral clamp (register `integ_limit`, 11 bits, LSB 2^-12 code per update) | 630, that is 0.154 code per update or 600 ppm |
-| latency L, sampling instant to interpolator step | 4 updates |
+| latency L, sampling instant to interpolator step | 5 updates |
 
 A frequency offset of 300 ppm drifts the phase by 300e-6 x 8 UI x 32 = 0.077 code an update, and 0.5 UIpp of sinusoidal jitter at 1 MHz needs a slope of 0.20 code an update, both within one bang-bang step.
 
@@ -122,7 +122,7 @@ Setup slack at ss_100C_1v60 from the unplaced check (`flow/unplaced.sh`, the flo
 
 ## Latency
 
-The latency L counts updates from the sampling instant of a bit to the interpolator step that its vote causes. L = 4 updates, one in the lane and three in the logic. From a steering change to the first word that the demux returns with bits sampled at the new phase takes one update, which the model accounts for. In the logic each bit's decision is taken with the word on the falling edge of ck250, the decisions are summed in pairs on the next rising edge, the word's vote and counts are summed and registered on the rising edge after that, and the filter's update in the following cycle registers the new steering, which drives the interpolator. The logic bench measures L on the model (case `loop_latency`). The model's own loop has `extra_latency` 2 for the registers of the pair counts and of the vote, and its `latency_updates` (from the earliest edge sample of a word, which sits half an update before the word's mean) is 4.52 at tt.
+The latency L counts updates from the sampling instant of a bit to the interpolator step that its vote causes. L = 5 updates, two in the lane and three in the logic. A demux word holds bits sampled 2 to 5 ns before the ck250 edge that loads it. The routed logic drives a new steering about 3.0 ns after ck250 at ss_100C_1v60, almost all of it the clock tree and the flops' clock to output, and the interpolator and converter add about 200 ps, so the word loaded at the next edge is still sampled at the old code and the one after it is the first at the new code. The model takes that 3.2 ns as its steering delay at every corner. On the model at tt a steering delay up to 1.2 ns gave one update in the lane and 1.5 to 3.6 ns gave two (case `loop_latency`, own runs with the committed typical parameters), so one update would need the steering at the lane within about 1.2 ns of ck250, which the logic's own clock tree cannot give at the slow corner. The flow holds the steering to settle within its own update (`flow/constraint.sdc`). In the logic each bit's decision is taken with the word on the falling edge of ck250, the decisions are summed in pairs on the next rising edge, the word's vote and counts are summed and registered on the rising edge after that, and the filter's update in the following cycle registers the new steering, which drives the interpolator. The logic bench measures L on the model (case `loop_latency`). The model's own loop has `extra_latency` 2 for the registers of the pair counts and of the vote, and its `latency_updates` (from the earliest edge sample of a word, which sits half an update before the word's mean) is 5.20 at tt.
 
 ## Jitter transfer
 
@@ -142,14 +142,14 @@ None of these changes reaches the 0.1 dB stretch target, and a smaller Kp also l
 
 ## Tracking budget
 
-The design review's recurrence (R1) was run again at the chosen latency, on the model's own loop rather than by hand: the committed typical parameters, 0.01 UI rms RJ, the jitter-tolerance stimulus of 0.5 UIpp SJ at 1 MHz on top of +300 ppm, four SJ periods to settle and forty measured, the worst of seeds 1 to 3 (`scripts/loop_budget.py`, model). The tracking error is the largest excursion of the data clock from the line on either side, with the static offset taken out, so it holds dither, SJ lag and the loop's answer to the RJ together.
+The design review's recurrence (R1) was run again at the chosen latency, on the model's own loop rather than by hand: the committed typical parameters, 0.01 UI rms RJ, the jitter-tolerance stimulus of 0.5 UIpp SJ at 1 MHz on top of +300 ppm, four SJ periods to settle and forty measured, the worst of seeds 1 to 3 (`scripts/loop_budget.py`, model). The tracking error is the largest excursion of the data clock from the line on either side, with the static offset taken out, so it holds dither, SJ lag and the loop's answer to the RJ together. The row at L = 4 takes the steering delay of the first estimate (500 ps), the row at L = 5 the routed one (3.2 ns).
 
 | L (updates) | Dither, no SJ (UIpp) | One-sided tracking error (UI) | Longest vote run, locked / under SJ | Half eye needed (UI) | Eye needed (UI) |
 |---|---|---|---|---|---|
-| 3 | 0.222 | 0.137 | 11 / 15 | 0.269 | 0.54 |
-| 4 | 0.252 | 0.153 | 12 / 20 | 0.285 | 0.57 |
+| 4 | 0.222 | 0.150 | 12 / 20 | 0.282 | 0.56 |
+| 5 | 0.252 | 0.176 | 13 / 23 | 0.308 | 0.62 |
 
-The tracking error replaces the 0.100 UI loop line of the horizontal half-eye budget. With the other lines unchanged (random jitter at 1e-12 0.070 UI, edge-to-data spacing 0.031 UI, duty-cycle error 0.016 UI, half the aperture 0.015 UI) the half eye must be 0.285 UI, so the slow corners need an eye of 0.57 UI at L = 4. That is more than the 0.55 UI design target, so the budget now closes on the measured slow-corner eye (0.80 and 0.81 UI at ss_hot and ss_cold, extracted, in the README) and not on the target.
+The tracking error replaces the 0.100 UI loop line of the horizontal half-eye budget. With the other lines unchanged (random jitter at 1e-12 0.070 UI, edge-to-data spacing 0.031 UI, duty-cycle error 0.016 UI, half the aperture 0.015 UI) the half eye must be 0.308 UI, so the slow corners need an eye of 0.62 UI at L = 5. That is more than the 0.55 UI design target, so the budget now closes on the measured slow-corner eye (0.80 and 0.81 UI at ss_hot and ss_cold, extracted, in the README) and not on the target.
 
 ## Lock
 
@@ -164,7 +164,7 @@ The lock flag rises at the end of the first window that passes in acquisition an
 
 The vote condition catches static samplers. With D0 unequal to D1 and E0 equal to E1 the data alternate, and every word has eight transitions, no bad edge and four early against four late votes. Such words pass the first three conditions but never vote. A locked loop dithers and votes both ways in every window.
 
-The run limit sits well above what a locked loop produces. After the phase crosses the lock point the loop keeps stepping the same way until the votes taken after the crossing reach the interpolator, L updates later, so runs of about 2L + 1 = 9 updates are normal, and a random payload adds a few more. In the lock cases of the logic bench on the model the longest runs after lock were 8 to 11 updates. A default of 16 clears them and still flags a loop that slews, whose runs last as long as the slewing. Note that the jitter-tolerance stimulus itself, 0.5 UIpp of SJ at 1 MHz, asks for 0.2 code an update at its steepest, 40 % of the loop's slew, and gave runs of up to 20 updates at L = 4 on the model (Tracking budget), so lock can fall during SJ that large although the data are still sampled correctly.
+The run limit sits well above what a locked loop produces. After the phase crosses the lock point the loop keeps stepping the same way until the votes taken after the crossing reach the interpolator, L updates later, so runs of about 2L + 1 = 11 updates are normal, and a random payload adds a few more. In the lock cases of the logic bench on the model the longest runs after lock were 8 to 11 updates. A default of 16 clears them and still flags a loop that slews, whose runs last as long as the slewing. Note that the jitter-tolerance stimulus itself, 0.5 UIpp of SJ at 1 MHz, asks for 0.2 code an update at its steepest, 40 % of the loop's slew, and gave runs of up to 23 updates at L = 5 on the model (Tracking budget), so lock can fall during SJ that large although the data are still sampled correctly.
 
 ## Offset calibration
 

@@ -39,74 +39,92 @@ The block decks drive `clk` from a 40 ps pulse behind 100 ohm through two invert
 
 | Deck | Figures | Method |
 |---|---|---|
-| sampler_aperture | aperture_ps, clk_to_q_ps (2 mV), clk_to_q_10mv_ps, supply_ua | bisection of a -20 to +20 mV step (20 ps edge) across the edge. clk to q is the slower of a rising and a falling decision. Supply current over two periods |
+| sampler_aperture | aperture_ps, clk_to_q_ps (2 mV), clk_to_q_10mv_ps, supply_ua | 11 halvings of the time of a -20 to +20 mV step (20 ps edge) across the edge, at 10 ps steps. clk to q is the slower of a rising and a falling decision, at 2 ps steps. Supply current over two periods |
 | sampler_hysteresis | hysteresis_mv, kickback_mv | code 0 threshold after a zero and after a one. Kickback is the largest differential error at the pins over the period of a 2 mV decision that follows a -50 mV one |
-| sampler_trim | threshold_mv, threshold_max_mv, threshold_min_mv, trim_step_max_mv, trim_step_min_mv, trim_nonmonotonic, trim_range_mv | threshold after a zero at each of the 255 codes, bracketed to 0.08 mV (see below) |
-| sampler_trim_table | trim_table_m127_mv to trim_table_p127_mv, trim_settle_ns | threshold after a zero at codes -127, -96, -64, -32, 0, 32, 64, 96 and 127, by 13 halvings of +-200 mV, for the model. Then every magnitude bit rises at once with the clock running, and trim_settle_ns is the time until `pbias` stays within 0.1 mV of its value 49 ns later. Under a CPU minute |
-| sampler_regen | regen_tau_ps, regen_tau_upper_ps, clk_to_q_100uv_ps, capture_deadline_ps, late_input_mv | D0's sampler with its real demux, see below |
+| sampler_trim | threshold_mv, threshold_max_mv, threshold_min_mv, trim_step_max_mv, trim_step_min_mv, trim_nonmonotonic, trim_range_mv | threshold after a zero at each of the 255 codes, one run a code on the latch's linear output (see below) |
+| sampler_trim_table | trim_table_m127_mv to trim_table_p127_mv | threshold after a zero at codes -127, -96, -64, -32, 0, 32, 64, 96 and 127, for the model, see below |
+| sampler_regen | balance_mv, regen_tau_ps, clk_to_q_100uv_ps, capture_deadline_ps, late_input_mv | D0's sampler with its real demux, see below |
 | offset | trim, residual_mv | rx_term, both CTLE stages and a sampler with the kit's mismatch, see below |
 
-`sampler_trim` has to find 255 thresholds, and a run of ngspice costs about 0.3 CPU seconds here, so it cannot spend seven halvings on each. The threshold moves smoothly with the code, so the deck fits a straight line to the last eight thresholds, extrapolates it, and tries a window of 0.08 mV around the guess. A window that misses is walked outward with doubling steps and then halved. The first two codes are bisected from +-200 mV. Each threshold ends bracketed to 0.08 mV, as fine as the 0.078 mV of the 63-code deck before it, in about 570 runs. Runs take 5 ps steps and read the decision 600 ps after the edge. At code 127 this moves the threshold by 0.06 mV against 1 and 2 ps steps, a gain error of 0.06 %. The deck takes 3.0 to 3.5 CPU minutes a corner on this machine, where the 63-code deck of the 5-bit trim took 7.6 at tt.
+`sampler_trim` has to find 255 thresholds at every corner of every CI run, so most codes get a single run. A run does not wait for the decision. It reads `outp` - `outn` a fixed delay after their common mode falls through 0.75 vdd, when the latch has amplified the input a few hundred times and is still linear within about 0.25 V, and the threshold is the level less that output over the gain. A straight line through the last eight thresholds places each run within about 0.01 mV of its threshold, and within 0.14 mV at code 0, where the sign changes, well inside the linear range. Every 32nd code, and code 0 after a one, takes a second run on the other side of the threshold to measure the gain again as it drifts with the code. A run beyond the linear range walks outward in doubling steps until the threshold is bracketed, then halves. The first code is bisected on the sign from +-200 mV to 0.2 mV, and its last pair sets the delay for the corner, the latest of 50 to 150 ps at which the gain is at most 1000 (75 ps at ff_cold, 100 ps at tt, 125 ps at ss_hot and 150 ps at ss_cold). The deck takes 276 to 279 runs a corner.
+
+At that delay the balance point lies within 0.05 mV of the finished decision's at codes +-127 and within 0.01 mV at code 0 (one-off runs at tt, ss_cold and ff_cold, against reads taken once the decision is in). The steps scatter about their trend by at most 0.05 mV (see Results), against steps of 0.5 to 0.9 mV and a row of 2 mV. The rows therefore need no finer resolution, and a coarser one would save nothing, since a single run gives the threshold. Runs take 7 ps steps. Against one-off bisections at tt with 2 ps steps and a reltol of 1e-5, at codes -127, -72 to -70, 0 and 127, the deck's thresholds lie 0.18 mV outward at code +-127 (0.17 %), 0.14 mV at code -71 and 0.001 mV at code 0, and its steps agree within 0.003 mV. With 5 ps steps the error at code +-127 is 0.085 mV for about 30 % more time. With 10 ps it is 0.39 mV outward, and at a reltol of 1e-4 it turned to 0.39 mV inward with steps scattered by up to 0.25 mV, so we stayed at 7 ps. Only the vectors that the search reads are saved, which takes about a third off every run.
+
+The deck before this one bracketed every threshold to 0.08 mV by its decisions on `q`, read 550 ps after the edge, in 2.25 runs a code of 5 ps steps. Through `signoff sim signoff/fukari.toml trim --corner C` on the same working copy, schematic, with other runs sharing the machine, it took 407 CPU seconds at tt and 384 at ss_cold, and the present deck took 105 to 119 at tt and 110 at ss_cold. Started side by side at tt, the old deck took 392 CPU seconds and the present one 105, a ratio of 0.27. The old deck's largest step read 0.95 mV at tt and 0.71 mV at ss_cold, 0.06 to 0.07 mV above the present deck's, which is about its bracket, and its thresholds at ss_cold sat 0.18 mV higher on average (see Problems met).
 
 `threshold_mv` is the centre between the code 0 thresholds after a zero and after a one, so it is the offset without the hysteresis.
 
-`sampler_regen` clocks D0's sampler from ckd and its demux cell from ckdb, as in the lane, with `q` driving the demux and `qb` open. With ckd held high after the test edge, so that every decision finishes, it finds the balance point after a zero and the clock to q at 1, 0.1 and 0.01 mV above it. Each tenth of the input adds tau ln 10, and `regen_tau_ps` comes from the lower decade. To find the capture deadline, the deck keeps ckd's rising edge and moves its falling edge, together with ckdb's rising capture edge, until the capture flop just takes the 0.1 mV decision. Nothing before that edge changes, so the 0.1 mV decision keeps its clock to q, and the deadline of the usual 500 ps window follows. `late_input_mv` is the input whose clock to q reaches the deadline, 0.1 mV scaled down by e for every tau of slack. Inputs between the balance point and `late_input_mv` above it are captured late, that is at random. ckd and ckdb move together, as in the lane, where ckd falls and resets `outn` and `outp` at the capture edge.
+`sampler_regen` clocks D0's sampler from ckd and its demux cell from ckdb, as in the lane, with `q` driving the demux and `qb` open. With ckd held high after the test edge, so that every decision finishes, it finds the balance point after a zero to 5 uV (`balance_mv`) and the clock to q at 1 and 0.1 mV above it. Each tenth of the input adds tau ln 10, and `regen_tau_ps` comes from this decade, in which the late inputs of the slow corners lie. To find the capture deadline, the deck keeps ckd's rising edge and moves its falling edge, together with ckdb's rising capture edge, until the capture flop just takes the 0.1 mV decision. Nothing before that edge changes, so the 0.1 mV decision keeps its clock to q, and the deadline of the usual 500 ps window follows. `late_input_mv` is the input whose clock to q reaches the deadline, 0.1 mV scaled down by e for every tau of slack. Inputs between the balance point and `late_input_mv` above it are captured late, that is at random. ckd and ckdb move together, as in the lane, where ckd falls and resets `outn` and `outp` at the capture edge. The deadline lies within 20 ps of 470 ps at every corner, so the search halves a window of +-48 ps around it five times, to 3 ps. The balance point moves with the time step (304.6, 305.2, 307.1 and 313.8 uV at 2, 5, 10 and 20 ps steps at tt, one-off runs), so every run of the deck takes the same 10 ps steps. Against 2 ps steps throughout, they give the clock to q at 0.1 mV 2.2 ps early and tau 1.5 % low.
 
-`offset` is rx_term with `cal_en` set, both CTLE stages with the lane's wire loads and bias, the sampler under test with a demux input stand-in on `q`, and the other three samplers held in precharge as input load. The clock comes through 50 ohm with 80 ps edges and 40 fF of wire, and the pads sit behind 50 ohm at VTERM. Sign-off runs each mismatch sample as one ngspice run with its own seed, and the sample keeps its mismatch through every run in `.control`. The deck first runs the search of `rx_offset_cal`, in which t starts at 0 and moves by 64, 32, 16, 8, 4, 2 and 1, up when the sampler gives a one. In a simulation without noise one decision stands for the count, and it is the first decision after the operating point, so it carries no history. The deck then switches the line in with both pads still at VTERM, where no current flows and the CTLE sees what it saw in calibration. It halves a differential pad level delta 13 times over +-200 mV for the level where the first decision turns to a one. `residual_mv` is the differential at the sampler input at that level less the one at delta = 0, as an absolute value. It therefore holds the offsets of both CTLE stages and of the sampler, referred to the sampler input, with the trim that the search found.
+The model and lane benches run `sampler_aperture`, `sampler_regen` and `sampler_trim_table` at every corner, so these decks are kept short. `sampler_trim_table` bisects each threshold in a window around a guess: code 0 within 1.5 mV of zero, code 32 at 0.55 to 0.95 mV a code, each further positive code within 2 mV of a line through the two codes before it, and each negative code within 1 mV of the positive one mirrored about code 0. Every threshold ends bracketed to 0.125 mV or finer, in 43 runs, where the deck before spent 13 halvings of +-200 mV on each code (117 runs). A search that ends on the edge of its window is repeated over +-200 mV. With the planted fault that swaps the trim's sign, code 32 needs this, and the deck takes 55 runs at tt. Runs take 10 ps steps, as in `sampler_trim`, which move the thresholds at code +-127 outward by 0.3 mV against 5 ps. The deck no longer measures `trim_settle_ns`, whose 60 ns run took a quarter of its time and feeds nothing of the model. Own runs of `fukari.spice.run` on sign-off's header, cells and start-up file (working copy, schematic, with other runs sharing the machine) took these CPU seconds, user and system time from `/usr/bin/time`:
+
+| Deck | tt, before | tt, now | ss_cold, before | ss_cold, now |
+|---|---|---|---|---|
+| sampler_aperture | 46.3 | 11.0 | 31.2 | 8.5 |
+| sampler_regen | 109.0 | 27.3 | 110.5 | 37.4 |
+| sampler_trim_table | 96.0 | 14.1 | 87.0 | 16.5 |
+
+The aperture moved from 38.24 to 38.14 ps at tt and from 45.52 to 45.63 ps at ss_cold, and clock to q at 2 mV by less than 0.1 ps. The trim table moved by at most 0.35 mV at tt and 0.22 mV at ss_cold. The regeneration figures changed more, because the deck before took its levels from rounded values (Problems met): at tt regen_tau_ps went from 17.2 to 20.7 ps and late_input_mv from 9.5e-7 to 6.1e-6, and at ss_cold from 79.8 to 71.6 ps and from 0.124 to 0.139 mV.
+
+`offset` is rx_term with `cal_en` set, both CTLE stages with the lane's wire loads and bias, the sampler under test with a demux input stand-in on `q`, and the other three samplers held in precharge as input load. The clock comes through 50 ohm with 80 ps edges and 40 fF of wire, and the pads sit behind 50 ohm at VTERM. Sign-off runs each mismatch sample as one ngspice run with its own seed, and the sample keeps its mismatch through every run in `.control`. The deck first runs the search of `rx_offset_cal`, in which t starts at 0 and moves by 64, 32, 16, 8, 4, 2 and 1, up when the sampler gives a one. In a simulation without noise one decision stands for the count. It is the first decision after the operating point, in which the SR latch under test sits balanced (`q` and `qb` near 0.85 V at tt), so it carries no history. Each decision is read as the sign of `outp` - `outn` 150 ps after their common mode falls through 0.75 vdd, which is the sign that the finished decision takes, and the run ends there, about 0.34 ns after it starts.
+
+The deck then switches the line in with both pads still at VTERM, where no current flows and the CTLE sees what it saw in calibration, and looks for the differential pad level delta at which the first decision turns to a one. It starts at delta = 0 and walks outward by 1, 2, 4 mV and so on. Each next run goes to the zero of the line through the last two, read at the latest delay at which both are linear. The first such pair at a delay of 100 ps or more fixes the delay, and the search ends when the zero there moves by less than 10 uV, after three to six runs where the 13 halvings of +-200 mV before it took 13. One-off bisections to 0.1 uV on the sign at 400 ps, once the decision is in, give residuals within 0.04 mV of the search's in samples 1, 11, 13 and 16 at tt. `residual_mv` is the differential at the sampler input at that delta less the one at delta = 0, as an absolute value. It therefore holds the offsets of both CTLE stages and of the sampler, referred to the sampler input, with the trim that the search found. The bias, both stages and the idle samplers' latches start every operating point from `.nodeset` values near their operating point at tt, ss_cold and ff_cold, the SR latch under test starts balanced and every run checks that it did, and the deck runs at a reltol of 1e-4 (see Problems met).
 
 ## Results
 
-Schematic figures. `sampler_trim` and `sampler_regen` were run with `signoff sim signoff/fukari.toml trim --corner C` and `signoff sim signoff/fukari.toml regen --corner C`. The other three decks have no sign-off bench, so they were run with ngspice on sign-off's start-up file and header lines for the corner.
+Schematic figures. `sampler_trim` and `sampler_regen` were run with `signoff sim signoff/fukari.toml trim --corner C` and `signoff sim signoff/fukari.toml regen --corner C`. The other three decks have no sign-off bench, so they were run with ngspice on sign-off's start-up file and header lines for the corner. The rows of `sampler_aperture` and `sampler_regen` and the table of `sampler_trim_table` come from the present decks, run with `fukari.spice.run` on sign-off's header, cells and start-up file (working copy), and `trim_settle_ns` from the `sampler_trim_table` before it.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Target |
 |---|---|---|---|---|---|
-| aperture_ps | 38.2 | 45.5 | 49.1 | 24.5 | |
+| aperture_ps | 38.1 | 45.6 | 49.0 | 24.0 | |
 | clk_to_q_ps (2 mV) | 301 | 382 | 387 | 232 | at most 388, as before |
 | clk_to_q_10mv_ps | 267 | 327 | 347 | 204 | |
-| supply_ua (code 0) | 249 | 226 | 241 | 257 | about 300 |
-| threshold_mv | -0.05 | -0.04 | -0.04 | -0.10 | well under 1 |
-| threshold_max_mv | 106.1 | 76.9 | 111.0 | 101.9 | |
-| threshold_min_mv | -105.7 | -76.7 | -111.0 | -100.9 | |
-| trim_range_mv | 105.7 | 76.7 | 111.0 | 100.9 | at least 60 |
-| trim_step_max_mv | 0.95 | 0.71 | 0.96 | 0.93 | at most 2 |
-| trim_step_min_mv | 0.71 | 0.50 | 0.78 | 0.67 | |
+| supply_ua (code 0) | 249 | 226 | 241 | 264 | about 300 |
+| threshold_mv | -0.06 | -0.05 | -0.06 | -0.07 | well under 1 |
+| threshold_max_mv | 106.1 | 76.7 | 111.0 | 101.4 | |
+| threshold_min_mv | -105.8 | -77.0 | -111.0 | -100.5 | |
+| trim_range_mv | 105.8 | 76.7 | 111.0 | 100.5 | at least 60 |
+| trim_step_max_mv | 0.88 | 0.65 | 0.92 | 0.86 | at most 2 |
+| trim_step_min_mv | 0.76 | 0.53 | 0.74 | 0.72 | |
 | trim_nonmonotonic | 0 | 0 | 0 | 0 | 0 |
 | hysteresis_mv | 0.70 | -0.35 | 0.12 | 1.46 | at most 5 |
 | kickback_mv | 1.32 | 0.79 | 1.12 | 1.38 | at most 5 |
-| regen_tau_ps | 17.2 | 79.8 | 22.1 | 12.0 | |
-| regen_tau_upper_ps | 21.4 | 69.4 | 25.4 | 13.8 | |
-| clk_to_q_100uv_ps | 274 | 474 | 346 | 200 | |
-| capture_deadline_ps | 472 | 457 | 454 | 480 | |
-| late_input_mv | 9.5e-7 | 0.124 | 7.3e-4 | 6.8e-12 | |
+| balance_mv | 0.306 | -0.294 | 0.003 | 0.653 | |
+| regen_tau_ps | 20.7 | 71.6 | 26.8 | 14.4 | |
+| clk_to_q_100uv_ps | 271 | 477 | 348 | 200 | |
+| capture_deadline_ps | 471.5 | 453.5 | 453.5 | 480.5 | |
+| late_input_mv | 6.1e-6 | 0.139 | 2.0e-3 | 3.4e-10 | |
 | trim_settle_ns | 22.4 | 27.4 | 29.4 | 18.4 | well under 64 |
 
-The step figures come from thresholds bracketed to 0.08 mV, so each step is uncertain by that much. The average steps over the whole range are 0.83 mV (tt), 0.60 mV (ss_cold), 0.87 mV (ss_hot) and 0.80 mV (ff_cold).
+The `sampler_trim` rows come from the present deck (`signoff sim signoff/fukari.toml trim --corner C --out build/trim/fin_trim_C` on the working copy). Its steps scatter about their trend by at most 0.03 mV at tt, 0.05 mV at ss_hot and 0.005 mV at the cold corners. The average steps over the whole range are 0.83 mV (tt), 0.61 mV (ss_cold), 0.87 mV (ss_hot) and 0.80 mV (ff_cold), and at every corner the smallest step is the one from code -1 to 0, where the trim changes sides.
 
 | Code | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| -127 | -105.74 | -76.73 | -110.96 | -100.90 |
-| -96 | -81.18 | -58.67 | -84.30 | -77.56 |
-| -64 | -54.81 | -39.58 | -56.18 | -52.56 |
-| -32 | -27.47 | -20.04 | -27.81 | -26.49 |
-| 0 | 0.32 | -0.12 | 0.02 | 0.66 |
-| 32 | 28.15 | 20.04 | 27.95 | 27.81 |
-| 64 | 55.35 | 39.67 | 56.32 | 53.78 |
-| 96 | 81.57 | 58.81 | 84.40 | 78.64 |
-| 127 | 106.03 | 76.83 | 111.01 | 101.83 |
+| -127 | -105.96 | -76.86 | -111.06 | -100.70 |
+| -96 | -81.52 | -58.89 | -84.30 | -77.69 |
+| -64 | -55.07 | -39.77 | -56.10 | -52.84 |
+| -32 | -27.68 | -20.20 | -27.84 | -26.55 |
+| 0 | 0.33 | -0.14 | 0.05 | 0.61 |
+| 32 | 28.28 | 20.11 | 28.00 | 27.96 |
+| 64 | 55.54 | 39.80 | 56.26 | 54.00 |
+| 96 | 81.87 | 58.92 | 84.46 | 78.85 |
+| 127 | 106.30 | 77.01 | 111.09 | 101.61 |
 
-Thresholds in mV after a zero, from `sampler_trim_table`.
+Thresholds in mV after a zero, from `sampler_trim_table`, each bracketed to 0.125 mV or finer.
 
-Clock to q at 2 mV stays within the 377 to 388 ps of the 5-bit design at the slow corners, so the demux capture keeps its margin. The regeneration time constant at ss_cold is 80 ps for the smallest inputs, against 93 ps for the 5-bit design in a one-off run of the same deck, and it is this slow regeneration that leaves inputs below 0.12 mV to be captured late at ss_cold. At the other corners the late band is far below any offset or noise.
+Clock to q at 2 mV stays within the 377 to 388 ps of the 5-bit design at the slow corners, so the demux capture keeps its margin. The regeneration time constant at ss_cold is 72 ps between 1 and 0.1 mV, and it is this slow regeneration that leaves inputs below 0.14 mV to be captured late at ss_cold. At the other corners the late band is far below any offset or noise.
 
-The offset bench's 20 mismatch samples, the same seeds at every corner:
+The offset bench's 20 mismatch samples, the same seeds at every corner, from the present deck on the working copy (schematic):
 
 | Corner | Run | residual_mv | trim |
 |---|---|---|---|
-| tt | `signoff sim signoff/fukari.toml offset --corner tt -j 2` | 0.09 to 0.94 | -19 to +9 |
-| ss_cold | `make offset-corners` | 0.01 to 0.72 | -31 to +17 |
-| ff_cold | `make offset-corners` | 0.16 to 1.53 | -17 to +7 |
+| tt | `signoff sim signoff/fukari.toml offset --corner tt -j 2 --out build/trim/new_offset_tt` | 0.11 to 0.95 | -19 to +9 |
+| ss_cold | `signoff sim signoff/fukari.toml offset --corner ss_cold,ff_cold -j 2 --out build/trim/new_offset_corners` | 0.02 to 0.73 | -31 to +17 |
+| ff_cold | the same run | 0.15 to 0.95 | -17 to +7 |
 
-Every sample meets the 15 mV row at all three corners, and no search came near a rail. A sample costs about 27 CPU seconds. The worst, 1.53 mV in sample 18 at ff_cold, is calibration and line disagreeing. There the line-side residual at t = -10 is -0.51 mV, so the sampler should give ones, yet in calibration it gives zeros, and the search ends at -11 instead of -9. The two set-ups differ only in what holds the CTLE inputs at VTERM (the calibration switches, or the line switches and the pads). Which effect of that moves the threshold by about 0.5 mV in this sample has not been isolated.
+Every sample meets the 15 mV row at all three corners, and no search came near a rail. The 20 samples at tt took 272 CPU seconds (14 a sample) with other runs sharing the machine. Run side by side with ngspice alone, sample 1 took a fifth to a quarter of the CPU time of the deck before this one (18.0 against 87.9 seconds, and 10.4 against 45.4 at a quieter moment). That deck took 1,438 CPU seconds for the 20 samples at tt (`signoff sim signoff/fukari.toml offset --corner tt -j 2` in a copy of the working copy with that deck).
+
+The deck before this one gave 0.09 to 0.94 mV at tt with the same trims except in sample 6 (3 against 5). Its operating point left the SR latch under test holding a zero in samples 6 and 16 at tt and in the seven calibration runs of sample 18 at ff_cold, so those decisions came after a zero (see Problems met). This is what ended the search of sample 18 at ff_cold at -11 with 1.53 mV left, where the balanced latch ends it at -9 with 0.44 mV. In the other samples at tt the two decks differ by up to 0.07 mV. In samples 11 and 13, where they differ most, bisections to 0.1 uV at a reltol of 1e-4 on the finished decision put the residual 0.02 and 0.04 mV below the present deck's and 0.09 mV below the old one's.
 
 ## Problems met
 
@@ -134,11 +152,28 @@ Every sample meets the 15 mV row at all three corners, and no search came near a
 
 **Model bin at ff_cold.** The input pair as W=6 nf=2 (3 um fingers) stops the ff_cold operating point with a negative u0 in the kit's model bin. The pair is a single 6 um finger, and every geometry in the cell has been run at ff_cold.
 
-**Timestep error at ff_cold.** At ff_cold a run that held a late decision across the third clock edge could stop with "Timestep too small" at that edge. The aperture bisection runs stop at 2.96 ns, before it.
+**Timestep error at ff_cold.** At ff_cold a run that held a late decision across the third clock edge could stop with "Timestep too small" at that edge. The aperture bisection runs stop 140 ps before that edge.
+
+**Trim levels in 10 uV steps.** The control language hands a vector's value to another command with six significant digits, so a level written as 1.35 V plus half the input moved in 10 uV steps on each side, and the trim bench's thresholds fell on a grid of about 0.02 mV. The level sources now carry only the differential half, and the offset bench's pad sources only the halves of delta.
+
+**Late decisions read as zeros at ss_cold.** The trim bench used to read `q` 550 ps after the test edge. At ss_cold a decision within about 0.15 mV above the balance point had not set `q` by then and counted as a zero, so every threshold read about 0.15 mV high (at code 0, -0.14 mV against a balance point at -0.29 mV). The bench now reads the latch's linear output, whose zero is the balance point.
+
+**Trim runs started from an operating point.** To save the 50 mV zero before each test decision, we tried starting the run from an operating point, either in evaluation with the latch holding a zero or in precharge with the SR latch set to zero. `pbias` then missed the kicks of the first evaluation and precharge, and the threshold at code 127 moved by 1.5 mV or more. The bench keeps the zero decision.
+
+**Gmin stepping in every offset run.** Every operating point of the offset bench, one a run, fell back to gmin stepping and took about 390 iterations, over a CPU second each time and about a third of the bench. Starting values (`.nodeset`) for the bias, both stages and the idle samplers' latches bring it to 29 to 42 iterations at tt, ss_cold and ff_cold. The stage values follow vdd, fitted to the operating points of those three corners. With fixed typical values for the stages alone, ff_cold still fell back to gmin stepping, which left the SR latch under test holding a zero in sample 18.
+
+**Residual search crept with a moving delay.** The first secant search of the offset bench read each pair at the latest delay at which both runs were linear. As the runs closed in, that delay grew, and each delay has its zero a few tens of uV away from the next, so one sample crept toward the threshold in nine runs. The first pair linear at 100 ps or later now fixes the delay. Fixing it at 75 ps took fewer runs, but at 75 ps the zero lies up to 0.1 mV from the finished decision's at code 127 (tt and ss_cold).
+
+**SR latch state left to the solver.** The offset bench's operating point left the SR latch under test balanced (`q` and `qb` near 0.85 V at tt) in 18 of the 20 samples and holding a zero in samples 6 and 16, depending on the solver's path. Those two samples then decided after a zero, and their residuals carried hysteresis (0.65 mV in sample 16 against 0.31 mV balanced, and a trim of 3 in sample 6 against 5). The latch now starts balanced from a `.nodeset`, and every run checks that `q` and `qb` are within 0.2 V of each other at its start.
+
+**Operating point accurate to the tolerance only.** With ngspice's default reltol of 1e-3, the stages' operating point in the offset bench came out 0.5 mV apart on two solver paths, 0.11 mV of it in the differential at the sampler input, which the residual measures. At 1e-4 the paths agree to 0.1 uV, for about an eighth more iterations.
+
+**Regeneration time constant from rounded levels.** `sampler_regen` wrote its levels as 1.35 V plus half the input, which the control language hands on with six significant digits, so the levels moved in 10 uV steps on each side. The balance point it found was where the rounding flipped, and the levels 10 uV and 100 uV above it were off by several uV. The clock to q at 10 uV came out the same for balance points 0.6 uV apart, and the lower decade gave 17.2 ps at tt where the clock to q on exact levels gives 21.7 ps. The level sources now carry only the differential half, as in the trim bench. With exact levels the two decades agree within 4 % (21.7 and 20.9 ps at tt with 2 ps steps), and the deck takes tau from the upper one, which needs the balance point only to a few uV.
 
 ## Open items
 
-- Inputs within 0.12 mV of the balance point are captured late at ss_cold. The edge samplers see such inputs at every transition once the loop is locked, so the model must count those edge samples as random votes.
+- Inputs within 0.14 mV of the balance point are captured late at ss_cold. The edge samplers see such inputs at every transition once the loop is locked, so the model must count those edge samples as random votes.
 - `sampler_trim` and `sampler_trim_table` hold the input common mode at 1.35 V, while the CTLE puts it at 1.22 V at ss_cold and 1.51 V at ff_cold. The offset bench runs at the real common mode.
 - Every deck starts its decisions from the operating point. With the clock running, the enabled units' drains kick `pbias` up by a few mV on average, so the trim is slightly weaker in the lane. In a one-off run at tt the threshold at code 127 is 100.6 mV after 40 clock periods against 106.1 mV after one (5 %), and the difference falls in proportion to the number of enabled units, so it is below 1 % for the codes that the offset bench finds.
+- No deck measures `trim_settle_ns` any more. The figures above come from the `sampler_trim_table` before the present one, and a short deck of its own would keep the settling checked.
 - The logic counts from the first word after a trim change. If `pbias` settling ever matters there, a wait of a few words before counting would remove it.
