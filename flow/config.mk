@@ -26,10 +26,10 @@ export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.08
 
 # floorplan and placement
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.50
+export PLACE_DENSITY = 0.55
 
 # word clock root buffer
 export POST_SYNTH_TCL = $(FLOW_DIR)/word_clock.tcl
@@ -40,3 +40,22 @@ export LAYER_PARASITICS_FILE = $(FLOW_DIR)/rc_derate.tcl
 
 # ORFS hands ABC the SDC's period as picoseconds, and ours is in nanoseconds
 export ABC_CLOCK_PERIOD_IN_PS = 4000
+
+# less global routing on met1 and met2
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# antenna margin on the global routes
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/grt_antennas.tcl
+export RX_DIGITAL_ANTENNA_MARGIN = 20
+
+# Pin access takes about 11 CPU minutes on this design, and global routing has
+# already stored its result in the database, so detailed routing reuses it. The
+# hooks give any pin without an access point one before the router runs, and
+# replace the stock antenna loop, whose new diodes would have none.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/access_points.tcl
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)/routed_antennas.tcl
+
+# metrics reports, read by nothing downstream
+export SKIP_REPORT_METRICS = 1

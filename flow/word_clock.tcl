@@ -22,5 +22,16 @@ $root_inst rename word_clock_root
 set_dont_touch [get_cells word_clock_root]
 puts "word_clock.tcl: word_clock_root drives [llength $clock_pins] register clock pins"
 
+# The divider's output belongs to the clock network, which the resizer leaves
+# alone, and it runs to a root buffer that the placer puts among the word
+# clock's registers. A single-drive flop is slow on that wire and delays ck125
+# against ck250, so the divider gets the strongest drive.
+set divider [get_cells -of_objects [get_pins -of_objects $divider_net -filter "direction == output"]]
+if {[llength $divider] != 1} {
+    error "word_clock.tcl: net word_clk has no single driver"
+}
+# Not dont-touch, because placement buffers the reset net through its pins
+replace_cell $divider sky130_fd_sc_hd__dfrtp_4
+
 # the SDC read with the netlist placed ck125 on the divider itself
 read_sdc $::env(RX_DIGITAL_SDC)
