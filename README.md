@@ -2,7 +2,7 @@
 
 Fukari is a 2 Gb/s NRZ receiver lane in SKY130 at 1.8 V for accelerator-to-accelerator links over a board trace or a short cable. The line is terminated on chip, equalised by two CML CTLE stages and sampled at half rate by four StrongARM samplers, two for data and two for edges. Two current-mode phase interpolators place the data and edge clocks 90 degrees apart. A bang-bang CDR with Alexander phase detection closes the loop in SystemVerilog (`rtl/`), and an IBIS-AMI GetWave model (`model/`) carries the same loop bit by bit for channel simulation.
 
-Every block of the data path is a hand-written SPICE subcircuit in `spice/`. The logic calibrates the samplers and locks the loop on the model, whose parameters come from the block decks at the same corner, and the transistor lane then carries PRBS7 from the bench transmitter through pads and a 30 cm FR-4 channel at the codes and trims that the logic found. The clock receivers, the interpolator and the CML-to-CMOS buffers are drawn (`layout/`), and every bench simulates their netlists as Magic extracts them. The logic goes through the stock OpenROAD flow on sky130hd (`flow/`) and routes with no violation and no hold miss, but its loop stage misses the 4 ns of ck250 at the slow corner (see `signoff/pending`).
+Every block of the data path is a hand-written SPICE subcircuit in `spice/`. The logic calibrates the samplers and locks the loop on the model, whose parameters come from the block decks at the same corner, and the transistor lane then carries PRBS7 from the bench transmitter through pads and a 30 cm FR-4 channel at the codes and trims that the logic found. The clock receivers, the interpolator and the CML-to-CMOS buffers are drawn (`layout/`), and every bench simulates their netlists as Magic extracts them. The logic goes through the stock OpenROAD flow on sky130hd (`flow/`) and routes with no violation and meets setup and hold at the slow and fast corners.
 
 ```
  rxp,rxn -- rx_term --- ctle_stage --- ctle_stage --+-- sampler D0 (ckd rise)  -- demux --+ data[7:0]
@@ -20,15 +20,15 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`. The
 
 ## The loop
 
-The CDR is a bang-bang loop with Alexander phase detection, designed in normalised bang-bang units after Walker ("Designing Bang-Bang PLLs for Clock and Data Recovery in Serial Data Transmission Systems", in Phase-Locking in High-Performance Systems). It updates once a ck250 cycle, so one update is 8 UI. Every transition in the 8-bit data word gives an early or a late vote from the edge sample between its two bits, bits without a transition give none, and the word's vote is the majority. The filter adds a proportional step Kp and an integral path Ki to a phase accumulator of 6 code bits and 12 fractional bits, whose top 6 bits are the data interpolator's code. `doc/notes/loop.md` gives the arithmetic exactly, and the RTL and the model compute the same integers.
+The CDR is a bang-bang loop with Alexander phase detection, designed in normalised bang-bang units after Walker ("Designing Bang-Bang PLLs for Clock and Data Recovery in Serial Data Transmission Systems", in Phase-Locking in High-Performance Systems). It updates once a ck250 cycle, so one update is 8 UI. Every transition in the 8-bit data word gives an early or a late vote from the edge sample between its two bits, bits without a transition give none, and the word's vote is the majority. The data code is held as the interpolator's steering and moves by at most one code an update. A vote moves a two-bit fraction of quarter codes by Kp, the frequency register adds into a fine accumulator of 2-bit slices whose carry asks for a code step, and the frequency register itself changes once every four updates from the summed votes, so no recurrence of the loop carries more than a few bits a cycle (loop note). `doc/notes/loop.md` gives the arithmetic exactly, and the RTL and the model compute the same integers.
 
 | Quantity | Value |
 |---|---|
 | update time | 4 ns (8 UI) |
-| bang-bang step Kp | 0.5 code, 1/64 UI |
+| bang-bang step Kp | 0.5 code, 1/64 UI (register KP, 1/4 or 1/2 code) |
 | integral step Ki | 2^-8 code per update per vote |
 | stability factor psi = 2 Kp / Ki | 256 |
-| latency L, sampled word to interpolator step | 3 updates (1 in demux and interpolator, 2 in the logic), 3.5 from the earliest sample of a word |
+| latency L, sampled word to interpolator step | 5 updates (2 in the lane, 3 in the logic), 5.2 from the earliest sample of a word |
 | integral clamp | 600 ppm |
 
 A frequency offset of 300 ppm drifts the phase by 0.077 code an update, and 0.5 UIpp of sinusoidal jitter at 1 MHz needs at most 0.20 code an update, so one proportional step slews both. Lock means that the data are being sampled correctly, whatever the payload. A window of 256 updates must hold enough transitions, words voting each way, no run of equal votes longer than 16 updates (which would mean slew-rate limiting, and lies well above 2L+1), and few edge samples that differ from two equal data neighbours. Silence, noise from a dead line and a plain timer never set it.
@@ -36,6 +36,8 @@ A frequency offset of 300 ppm drifts the phase by 0.077 code an update, and 0.5 
 ## Results
 
 The datasheet (`doc/datasheet.md`, written by `make datasheet` from the sign-off run at commit 63fe612) gives every row at every corner with its kind.
+
+The loop was rebuilt at commits 48641b6 and c3a7570 (state-held steering, L = 5, the steering delay of the routed logic in the model), after the sign-off run whose figures the table below gives, so its model and loop rows are those of the first loop. On the rebuilt loop, own runs of the model at tt (committed typical parameters of c3a7570, `fukari.model`) gave 1.68 UIpp of jitter tolerance at 1 MHz, 4.44 dB of jitter-transfer peaking, 0.22 UIpp of dither and 5.20 updates of latency from the earliest sample, and the logic bench locked every one of its 16 cases in at most 278 word clocks with no PRBS error. The transistor lane itself, its blocks and the interpolator did not change.
 
 Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clone, ngspice 45) at commit 68e8bdb. "Extracted" figures are transistor simulations with clkin_buf, interp and cml2cmos as Magic extracts them from their layouts (capacitance only) and every other block as its schematic netlist with junction areas and estimated wire loads. "Schematic" figures have no drawn block in them. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner, which the `model`, `lane` and `interp` benches share. The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering. The same figures before the layout, all schematic, are in the block notes and the lane note (sign-off run at commit 9f6afa9).
 
@@ -68,7 +70,7 @@ Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clon
 
 The interpolator rows are judged twice, in `signoff/fukari.toml` and in `signoff/clocking.toml`, on the same extracted netlists and the same run of the deck. The benches of the `.ci/run` at b85532e, which did not finish (see Using it), gave the same lane, model, interpolator and logic figures at every corner, and the logic bench ran its 26 cases with no failure on the RTL with the lock flag on the falling edge.
 
-The logic bench (cocotb on Icarus around the model with the committed typical parameters) ran 26 cases with no failure, and the reset test found no unknown output bit. The `flow` bench, run alone through `signoff sim signoff/fukari.toml flow` on this tree (commit d4d61af's RTL and flow, routed, extracted parasitics, one corner loaded at a time), routed `rx_digital` with 0 detailed-route violations and 7,589 cells at 41.5 % of a 214,410 um2 core. Hold slack is 0.049 ns at ss_100C_1v60 and 0.128 ns at ff_n40C_1v95. Setup slack is 0.052 ns at the fast corner and -8.557 ns at the slow corner, where the loop stage from the integral and phase registers through the phase add and the decode into the steering register misses the 4 ns of ck250. That row stands in `signoff/pending`, and the receiver logic note records three restructures of the loop that did not close it and what would. The run took 26 minutes of wall time and 92 CPU minutes on 8 threads while other runs shared the machine. The committed datasheet comes from the run at 63fe612, before the flow bench, so its flow rows read "not measured".
+The logic bench (cocotb on Icarus around the model with the committed typical parameters) ran 26 cases with no failure at L = 5, and the reset test found no unknown output bit (`make logic` at c3a7570, 448 CPU s). The stock OpenROAD flow (`flow/run.sh` with the flow files of 12b7b02 on the RTL and constraints of c3a7570, 2 threads, routed, extracted parasitics, one corner loaded at a time) routed `rx_digital` with 0 detailed-route violations and 6,618 cells at 53.1 % of a 148,016 um2 core. Setup slack is 0.119 ns at ss_100C_1v60 and 1.421 ns at ff_n40C_1v95, and hold slack 0.204 and 0.094 ns. The loop's own paths now fit the 4 ns of ck250 at the slow corner: the worst is the vote register at 0.12 ns, and the filter's at 0.17 ns (OpenSTA on the same routed layout and parasitics). The steering outputs are held to settle within their own update, 3.5 ns after ck250, because the routed clock tree and the flops put them about 3.0 ns after ck250 at the slow corner, which is also the steering delay the model now takes (loop note, Latency). The run took 28 minutes of wall time and 51 CPU minutes (detailed routing 34, global routing 12) while other runs shared the machine. `make timing` times the same synthesis unplaced, with a row for every recurrence (receiver logic note).
 
 A transient run shows no low error rate: ngspice's devices are silent in transient, and the PRBS figure is the count of bits simulated, not a rate. A rate from the model is an estimate under 0.01 UI rms random jitter, 2 mV rms sampler noise and offsets of +6 and -6 mV on the data samplers. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed.
 
@@ -114,6 +116,7 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 | `make model` | the GetWave library, with its `.ibs`, `.ami` and typical parameters, in `build/model/` |
 | `make rtl` | `rx_digital` through Yosys (`read_slang`) to generic cells, failing on any warning |
 | `make logic` | the logic bench around the model with the typical parameters, and the reset test |
+| `make timing` | the flow's synthesis of `rx_digital` timed without placement at both corners, with the setup slack of every recurrence (about a minute) |
 | `make flow` | `rx_digital` through the stock OpenROAD flow on sky130hd into `build/flow`, then its routed timing at the slow and fast corners one at a time (about 30 minutes on 4 cores) |
 | `make logic-gates` | the routed netlist of `make flow` in Icarus: the reset test and one lock case |
 | `make datasheet RUN=COMMIT` | `doc/datasheet.md` from the sign-off run in `build/signoff` made at that commit |
@@ -126,7 +129,21 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 | `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` (on the project's own corner header) |
 | `python3 scripts/sim.py DECK CORNER` | one block deck through `signoff sim` |
 
-`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. The last complete `.ci/run` took 46.7 minutes on 8 cores at commit 63fe612, and 218 CPU minutes, which is over the 200 CPU minutes that CI is allowed, before the flow bench existed. Most of it goes to the four transistor lane decks (about 14 CPU minutes each), the interpolator deck on the extracted blocks (about 12 a corner, twice the schematic's) and the other block decks (about 7 a corner), each of which runs once a corner for the `model`, `lane` and `interp` benches of both configurations. The trim bench and its planted fault take about 36. The `flow` bench adds about 90 CPU minutes (detailed routing alone about 70) and about 30 minutes of wall time on 8 threads, and sign-off starts it only after the lane benches, because its rows come last in the locked limits file. The `.ci/run` at b85532e did not finish in the time available: sign-off runs its benches with `OMP_NUM_THREADS=1`, which `nproc` honours, so the flow routed on one thread (flow note). `flow/run.sh` now takes `nproc --all`.
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. The last complete `.ci/run` took 46.7 minutes on 8 cores at commit 63fe612, and 218 CPU minutes, before the flow bench existed, with a store of block-deck results that the benches shared. That store is gone (design review D6): every bench now simulates what it judges, and the decks were made cheaper instead. Whole CI stays over the 200 CPU minutes allowed. The table adds up the CPU time a run of each bench took in own runs on this machine at tt, partly loaded, times the runs CI makes (four corners, and the planted faults that rerun the model, trim and logic benches). Its largest items are the interpolator deck, which every model, lane and interp bench runs for itself, and the lane deck, which has not been cut yet.
+
+| Bench | Runs in CI | CPU minutes a run | CPU minutes in CI |
+|---|---|---|---|
+| `model` (block decks 1.2, interpolator deck 6 to 8, model figures and 16 lock cases about 2) | 8 | about 10 | about 80 |
+| `lane` (block decks and interpolator deck as above, transistor lane deck about 14) | 4 | about 23 | about 92 |
+| `interp`, in both configurations | 8 | 6 to 8 | about 55 |
+| `trim` | 8 | 1.9 | 15 |
+| `offset`, 20 samples | 1 | 4.5 | 4.5 |
+| `logic` | 2 | 7.5 | 15 |
+| `flow` | 1 | 51 | 51 |
+| tests, synthesis, layout, DRC, LVS and extraction | 1 | about 5 | about 5 |
+| total | | | about 320 |
+
+The block decks went from 494 to 74 CPU seconds at tt, the interpolator deck from about 20 to 8.5 CPU minutes on the same loaded machine (about a third), the trim bench to about a quarter and an offset sample to about a fifth (block notes), and the flow from 92 to 51 CPU minutes on a core sized to the logic. That is the first recorded attempt at the budget. What remains is the interpolator deck run by every bench (a phase table for the model at a few ps needs far less than the 64-code INL run) and the lane deck (14 CPU minutes at tt).
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` and `signoff/clocking.toml` at the typical, slow and fast corners of the locked limits files and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45, the sky130A PDK under `PDK_ROOT`, g++, Icarus Verilog 13, Yosys with `read_slang`, Magic, Netgen, KLayout, and OpenROAD with the stock OpenROAD-flow-scripts under `FLOW_HOME`. cocotb and pyibis-ami come from PyPI through `requirements.txt`.
 

@@ -142,7 +142,7 @@ None of these changes reaches the 0.1 dB stretch target, and a smaller Kp also l
 
 ## Tracking budget
 
-The design review's recurrence (R1) was run again at the chosen latency, on the model's own loop rather than by hand: the committed typical parameters, 0.01 UI rms RJ, the jitter-tolerance stimulus of 0.5 UIpp SJ at 1 MHz on top of +300 ppm, four SJ periods to settle and forty measured, the worst of seeds 1 to 3 (`scripts/loop_budget.py`, model). The tracking error is the largest excursion of the data clock from the line on either side, with the static offset taken out, so it holds dither, SJ lag and the loop's answer to the RJ together. The row at L = 4 takes the steering delay of the first estimate (500 ps), the row at L = 5 the routed one (3.2 ns).
+The design review's recurrence (R1) was run again at the chosen latency, on the model's own loop rather than by hand: the committed typical parameters, 0.01 UI rms RJ, the jitter-tolerance stimulus of 0.5 UIpp SJ at 1 MHz on top of +300 ppm, four SJ periods to settle and forty measured, the worst of seeds 1 to 3 (`scripts/loop_budget.py` at commit c3a7570, model, 4.4 CPU s). The tracking error is the largest excursion of the data clock from the line on either side, with the static offset taken out, so it holds dither, SJ lag and the loop's answer to the RJ together. The row at L = 4 takes the steering delay of the first estimate (500 ps), the row at L = 5 the routed one (3.2 ns).
 
 | L (updates) | Dither, no SJ (UIpp) | One-sided tracking error (UI) | Longest vote run, locked / under SJ | Half eye needed (UI) | Eye needed (UI) |
 |---|---|---|---|---|---|
