@@ -151,12 +151,12 @@ The plan was reviewed before design work by readers who had only the specificati
      - Besides the code, the frequency register, the mean code, the density sum, the lock windows, the run lengths and the PRBS count all had carries of 8 to 24 bits in one-cycle recurrences.
      - high
      - The code is held as its steering and moves one code an update, the proportional fraction is two bits, the fine accumulator is sliced with registered carries, the frequency register changes once every four updates over a declared multicycle path, and the other counts are sliced, Johnson-coded or carry-save. The model copies the filter register for register.
-     - Built: ``make timing`` (the flow's synthesis timed unplaced, a row per recurrence), the ``flow_setup_slack`` row (routed, both corners), and ``tests/test_rtl.py`` (filter against the model on recorded vote streams, update by update).
+     - Built: the ``flow_setup_slack`` row (routed, both corners) and ``tests/test_rtl.py`` (filter against the model on recorded vote streams, update by update). ``make timing`` (the flow's synthesis timed unplaced, a row per recurrence) runs outside CI, and still reads -0.09 ns unplaced on the half-cycle path from the ``data`` port into the falling-edge decisions, which the routed flow meets.
    * - V2
      - CI took 285 CPU minutes with the store and would take about 400 without it, against 200.
      - high
      - Cheaper block decks, interpolator deck, lane deck and trim bench, and the flow on a die sized to the logic. Each bench's CPU time is measured and listed.
-     - Built: the README's table of CPU minutes per bench, from the clean-clone ``.ci/run`` recorded there.
+     - Open: the README's table of CPU minutes per bench (own runs at tt, times the runs CI makes) adds up to about 320, and the largest items left are the interpolator deck that every bench runs and the lane deck.
    * - V3
      - A vote register makes L = 4 while the plan, the bench and the budget held 3.
      - medium
