@@ -15,8 +15,12 @@ import runner  # noqa: E402
 UI = 500e-12
 BIT_RATE = 1 / UI
 FILL_BITS = 40
-LANE_BITS = 310
-PATTERN_START = 5e-9
+# The bits compared move by up to 7 with the phase of ck250 against the stop (255 to 262 of 310
+# sent), so 312 keep about 257 or more against the 254 of the prbs_bits row
+LANE_BITS = 312
+# A whole ck250 period before 5 ns, which keeps the word boundaries of the sign-off runs so far;
+# the 40 fill bits settle the lane before any bit is compared
+PATTERN_START = 1e-9
 CK0_CROSSING = 66.7e-12
 TRIM_BITS = 8
 SAMPLERS = ("d0", "d1", "e0", "e1")
