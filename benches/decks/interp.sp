@@ -108,7 +108,8 @@ set num_threads=1
 * code timing
 * The duty loops of cml2cmos trail every code step by several ns and ring at ss_cold, so
 * each code is read in the last two cycles of its dwell, and the start-up lets the loops
-* settle from the operating point. 15 ps steps move crossings by about 0.5 ps against 10 ps.
+* settle from the operating point. Longer steps than 10 ps move crossings by 0.5 ps or more,
+* and at ff_cold they need so many more iterations that the run gets slower.
 let period = 1n
 let startup = 45n
 let dwell = 6n
@@ -191,7 +192,7 @@ while bit < 18
 end
 
 save ck0 ck cke
-tran 15p $&stop
+tran 10p $&stop
 
 * crossings per code
 * Each cycle is the period that starts at window + k*period, and its first rise and first fall

@@ -58,8 +58,8 @@ The steering sources are rewritten from the decoding table in `.control` as PWL 
 
 ```
 # code ck_rise ck_fall cke_rise cke_fall, in ps after the ck0 rise through 1.40 V
-0 540.03 1039.87 789.87 1289.77
-1 562.9 1064.2 813.46 1313.91
+0 539.47 1039.54 789.32 1289.42
+1 562.32 1063.9 812.95 1313.59
 ```
 
 Each time is the mean of the two cycles. A rise is folded into the period after the reference, and each fall is written after its rise, so `ck_fall - ck_rise` is the high time. Readers should still take times modulo 1000 ps. A row that reads `failed` means a crossing was missing, and the reader rejects the table. The `interp` bench turns the table into its figures with `fukari/interp.py`, and the `model` and `lane` benches run the same deck for the model's phase table (`interp` in `BLOCK_DECKS`).
@@ -75,7 +75,7 @@ Each time is the mean of the two cycles. A rise is folded into the period after 
 
 ### Settling after a code step
 
-What limits the deck is the duty loop of cml2cmos, not the interpolator. After a step of one code the mid-point of a rise and the following fall is within 0.25 ps of its final value in the first full cycle (1.5 to 2.5 ns after the step) at tt, and within 0.55 ps at ss_cold. Next to a quadrant end, where one side's current goes to zero, it is up to 1 ps off in that cycle and takes about 4.5 ns to come within 0.3 ps. The high time is another matter. A step changes the swing that reaches cml2cmos and stretches one half-period by the phase step, and the duty loop answers slowly. In the first cycle after a step the high time is off by up to 4.8 ps at tt and 6.7 ps at ss_cold, and rise and fall each by about half of that, in opposite directions. Holding codes for 35 ns gave these times until all four crossings stay within 0.5 ps of the mean of the hold's last three cycles:
+What limits the deck is the duty loop of cml2cmos, not the interpolator. In the deck as committed at 68e8bdb, the mid-point of a rise and the following fall is within 0.25 ps of its value 5 to 8 ns after a step already in the first full cycle (1.5 to 2.5 ns after the step) at tt, and within 0.55 ps at ss_cold. Next to a quadrant end, where one side's current goes to zero, it is up to 1 ps off in that cycle and takes about 4.5 ns to come within 0.3 ps. The high time is another matter. A step changes the swing that reaches cml2cmos and stretches one half-period by the phase step, and the duty loop answers slowly. In the first cycle the high time differs from its value 5 to 8 ns after the step by up to 4.8 ps at tt and 6.7 ps at ss_cold, and rise and fall each by about half of that, in opposite directions. Holding codes for 35 ns gave these times until all four crossings stay within 0.5 ps of the mean of the hold's last three cycles:
 
 | step | tt | ss_cold |
 |---|---|---|
@@ -83,7 +83,7 @@ What limits the deck is the duty loop of cml2cmos, not the interpolator. After a
 | code 48 to 49 | 5.6 ns | 18.6 ns |
 | start-up from the operating point, code 0 | 31.6 ns | not within 50 ns |
 
-At ss_cold the loop rings with a period of about 24 ns. From the operating point the high time starts 83 ps short, overshoots by 12.5 ps at 21 ns, and still swings by 1 to 2 ps at 45 to 50 ns. At tt it starts 13 ps short and creeps back without overshoot.
+At ss_cold the loop rings with a period of about 24 ns. From the operating point the high time starts 83 ps short, overshoots by 12.5 ps at 21 ns, and still swings by 1 to 2 ps at 45 to 50 ns. At tt it starts 13 ps short, swings between 1.2 ps long and 3.4 ps short in the first 16 ns, and creeps back from there.
 
 A sweep therefore always reads the loop on its way, and no practical dwell reads the static value. Against the final values of those 35 ns holds (9 codes, B sources, 10 ps steps), the deck as committed at 68e8bdb (9 ns a code, seven cycles from 0.9 ns on) was up to 2.0 ps off at tt and 3.0 ps at ss_cold, and its duty error of 2.8 ps at tt was mostly the trailing loop, since the held codes settle within 0.7 ps of 500 ps. At ss_cold the held codes settle up to 4.8 ps long (code 17), so there the duty error is largely real.
 
@@ -98,10 +98,10 @@ The dwell is the one setting that moves the figures. Full sweeps at shorter dwel
 | 3.5 ns | 2.3 ns, one cycle | 4.7 | 2.5 |
 | 4 ns | 2.2 ns, two cycles | 4.7 | 1.8 |
 | 5 ns | 3.2 ns, one cycle | 3.3 | 1.6 |
-| 6 ns (the deck) | 3.2 ns, two cycles | 2.55 | 1.2 |
+| 6 ns (the deck) | 3.2 ns, two cycles | 2.85 | 0.8 |
 | 9 ns (as at 68e8bdb) | 0.9 ns, seven cycles | 2.81 | |
 
-At ss_cold 4 ns gave a duty error of 7.1 to 8.2 ps, depending on the cycles read, against the limit of 8 ps, and phases 2.8 to 4.1 ps from the 9 ns deck. 6 ns gives 5.4 ps and 2.6 ps, which is why the deck stays there. Within a dwell the last cycles are the best, so the deck reads the two cycles that end 0.8 ns before the next step. The 2 to 4 ns sweeps used 10 ps steps and 30 or 40 ns of start-up, and the 2 and 4 ns sweeps the pulse sources. We also moved every step by half a period (2 ns dwell) and the high times changed by up to 8 ps, so the disturbance depends on which half-period takes the phase step. Placing consecutive steps half a period apart (2.5 and 3.5 ns dwell) did not cancel it.
+At ss_cold 4 ns gave a duty error of 7.1 to 8.2 ps, depending on the cycles read, against the limit of 8 ps, and phases 2.8 to 4.1 ps from the 9 ns deck. 6 ns gives 5.65 ps and 1.75 ps, which is why the deck stays there. Within a dwell the last cycles are the best, so the deck reads the two cycles that end 0.8 ns before the next step. The 2 to 4 ns sweeps used 30 or 40 ns of start-up, the 2 and 4 ns sweeps the pulse sources, and the 5 ns sweep 15 ps steps. We also moved every step by half a period (2 ns dwell) and the high times changed by up to 8 ps, so the disturbance depends on which half-period takes the phase step. Placing consecutive steps half a period apart (2.5 and 3.5 ns dwell) did not cancel it.
 
 The start-up stays at 45 ns because of the ringing at ss_cold. Code 0 is read at the end of the start-up, as before. We tried holding code 0 through the start-up and reading it last, after a step from 63, so that every code follows its lower neighbour. At tt code 0 then came out 2.4 ps (rise) to 3.0 ps (fall) late, because after that step the side that goes to zero current settles for several ns (the rise was still 1.9 ps late 5 ns after the step). After the start-up the 9 ns deck and a 35 ns hold agree on code 0 within 0.1 ps (rise) and 0.5 ps (fall).
 
@@ -110,29 +110,31 @@ The step size was checked on a 44 ns stretch (20 ns start-up, codes 30 to 37 at 
 | steps | time points | rms, largest difference of the crossings (ps) |
 |---|---|---|
 | 10 ps, pulse sources, as at 68e8bdb | 5576 | 0.3, 0.7 |
-| 10 ps, B sources | 4545 | 0.3, 0.7 |
-| 15 ps, B sources (the deck) | 3170 | 0.8, 1.0 |
+| 10 ps, B sources (the deck) | 4545 | 0.3, 0.7 |
+| 15 ps, B sources | 3170 | 0.8, 1.0 |
 | 20 ps, B sources | 2489 | 1.4, 1.7 |
 | 40 ps, pulse sources | 3006 | 1.9, 2.9 |
 
-The B sources move the crossings by at most 0.21 ps (0.07 ps rms) against the pulse sources at 10 ps. 15 ps steps make every crossing 0.3 to 0.5 ps later on average than 10 ps steps, and at most 0.74 ps. 20 ps steps add another 0.4 to 0.7 ps on average (1.05 ps largest) in the full deck at tt, which is why the deck stays at 15 ps. KLU gives the same crossings as the default solver with 12 and 15 % less CPU time in two pairs of runs. The deck saves only ck0, ck and cke.
+The B sources move the crossings by at most 0.21 ps (0.07 ps rms) against the pulse sources at 10 ps. 15 ps steps make every crossing 0.3 to 0.5 ps later on average, and 20 ps steps another 0.4 to 0.7 ps. Longer steps do not save time at every corner either. Over the first 150 ns of the deck at ff_cold, 10 ps steps took 3.8 Newton iterations a time point, 12 ps steps 5.6 and 15 ps steps 8.5, so 12 ps took 1.28 times the CPU time of 10 ps in a pair of runs started together. With 15 ps steps the whole deck took 0.44 of the old deck's CPU time at tt but 0.83 at ff_cold. The deck therefore keeps 10 ps. KLU gives the same crossings as the default solver with 12 and 15 % less CPU time in two pairs of runs, and with the B sources it brings the time per simulated ns to 0.70 of the old deck's (first 150 ns of each at tt, run together). The deck saves only ck0, ck and cke.
 
 ### Figures and cost, before and after
 
-Both decks were run alone through `signoff sim` (as `python3 scripts/sim.py benches/decks/interp.sp CORNER` runs them, with the run folder under `build/interp/`), extracted clocking cells from `build/gds/`, on the working copy (at commits bba7408 and 48641b6, which hold the same cells and layouts as 68e8bdb), with the deck as committed at 68e8bdb for "before". CPU is user plus system time from `/usr/bin/time` around the whole `signoff sim`, extraction included (about 6 s), with other runs sharing the machine (load average 4 to 12 on 8 cores). The same deck varied by up to a third in CPU time between runs, so the ratio of two runs started together is the better measure.
+Both decks were run alone through `signoff sim` (as `python3 scripts/sim.py benches/decks/interp.sp CORNER` runs them, with the run folder under `build/interp/`), extracted clocking cells from `build/gds/`, on the working copy (at commits bba7408 and 48641b6, which hold the same cells and layouts as 68e8bdb), with the deck as committed at 68e8bdb for "before". CPU is user plus system time from `/usr/bin/time` around the whole `signoff sim`, extraction included (about 6 s), with other runs sharing the machine (load average 4 to 14 on 8 cores). The same deck varied by up to a third in CPU time between runs, so the ratio of two runs started together is the better measure.
 
 | corner | deck | nonmonotonic_steps | inl_deg | spacing_error_deg | duty_error_ps | CPU s | largest phase difference (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | before | 0 | 3.71 | 0.34 | 2.81 | 1213, 1287, 1162 | |
-| tt | after | 0 | 3.68 | 0.38 | 2.55 | 509 | 1.18 |
+| tt | before | 0 | 3.71 | 0.34 | 2.81 | 1213, 1287, 1162, 1281 | |
+| tt | after | 0 | 3.67 | 0.40 | 2.85 | 643 | 0.81 |
 | ss_cold | before | 0 | 3.22 | 0.91 | 4.67 | 1154, with more vectors saved and written | |
-| ss_cold | after | 0 | 3.33 | 0.52 | 5.40 | 372 | 2.55 |
-| ff_cold | before (sign-off run at 68e8bdb) | 0 | 2.7 | 0.27 | 1.7 | not recorded | |
-| ff_cold | after | 0 | 2.75 | 0.31 | 1.76 | 1119 on a loaded machine | not compared |
+| ss_cold | after | 0 | 3.27 | 0.49 | 5.65 | 595 | 1.75 |
+| ff_cold | before | 0 | 2.72 | 0.27 | 1.70 | 1349 | |
+| ff_cold | after | 0 | 2.77 | 0.34 | 1.92 | 701 | 0.44 |
 
-The "before" figures equal those of the sign-off run at 68e8bdb to the digits given there. The last column is the largest difference of any of the four times at any code from the deck as committed at 68e8bdb at the same corner. The rms differences are 0.4 to 0.6 ps at tt and 0.6 to 0.7 ps at ss_cold, and every time is 0.2 to 0.6 ps later on average, most of it from the 15 ps steps. The tt run of the new deck was started together with the third run of the old one, so the new deck takes 0.44 of the old one's CPU time (0.40 in an earlier pair).
+The "before" figures equal those of the sign-off run at 68e8bdb to the digits given there. The last column is the largest difference of any of the four times at any code from the deck as committed at 68e8bdb at the same corner. The rms differences are 0.15 to 0.3 ps at tt and ff_cold and 0.4 to 0.6 ps at ss_cold, and the mean difference is within 0.13 ps. The tt run of the new deck was started together with the fourth run of the old one, and took 0.50 of its CPU time. The other rows were not run in pairs. The `interp` bench of `signoff/clocking.toml` (`signoff sim signoff/clocking.toml interp --corner tt`, working copy, extracted) printed the same four figures as the tt row in 524 CPU s.
 
-The duty error at ss_cold moved from 4.67 to 5.40 ps, 2.6 ps inside the limit. Both decks read the loop on its way, and at the nine held codes both differ from the static high time by up to about 3 ps at ss_cold, in either direction. INL, steps and spacing are far from their limits and moved by at most 0.4 degrees.
+The duty error at ss_cold moved from 4.67 to 5.65 ps, 2.35 ps inside the limit. Both decks read the loop on its way, and at the nine held codes their times differ from those of the holds by up to 3.0 ps (before) and 3.4 ps (after) at ss_cold, in either direction. INL, steps and spacing are far from their limits and moved by at most 0.42 degrees. ss_hot was not run.
+
+The `model` and `lane` benches run this same deck for their phase table. No shorter run gave the same phases: 4 ns a code was up to 1.8 ps off at tt and 2.8 to 4.1 ps at ss_cold, and 2 ns up to 5.3 ps at tt, while the model's timing margin against the transistors at ss_cold was within 0.005 UI (2.5 ps) of its limit in the sign-off run at 68e8bdb. A separate phase deck would also save at most a third of the time, so there is none.
 
 ## Results
 
@@ -221,3 +223,5 @@ Each cell gives schematic, then extracted. A first comparison at tt with only th
 **Crossings read early after td.** With one `meas` per edge from the start of each cycle, code 27 at ss_cold came out 3.7 ps early, because its rise fell less than one time step after `td`. Loading the saved waveform into ngspice showed the same crossing 3.6 ps apart when measured from 210.2 ns and from 209.7 ns. The deck now finds each edge and then measures it again from half a period before it, which matches an interpolation of the saved points within 0.1 ps.
 
 **Code 0 read after the step from 63.** Reading code 0 last, so that every code followed its lower neighbour, put it 2.4 to 3.0 ps late at tt, because the side that loses its last cell settles slowly. Code 0 is read at the end of the start-up again.
+
+**Longer steps slower at ff_cold.** A cut of the deck with 15 ps steps took 0.44 of the old deck's CPU time at tt but 0.83 at ff_cold, where the fast edges needed 8.5 Newton iterations a time point instead of 3.8. The deck went back to 10 ps, which is also 0.3 to 0.5 ps closer to the old deck's crossings.
