@@ -25,11 +25,15 @@ CK0_CROSSING = 66.7e-12
 TRIM_BITS = 8
 SAMPLERS = ("d0", "d1", "e0", "e1")
 
+# 1 GHz quadrature clocks, 1.2 to 1.6 V with 133 ps edges, written as B sources: a pulse source
+# puts a breakpoint on each corner, eight a ns, and ngspice restarts with small steps after each
 CLOCKS = """
-Vck0 s0 0 pulse(1.2 1.6 0 133p 133p 367p 1n)
-Vck90 s90 0 pulse(1.2 1.6 250p 133p 133p 367p 1n)
-Vck180 s180 0 pulse(1.2 1.6 500p 133p 133p 367p 1n)
-Vck270 s270 0 pulse(1.2 1.6 750p 133p 133p 367p 1n)
+.func trapezoid(x) {max(0, min(1, min(x/133p, (633p - x)/133p)))}
+.func clock_wave(delay) {time < delay ? 1.2 : 1.2 + 0.4*trapezoid(time - delay - 1n*floor((time - delay)/1n))}
+Bck0 s0 0 V = clock_wave(0)
+Bck90 s90 0 V = clock_wave(250p)
+Bck180 s180 0 V = clock_wave(500p)
+Bck270 s270 0 V = clock_wave(750p)
 Rck0 s0 ck0 50
 Rck90 s90 ck90 50
 Rck180 s180 ck180 50
@@ -83,14 +87,14 @@ def lane_deck(levels, stop):
     loads = [f"Cl{name} {name} 0 10f" for name in outputs]
     saves = " ".join(f"v({name})" for name in outputs)
     probes = "v(rxp) v(rxn) v(xlane.samp_p) v(xlane.samp_n) v(xlane.ckd) i(vdd)"
-    # KLU and steps chosen by the truncation error: a third of the CPU time of sparse at 5 ps
+    # KLU, and steps chosen by the truncation error up to 20 ps (lane note, Run time)
     body = "\n".join([
         source, BOARD, channel.subckt_text(), CLOCKS,
         "Vdd vdd 0 {vdd}", "Iref vdd iref 50u", *controls, lane, *loads,
         ".option klu",
         ".control", "set num_threads=1",
         f"save {saves} {probes}",
-        f"tran 100p {stop:.4e}",
+        f"tran 20p {stop:.4e}",
         f"write lane.raw {saves} {probes}",
         ".endc"])
     return bits, source, body

@@ -31,6 +31,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
 
+# One site of padding on each side of every cell leaves the detailed router
+# room for the pins on met1
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # word clock root buffer
 export POST_SYNTH_TCL = $(FLOW_DIR)/word_clock.tcl
 
@@ -48,7 +53,7 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/grt_antennas.tcl
 export RX_DIGITAL_ANTENNA_MARGIN = 20
 
-# Pin access takes about 11 CPU minutes on this design, and global routing has
+# Pin access takes 4 to 13 CPU minutes on this design, and global routing has
 # already stored its result in the database, so detailed routing reuses it. The
 # hooks give any pin without an access point one before the router runs, and
 # replace the stock antenna loop, whose new diodes would have none.

@@ -10,9 +10,11 @@ work=$(realpath -m "${1:-$root/build/flow}")
 
 # Yosys's abc hangs when TMPDIR is long
 export TMPDIR=/tmp
-# Sign-off sets OMP_NUM_THREADS=1 for its simulators, which plain nproc
-# honours, so the flow would route on one thread.
-cores=${NUM_CORES:-$(nproc --all)}
+# Two threads unless NUM_CORES says otherwise: in sign-off the flow shares the
+# machine with single-threaded benches, and the same run took 46.8 CPU minutes
+# on 2 threads and 54.4 on 8 (flow note). Sign-off's OMP_NUM_THREADS=1 is not
+# used, since one thread would route for over an hour.
+cores=${NUM_CORES:-2}
 
 mkdir -p "$work"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores"

@@ -7,8 +7,9 @@ Iref vdd iref 50u
 Xbias vdd 0 iref vbn bias
 
 * clock phases behind 50 ohm
-* These are the lane's pulse(1.2 1.6 delay 133p 133p 367p 1n) sources written as B sources. A pulse
-* source puts a breakpoint on each corner, and the small steps after them made a fifth of the time points.
+* The lane's clock sources (benches/lane.py): pulse(1.2 1.6 delay 133p 133p 367p 1n) written as B
+* sources. A pulse source puts a breakpoint on each corner, and the small steps after them made a
+* fifth of the time points.
 .func trapezoid(x) {max(0, min(1, min(x/133p, (633p - x)/133p)))}
 .func clock_wave(delay) {time < delay ? 1.2 : 1.2 + 0.4*trapezoid(time - delay - 1n*floor((time - delay)/1n))}
 Bck0 s0 0 V = clock_wave(0)

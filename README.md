@@ -68,9 +68,9 @@ Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clon
 | Sampler trim, reach (mV) | schematic | 106 | 111 | 77 | 101 | at least 60 |
 | Sampler offset after trim, 20 mismatch samples (mV) | schematic | 0.09 to 0.94 | | | | at most 15 |
 
-The interpolator rows are judged twice, in `signoff/fukari.toml` and in `signoff/clocking.toml`, on the same extracted netlists and the same run of the deck. The benches of the `.ci/run` at b85532e, which did not finish (see Using it), gave the same lane, model, interpolator and logic figures at every corner, and the logic bench ran its 26 cases with no failure on the RTL with the lock flag on the falling edge.
+The interpolator rows are judged twice, in `signoff/fukari.toml` and in `signoff/clocking.toml`, on the same extracted netlists, and each configuration runs the deck itself. The benches of the `.ci/run` at b85532e, which did not finish (see Using it), gave the same lane, model, interpolator and logic figures at every corner, and the logic bench ran its 26 cases with no failure on the RTL with the lock flag on the falling edge.
 
-The logic bench (cocotb on Icarus around the model with the committed typical parameters) ran 26 cases with no failure at L = 5, and the reset test found no unknown output bit (`make logic` at c3a7570, 448 CPU s). The stock OpenROAD flow (`flow/run.sh` with the flow files of 12b7b02 on the RTL and constraints of c3a7570, 2 threads, routed, extracted parasitics, one corner loaded at a time) routed `rx_digital` with 0 detailed-route violations and 6,618 cells at 53.1 % of a 148,016 um2 core. Setup slack is 0.119 ns at ss_100C_1v60 and 1.421 ns at ff_n40C_1v95, and hold slack 0.204 and 0.094 ns. The loop's own paths now fit the 4 ns of ck250 at the slow corner: the worst is the vote register at 0.12 ns, and the filter's at 0.17 ns (OpenSTA on the same routed layout and parasitics). The steering outputs are held to settle within their own update, 3.5 ns after ck250, because the routed clock tree and the flops put them about 3.0 ns after ck250 at the slow corner, which is also the steering delay the model now takes (loop note, Latency). The run took 28 minutes of wall time and 51 CPU minutes (detailed routing 34, global routing 12) while other runs shared the machine. `make timing` times the same synthesis unplaced, with a row for every recurrence (receiver logic note).
+The logic bench (cocotb on Icarus around the model with the committed typical parameters) ran 26 cases with no failure at L = 5, and the reset test found no unknown output bit (`make logic` at c3a7570, 448 CPU s). The stock OpenROAD flow (`benches/flow.py` through `signoff sim` with the cell padding of the flow note, on the RTL and constraints of c3a7570, 8 threads, routed, extracted parasitics, one corner loaded at a time) routed `rx_digital` with 0 detailed-route violations and 6,629 cells at 53.3 % of a 148,016 um2 core. Setup slack is 0.221 ns at ss_100C_1v60 and 1.423 ns at ff_n40C_1v95, and hold slack 0.095 and 0.148 ns. The same run on 2 threads gave the same figures. The worst setup path at the slow corner is in the loop filter (`updating` to `filter.up_if_early`). In the run before the cell padding (flow files of 12b7b02, 0.119 ns), the loop's own paths were the worst: the vote register at 0.12 ns and the filter's at 0.17 ns (OpenSTA on the same routed layout and parasitics). The steering outputs are held to settle within their own update, 3.5 ns after ck250, because the routed clock tree and the flops put them about 3.0 ns after ck250 at the slow corner, which is also the steering delay the model now takes (loop note, Latency). The flow took 46.8 CPU minutes and 26.5 minutes of wall time on 2 threads, and 54.4 CPU minutes and 16.1 minutes on 8, while other runs shared the machine (flow note), so the bench takes 2 threads. `make timing` times the same synthesis unplaced, with a row for every recurrence (receiver logic note).
 
 A transient run shows no low error rate: ngspice's devices are silent in transient, and the PRBS figure is the count of bits simulated, not a rate. A rate from the model is an estimate under 0.01 UI rms random jitter, 2 mV rms sampler noise and offsets of +6 and -6 mV on the data samplers. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed.
 
@@ -112,12 +112,12 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 | Command | What it does |
 |---|---|
 | `make check` | the model library, the tests, synthesis of the logic, then `signoff run` on `signoff/fukari.toml` and `signoff/clocking.toml` at every corner |
-| `make lane` | the `lane` bench at typical through `signoff sim` (`make lane CORNER=ss_cold` for another corner), printing its figures (about 15 CPU minutes) |
+| `make lane` | the `lane` bench at typical through `signoff sim` (`make lane CORNER=ss_cold` for another corner), printing its figures (about 25 CPU minutes at tt) |
 | `make model` | the GetWave library, with its `.ibs`, `.ami` and typical parameters, in `build/model/` |
 | `make rtl` | `rx_digital` through Yosys (`read_slang`) to generic cells, failing on any warning |
 | `make logic` | the logic bench around the model with the typical parameters, and the reset test |
 | `make timing` | the flow's synthesis of `rx_digital` timed without placement at both corners, with the setup slack of every recurrence (about a minute) |
-| `make flow` | `rx_digital` through the stock OpenROAD flow on sky130hd into `build/flow`, then its routed timing at the slow and fast corners one at a time (about 30 minutes on 4 cores) |
+| `make flow` | `rx_digital` through the stock OpenROAD flow on sky130hd into `build/flow`, then its routed timing at the slow and fast corners one at a time (about 27 minutes and 47 CPU minutes on 2 threads; `NUM_CORES=8 make flow` takes about 16 minutes and 54 CPU minutes) |
 | `make logic-gates` | the routed netlist of `make flow` in Icarus: the reset test and one lock case |
 | `make datasheet RUN=COMMIT` | `doc/datasheet.md` from the sign-off run in `build/signoff` made at that commit |
 | `make plots-jtol`, `make plots-eye RUN=COMMIT` | the jitter tolerance curve, and the eyes at the slow corners of a sign-off run |
@@ -129,21 +129,29 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 | `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` (on the project's own corner header) |
 | `python3 scripts/sim.py DECK CORNER` | one block deck through `signoff sim` |
 
-`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. The last complete `.ci/run` took 46.7 minutes on 8 cores at commit 63fe612, and 218 CPU minutes, before the flow bench existed, with a store of block-deck results that the benches shared. That store is gone (design review D6): every bench now simulates what it judges, and the decks were made cheaper instead. Whole CI stays over the 200 CPU minutes allowed. The table adds up the CPU time a run of each bench took in own runs on this machine at tt, partly loaded, times the runs CI makes (four corners, and the planted faults that rerun the model, trim and logic benches). Its largest items are the interpolator deck, which every model, lane and interp bench runs for itself, and the lane deck, which has not been cut yet.
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. The last complete `.ci/run` with its CPU time measured took 46.7 minutes on 8 cores and 218 CPU minutes at commit 63fe612, before the flow bench existed and with the store of shared block-deck results. CI at e4ec619 passed in 80 minutes of wall time, with no CPU figure kept.
+
+Whole CI stays over the 200 CPU minutes allowed. The store of block-deck results that the benches once shared is gone (design review D6): every bench simulates what it judges, and the decks were made cheaper instead. The table gives the CPU time (user plus system, `/usr/bin/time`) of one run of each bench at tt, from own `signoff sim` runs on the working copy of e4ec619 with the changes of the attempts below, two to four at a time on the 8 cores, times the runs that CI makes: four corners, and the planted faults, which run the `model` and `trim` benches again at tt and ss_hot and the `logic` bench once.
 
 | Bench | Runs in CI | CPU minutes a run | CPU minutes in CI |
 |---|---|---|---|
-| `model` (block decks 1.2, interpolator deck 6 to 8, model figures and 16 lock cases about 2) | 8 | about 10 | about 80 |
-| `lane` (block decks and interpolator deck as above, transistor lane deck about 14) | 4 | about 23 | about 92 |
-| `interp`, in both configurations | 8 | 6 to 8 | about 55 |
-| `trim` | 8 | 1.9 | 15 |
+| `model` (block decks 1.2, interpolator deck 9.7, the model's figures and lock cases 0.5) | 6 | 11.4 | 68 |
+| `lane` (block decks, interpolator deck and the logic on the model as above, lane deck 12.2) | 4 | 21.4 | 86 |
+| `interp`, in both configurations | 8 | 9.7 | 78 |
+| `trim` | 6 | 1.9 | 11 |
 | `offset`, 20 samples | 1 | 4.5 | 4.5 |
-| `logic` | 2 | 7.5 | 15 |
-| `flow` | 1 | 51 | 51 |
-| tests, synthesis, layout, DRC, LVS and extraction | 1 | about 5 | about 5 |
-| total | | | about 320 |
+| `logic` (6.4 of it the case `default_line_wait`, 6 ms of RTL in Icarus) | 2 | 7.5 | 15 |
+| `flow`, 2 threads | 1 | 47 | 47 |
+| tests, synthesis, layout, DRC, LVS and extraction | 1 | about 5 | 5 |
+| total | | | about 315 |
 
-The block decks went from 494 to 74 CPU seconds at tt, the interpolator deck from about 20 to 8.5 CPU minutes on the same loaded machine (about a third), the trim bench to about a quarter and an offset sample to about a fifth (block notes), and the flow from 92 to 51 CPU minutes on a core sized to the logic. That is the first recorded attempt at the budget. What remains is the interpolator deck run by every bench (a phase table for the model at a few ps needs far less than the 64-code INL run) and the lane deck (14 CPU minutes at tt).
+Three attempts at the budget are recorded:
+
+1. The block decks went from 494 to 74 CPU seconds at tt, the interpolator deck to about half of its CPU time, the trim bench to about a quarter and an offset sample to about a fifth (block notes), and the flow from 104 to 51 CPU minutes on a core sized to the logic with stored pin access (flow note).
+2. The interpolator deck again: device bypass, a looser Newton tolerance, a shorter dwell, and for the model a half-length table with the other half taken by sign symmetry. None was kept. They saved 10 to 23 % at tt and moved the phases by 0.9 to 1.8 ps, or cost time at ff_cold, and the symmetry holds only to 7.4 ps at ss_cold (interpolator note, Cuts tried and not taken).
+3. The lane deck's clocks as B sources with a 20 ps step limit, 0.81 of the deck's CPU time with the margins within 0.002 UI of a run at finer steps (lane note, Clock sources), and the flow on 2 threads with cell padding, 46.8 CPU minutes against 54.4 on 8 threads (flow note).
+
+200 CPU minutes is out of reach with the interpolator as it is: CI runs its deck 18 times at about 10 CPU minutes, 175 CPU minutes on its own, and what sets the deck's length is the duty loop of cml2cmos, which trails every code step by several ns and rings at ss_cold (45 ns of start-up, 6 ns a code). A duty loop that settles within a few ns (design review D1) would allow about half of both.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` and `signoff/clocking.toml` at the typical, slow and fast corners of the locked limits files and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45, the sky130A PDK under `PDK_ROOT`, g++, Icarus Verilog 13, Yosys with `read_slang`, Magic, Netgen, KLayout, and OpenROAD with the stock OpenROAD-flow-scripts under `FLOW_HOME`. cocotb and pyibis-ami come from PyPI through `requirements.txt`.
 

@@ -62,4 +62,4 @@ We tried the fixes below on the same deck at ss_cold_rc_low, each with only the 
 | 3.9 kohm loads, duty amplifier tail 7.5 uA | 7.49 | 6.41 |
 | pre-amplifier tail 260 uA, pair 10.4 um | 2.01 | 6.81 |
 
-In these runs only more swing into the first inverter cured it, and each change that gave it also raised the interpolator's duty error at ss_cold. With 3.9 kohm loads the cml2cmos deck meets at all eight corners (at most 3.36 ps), and the interpolator's duty error at ss_cold_rc_low falls to 4.40 ps. At the locked corners it goes from 2.50 to 1.76 ps at tt, but from 1.93 to 2.20 at ff_cold, 3.36 to 3.71 at ss_hot and 5.09 to 6.83 at ss_cold. The interpolator deck steps a code every 9 ns and measures within 8 ns of each step, so we expect a slower loop to leave more of each step's disturbance in that figure. A faster duty amplifier won back only part of it (6.41 ps) and made the loop ring again at ss_cold_rc_low. Because the fix makes three locked corners worse, it is not in the netlist, and the miss stands. A cure for both needs a loop gain that does not follow the swing, for example a pre-amplifier swing held by a replica instead of set by res_high_po.
+In these runs only more swing into the first inverter cured it, and each change that gave it also raised the interpolator's duty error at ss_cold. With 3.9 kohm loads the cml2cmos deck meets at all eight corners (at most 3.36 ps), and the interpolator's duty error at ss_cold_rc_low falls to 4.40 ps. At the locked corners it goes from 2.50 to 1.76 ps at tt, but from 1.93 to 2.20 at ff_cold, 3.36 to 3.71 at ss_hot and 5.09 to 6.83 at ss_cold. The interpolator deck of these runs stepped a code every 9 ns and measured within 8 ns of each step, so we expect a slower loop to leave more of each step's disturbance in that figure. A faster duty amplifier won back only part of it (6.41 ps) and made the loop ring again at ss_cold_rc_low. Because the fix makes three locked corners worse, it is not in the netlist, and the miss stands. A cure for both needs a loop gain that does not follow the swing, for example a pre-amplifier swing held by a replica instead of set by res_high_po.

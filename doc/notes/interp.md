@@ -136,6 +136,22 @@ The duty error at ss_cold moved from 4.67 to 5.65 ps, 2.35 ps inside the limit. 
 
 The `model` and `lane` benches run this same deck for their phase table. No shorter run gave the same phases: 4 ns a code was up to 1.8 ps off at tt and 2.8 to 4.1 ps at ss_cold, and 2 ns up to 5.3 ps at tt, while the model's timing margin against the transistors at ss_cold was within 0.005 UI (2.5 ps) of its limit in the sign-off run at 68e8bdb. A separate phase deck would also save at most a third of the time, so there is none.
 
+### Cuts tried and not taken
+
+The deck is the largest item of CI's CPU time, because CI runs it 18 times: in the `interp` bench of both configurations, the `model` and `lane` benches at four corners each, and the `model` bench of the planted sampler fault at two corners. These cuts were tried on the first 16 codes of the deck (start-up and 16 dwells, 141 ns), each as a copy of the deck that `signoff sim signoff/fukari.toml interp --corner tt` wrote on the working copy of e4ec619, with sign-off's header, extracted cells and start-up file, under `ngspice -b` and `/usr/bin/time` (user plus system), four copies at a time on the 8 cores. The whole deck took 580 CPU s at tt in that `signoff sim` run, with 44,294 time points, nearly all at the 10 ps limit, about 13 ms each.
+
+| Change | tt CPU s (of 194) | ss_cold CPU s (of 199) | ff_cold CPU s (of 220) | largest phase difference (ps) |
+|---|---|---|---|---|
+| `bypass=1` | 150 | | | 1.8 at tt |
+| `reltol=2e-3` | 175 | 191 | 243 | 0.10, 0.20, 0.12 |
+| dwell 5.2 ns, the same two cycles read from 3.2 ns | 175 | | | 0.9 at tt |
+
+Bypass skips devices whose terminals barely moved, and the crossings moved by up to 1.8 ps. A looser Newton tolerance saved a tenth at tt and 4 % at ss_cold and cost 11 % at ff_cold. A shorter dwell cuts the last 0.8 ns of settling, and the phases moved by up to 0.9 ps. None was taken, since the model's sampling margin against the transistors had 0.005 UI (2.5 ps) left at ss_cold.
+
+A half-length run for the model's table was weighed too: codes 0 to 31 only, with codes 32 to 63 taken as the same codes with both signs inverted, which swaps the outputs and so the rise and the fall. In the full tables of the sign-off run at d260333 that symmetry holds to 3.4 ps at tt, 7.4 ps at ss_cold, 5.9 ps at ss_hot and 2.1 ps at ff_cold (largest difference, rise of code c + 32 against the fall of code c and so on), mostly the duty error, which is real. The model keeps the full table.
+
+What sets the deck's length is the duty loop of cml2cmos, which trails every code step by several ns and rings at ss_cold (Settling after a code step): the 45 ns start-up and the 6 ns dwell are there for it. A loop that settles in a few ns would allow about half of both.
+
 ## Results
 
 Schematic with the estimated wire loads of the first cut, before the layout, `benches/decks/interp.sp` with the interp, clkin_buf, cml2cmos and bias cells, one run per corner. The extracted figures are under Layout.

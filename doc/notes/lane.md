@@ -31,7 +31,7 @@ The longer clock path moves the code that the logic finds, and the loop takes th
 
 ## Run time
 
-The lane deck runs with KLU and lets the truncation-error control choose its steps (`tran 100p`). The edge clock carries gate stand-ins for the divider and demux clock pins instead of a dummy divider and four dummy demultiplexers, the same load model as the interpolator bench. Against the committed deck of the first lane (sparse solver, `tran 5p`, dummies) at tt and code 20, both with 330 bits:
+The lane deck runs with KLU and lets the truncation-error control choose its steps up to 20 ps (`tran 20p`, see Clock sources; every run above that section had pulse clock sources and `tran 100p`, or the steps its row names). The edge clock carries gate stand-ins for the divider and demux clock pins instead of a dummy divider and four dummy demultiplexers, the same load model as the interpolator bench. Against the committed deck of the first lane (sparse solver, `tran 5p`, dummies) at tt and code 20, both with 330 bits:
 
 | Deck | Errors (bits) | Eye width (UI) | Eye height (mV) | Energy (pJ/bit) | Time points | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The lane deck runs with KLU and lets the truncation-error control choose its ste
 
 These are own runs of the lane deck (schematic, sign-off's header and start-up file, machine loaded by other runs). The eye moves by 1 %. The energy falls by 3 %, because the dummy flip-flops no longer toggle their internal nodes, which the stand-ins do not have. Steps longer than 50 ps gave no fewer time points, so the truncation error sets them.
 
-With the drawn clocking blocks extracted the deck takes 14 to 15 CPU minutes at tt, about twice the 7 minutes a corner that the CI budget of 200 CPU minutes can spend on it. We looked for the time in copies of the deck that `signoff sim signoff/fukari.toml lane --corner tt` wrote (working copy on commit bba7408, extracted, code 55 and trims -1, 1, -1, -1 from the logic). Each copy changes one setting and runs under `ngspice -b` with that run's start-up file, and each result goes through the bench's own `analyse()` and `compare()`. CPU times are user plus system from `/usr/bin/time` while other runs shared the machine, and they scatter by about 10 % with the load. The Newton iteration count does not scatter: the unchanged deck gave 59,381 transient iterations in both of its runs.
+With the drawn clocking blocks extracted the deck took 14 to 15 CPU minutes at tt with pulse clock sources (about 12 now, see Clock sources), about twice the 7 minutes a corner that the CI budget of 200 CPU minutes can spend on it. We looked for the time in copies of the deck that `signoff sim signoff/fukari.toml lane --corner tt` wrote (working copy on commit bba7408, extracted, code 55 and trims -1, 1, -1, -1 from the logic). Each copy changes one setting and runs under `ngspice -b` with that run's start-up file, and each result goes through the bench's own `analyse()` and `compare()`. CPU times are user plus system from `/usr/bin/time` while other runs shared the machine, and they scatter by about 10 % with the load. The Newton iteration count does not scatter: the unchanged deck gave 59,381 transient iterations in both of its runs.
 
 ### Where the time goes
 
@@ -81,7 +81,29 @@ The number of time points is set by the sources and the channel. The four clock 
 
 The Newton tolerances and TMAX save 1 to 2 % each, within the scatter of the CPU time. Only the step control saves more, and it moves the data against the clock. Taking the run with trtol = 3.5 as the reference, the zero crossings at the sampler inputs come 2.8 ps later in the bench's deck, 6.7 ps later with trtol = 14 and 12.2 ps later with trtol = 50, and the data clock (ckd) comes 0.8, 1.9 and 3.5 ps later. The trapezoidal rule adds delay to the channel ladder and the CTLE as the steps grow. The transistors' left margins shrink with it, and margin_error_ui goes from 0.0229 through 0.0265 and 0.0336 to 0.0425 UI. Gear is both slower and later (5.9 ps at the sampler inputs). Even trtol = 50 saves only 28 % of the iterations, and it adds 0.016 UI to a row that had 0.005 UI left at ss_cold in the sign-off run at commit 68e8bdb. The bench's own figure carries integration error too. From trtol = 7 to 3.5 the data still gain 2.1 ps on the clock, so at tt margin_error_ui sits at least 0.0036 UI above what finer steps give.
 
-So the deck keeps its step control and ngspice's default tolerances, and takes only the changes that move no figure. The pattern starts at 1 ns, one ck250 period earlier than the 5 ns used before, so the words fall on the same bits and the line phase is unchanged. The 4 ns dropped are 2 % of the iterations. The deck sends 312 bits instead of 310 (see below), which gives back 0.5 %. No setting of the same circuit, loads, sources and channel that we tried halves the deck without moving margin_error_ui, and the lane deck stays at 14 to 15 CPU minutes a corner.
+So the deck kept its step control and ngspice's default tolerances, and took only the changes that move no figure. The pattern starts at 1 ns, one ck250 period earlier than the 5 ns used before, so the words fall on the same bits and the line phase is unchanged. The 4 ns dropped are 2 % of the iterations. The deck sends 312 bits instead of 310 (see below), which gives back 0.5 %. No setting of the same circuit, loads, sources and channel that we tried halves the deck without moving margin_error_ui.
+
+### Clock sources
+
+The clock phases are now B sources with the same trapezoid as the pulse sources, as in the interpolator deck, and the step is held to 20 ps (`tran 20p`). The breakpoints of the pulse sources gave the finest steps at the clock edges, so without them the truncation error alone let the steps grow and moved the data against the clock, as a larger trtol does. The 20 ps limit gives the resolution back. Copies of the deck that `signoff sim signoff/fukari.toml lane --corner tt` wrote on the working copy of e4ec619 (code 55, trims 129, 1, 129 and 129), under `ngspice -b` and `/usr/bin/time`, each through the bench's `analyse()` and `compare()`, two to four at a time on the 8 cores:
+
+| Deck at tt | CPU (s) | Time points | Eye width (UI) | Eye height (mV) | Margins D0 left, right, D1 left, right (UI) | Word delay (ps) | margin_error_ui |
+|---|---|---|---|---|---|---|---|
+| pulse sources, `tran 100p` (the deck before) | 900 | 11,729 | 0.858 | 469.7 | 0.3882, 0.4695, 0.3874, 0.4703 | 267 to 286 | 0.0261 |
+| B sources, `tran 100p` | 683 | 6,934 | 0.850 | 462.7 | 0.3766, 0.4735, 0.3756, 0.4745 | 266 to 291 | 0.0380 |
+| B sources, `tran 100p`, trtol = 3.5 | 970 | 10,793 | 0.857 | 471.2 | 0.3893, 0.4679, 0.3893, 0.4680 | 266 to 285 | 0.0248 |
+| B sources, `tran 20p` (the deck now) | 732 | 9,246 | 0.859 | 470.9 | 0.3891, 0.4699, 0.3887, 0.4704 | 266 to 285 | 0.0250 |
+| B sources, `tran 25p` | 652 | 7,926 | 0.857 | 467.9 | 0.3842, 0.4732, 0.3835, 0.4739 | 266 to 287 | 0.0300 |
+
+Every run had 0 errors in 262 bits. At 20 ps the margins lie within 0.002 UI of the run with trtol = 3.5, closer than the deck before, for 0.81 of its CPU time. The whole bench was then run at both corners where the row is tightest, each through `signoff sim` on its own, with the deck before on a clone of e4ec619 and the deck now on the working copy:
+
+| Bench run | CPU (s) | Time points | Data code | Errors (bits) | Eye width (UI) | Margins D0 left, right, D1 left, right (UI) | margin_error_ui |
+|---|---|---|---|---|---|---|---|
+| tt, deck now | 1,282 | 9,246 | 55 | 0 (262) | 0.859 | 0.3891, 0.4699, 0.3887, 0.4704 | 0.0250 |
+| ss_cold, deck before | 1,468 | 12,004 | 14 | 0 (263) | 0.808 | 0.3624, 0.4452, 0.3662, 0.4415 | 0.0466 |
+| ss_cold, deck now | 1,226 | 9,116 | 14 | 0 (263) | 0.809 | 0.3627, 0.4462, 0.3665, 0.4424 | 0.0475 |
+
+At ss_cold the transistors' right margins grew by 0.001 UI, away from the model's, so margin_error_ui rose by 0.001 to 0.0475 UI against its limit of 0.05. The bench took 242 CPU s less there. The lane deck is now about 12 CPU minutes a corner.
 
 ### Operating point
 

@@ -64,7 +64,7 @@ Each ckd cycle gives D0, E0, D1 and E1 in that order. The ck250 edge of word k f
 | edge[2j+1] | E0 of cycle m - 5 + j |
 | edge[2j] | E1 of cycle m - 6 + j |
 
-Steering, trims and `cal_en` given at ck250 edge k reach the samplers `steer_delay_ps` later. That is an estimate of 500 ps for the logic's clock to output and the settling of the interpolator and cml2cmos, because no deck measures it. A change given at word k therefore shows in the second half of word k + 1 and all of word k + 2.
+Steering, trims and `cal_en` given at ck250 edge k reach the samplers `steer_delay_ps` later, 3,200 ps at every corner. The routed logic drives them about 3.0 ns after ck250 at ss_100C_1v60, almost all of it its clock tree and clock to output (flow note), and the interpolator's load pole and cml2cmos add about 200 ps, a figure that no deck measures. The word loaded at edge k + 1 is therefore still sampled at the old code, and the word loaded at edge k + 2 is the first at the new one (loop note, Latency).
 
 ### The model's own loop
 
@@ -117,11 +117,11 @@ The `model` and `lane` benches each run every block deck of `BLOCK_DECKS` themse
 | clkdiv_tb | ck250_delay_ps | 12 ns at 10 ps steps (demux note) | 32 | 6.9 |
 | sampler_regen | regen_tau_ps, late_input_mv | 16 runs at 10 ps steps (sampler note) | 109 | 27.3 |
 | sampler_trim_table | trim_codes, trim_mv | 43 runs in windows around guesses (sampler note) | 96 | 14.1 |
-| interp | ck_rise, ck_fall, cke_rise, cke_fall | not changed here (interpolator note) | 1039 | 1039 |
+| interp | ck_rise, ck_fall, cke_rise, cke_fall | 45 ns start-up, 6 ns a code at 10 ps steps (interpolator note) | 1039 | 580 |
 
 The times are user and system time from `/usr/bin/time` around own runs of `fukari.spice.run` on sign-off's header, cells and start-up file at tt, one deck after another, on the working copy, schematic but for the extracted clocking blocks of the interpolator deck, with other runs sharing the machine (load average 10 to 12 on 8 cores, which inflates CPU time). Without the interpolator the decks took 494 CPU seconds before and take 73.5 now. At ss_cold they take 83.4 (3.5, 10.9, 8.5, 1.0, 5.6, 37.4 and 16.5 in the order of the table). The vector fit on 50 points a decade gives the same poles and key gains as on 100 to within 1e-6 dB. At tt and ss_cold the aperture moved by at most 0.12 ps, the ck250 delay by 0.2 ps, the trim table by at most 0.35 mV (at the largest codes, from the longer steps) and the limiter level at tt by 0.05 %. The regeneration figures changed more, because their earlier values came from input levels that ngspice had rounded to 10 uV (sampler note, Problems met).
 
-The committed typical set was regenerated from these decks with `python -m fukari.model_params --generate` on the working copy, with the interpolator deck as committed at 68e8bdb. Its distance from the set before is 0.21, all of it in regen_tau_ps (17.16 to 20.72 ps). The other key figures moved by at most 0.26 % (the aperture), and the phase table not at all.
+The interpolator deck's 580 s is from a `signoff sim` run of the `interp` bench alone on the machine at e4ec619, and its 1039 s from the deck as committed at 68e8bdb. The committed typical set was regenerated from these decks with `python -m fukari.model_params --generate` on the working copy, first with the interpolator deck as committed at 68e8bdb: its distance from the set before was 0.21, all of it in regen_tau_ps (17.16 to 20.72 ps), the other key figures moved by at most 0.26 % (the aperture), and the phase table not at all. The set in `tests/cases/model_tt.params` is the one generated at c3a7570, when the interpolator deck took 15 ps steps. The deck went back to 10 ps at e4ec619, which moves its phases by under 1 ps, and the `model` bench's `params_distance` at tt holds the set to the decks as they are.
 
 ## Figures
 
@@ -234,5 +234,5 @@ The bit-by-bit loop runs about 1.1 to 1.3 million bits a CPU second with the BER
 
 ## Open items
 
-- `steer_delay_ps` is an estimate. A short step deck of the interpolator and cml2cmos would measure it.
+- `steer_delay_ps` takes the routed logic's slow-corner figure at every corner, and its last 200 ps are an estimate. A short step deck of the interpolator and cml2cmos would measure them.
 - The noise is the budget's 2 mV, not a measured figure.
