@@ -145,7 +145,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - D6
      - The model, lane and interpolator benches of both configurations read block-deck figures from a store under ``build/block_runs/`` that outlived the sign-off run and whose key left out the start-up file.
      - high
-     - The store is gone. Every bench runs its own block decks in its own run folder, and the decks were made cheaper instead (block decks about 74 CPU seconds at tt instead of about 500, a shorter interpolator deck, a cheaper lane deck and trim bench).
+     - The store is gone. Every bench runs its own block decks in its own run folder, and the decks were made cheaper instead (block decks about 74 CPU seconds at tt instead of about 500, a shorter interpolator deck, a lane deck with B-source clocks, a cheaper trim bench).
      - Built: ``fukari/model_params.py`` (``run_deck``) and its test that a run writes nothing outside its folder and reruns every time (``tests/test_model_params.py``). CI's time per bench is in the README.
    * - V1
      - Besides the code, the frequency register, the mean code, the density sum, the lock windows, the run lengths and the PRBS count all had carries of 8 to 24 bits in one-cycle recurrences.
@@ -156,7 +156,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - CI took 285 CPU minutes with the store and would take about 400 without it, against 200.
      - high
      - Cheaper block decks, interpolator deck, lane deck and trim bench, and the flow on a die sized to the logic. Each bench's CPU time is measured and listed.
-     - Open: the README's table of CPU minutes per bench (own runs at tt, times the runs CI makes) adds up to about 320, and the largest items left are the interpolator deck that every bench runs and the lane deck.
+     - Open, in ``signoff/pending`` (``ci_budget``): a clean-clone ``.ci/run`` took 332.4 CPU minutes after three recorded attempts (README), and the interpolator deck, run 20 times, is held to its length by the duty loop of cml2cmos (D1).
    * - V3
      - A vote register makes L = 4 while the plan, the bench and the budget held 3.
      - medium

@@ -37,7 +37,7 @@ A frequency offset of 300 ppm drifts the phase by 0.077 code an update, and 0.5 
 
 The datasheet (`doc/datasheet.md`, written by `make datasheet` from the sign-off run at commit 63fe612) gives every row at every corner with its kind.
 
-The loop was rebuilt at commits 48641b6 and c3a7570 (state-held steering, L = 5, the steering delay of the routed logic in the model), after the sign-off run whose figures the table below gives, so its model and loop rows are those of the first loop. On the rebuilt loop, own runs of the model at tt (committed typical parameters of c3a7570, `fukari.model`) gave 1.68 UIpp of jitter tolerance at 1 MHz, 4.44 dB of jitter-transfer peaking, 0.22 UIpp of dither and 5.20 updates of latency from the earliest sample, and the logic bench locked every one of its 16 cases in at most 278 word clocks with no PRBS error. The transistor lane itself, its blocks and the interpolator did not change.
+The loop was rebuilt at commits 48641b6 and c3a7570 (state-held steering, L = 5, the steering delay of the routed logic in the model), after the sign-off run whose figures the table below gives, so its model and loop rows are those of the first loop. On the rebuilt loop, own runs of the model at tt (committed typical parameters of c3a7570, `fukari.model`) gave 1.68 UIpp of jitter tolerance at 1 MHz, 4.44 dB of jitter-transfer peaking, 0.22 UIpp of dither and 5.20 updates of latency from the earliest sample, and the logic bench locked every one of its 16 cases in at most 278 word clocks with no PRBS error. In the clean-clone `.ci/run` at ef7afa1 the `model` bench gave 1.53 to 1.70 UIpp of jitter tolerance, 3.86 to 5.46 dB of peaking and a worst lock of 278 word clocks over the four corners (loop note, At every corner). The transistor lane itself, its blocks and the interpolator did not change.
 
 Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clone, ngspice 45) at commit 68e8bdb. "Extracted" figures are transistor simulations with clkin_buf, interp and cml2cmos as Magic extracts them from their layouts (capacitance only) and every other block as its schematic netlist with junction areas and estimated wire loads. "Schematic" figures have no drawn block in them. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner, which the `model`, `lane` and `interp` benches share. The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering. The same figures before the layout, all schematic, are in the block notes and the lane note (sign-off run at commit 9f6afa9).
 
@@ -129,21 +129,21 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 | `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` (on the project's own corner header) |
 | `python3 scripts/sim.py DECK CORNER` | one block deck through `signoff sim` |
 
-`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. The last complete `.ci/run` with its CPU time measured took 46.7 minutes on 8 cores and 218 CPU minutes at commit 63fe612, before the flow bench existed and with the store of shared block-deck results. CI at e4ec619 passed in 80 minutes of wall time, with no CPU figure kept.
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. The last `.ci/run` on a clean clone, at commit ef7afa1 with an empty HOME and `../shared` beside it, passed with `SIGNOFF PASS` on both configurations in 79.1 minutes of wall time on 8 cores and 332.4 CPU minutes (user plus system, `/usr/bin/time`). The `fukari` configuration's benches took 47 minutes of it, its planted faults 20 and the `clocking` configuration 9. The two configurations run one after the other, and sign-off runs the faults two at a time.
 
-Whole CI stays over the 200 CPU minutes allowed. The store of block-deck results that the benches once shared is gone (design review D6): every bench simulates what it judges, and the decks were made cheaper instead. The table gives the CPU time (user plus system, `/usr/bin/time`) of one run of each bench at tt, from own `signoff sim` runs on the working copy of e4ec619 with the changes of the attempts below, two to four at a time on the 8 cores, times the runs that CI makes: four corners, and the planted faults, which run the `model` and `trim` benches again at tt and ss_hot and the `logic` bench once.
+Whole CI stays over the 200 CPU minutes allowed, and over the 30 minutes aimed at. The store of block-deck results that the benches once shared is gone (design review D6): every bench simulates what it judges, and the decks were made cheaper instead. The table gives the CPU time (user plus system, `/usr/bin/time`) of one run of each bench at tt, from own `signoff sim` runs on the working copy of e4ec619 with the changes of the attempts below, two to four at a time on the 8 cores, times the runs that CI makes: four corners, and the planted faults, which run the `model` and `trim` benches again at all four corners and the `logic` bench once.
 
 | Bench | Runs in CI | CPU minutes a run | CPU minutes in CI |
 |---|---|---|---|
-| `model` (block decks 1.2, interpolator deck 9.7, the model's figures and lock cases 0.5) | 6 | 11.4 | 68 |
+| `model` (block decks 1.2, interpolator deck 9.7, the model's figures and lock cases 0.5) | 8 | 11.4 | 91 |
 | `lane` (block decks, interpolator deck and the logic on the model as above, lane deck 12.2) | 4 | 21.4 | 86 |
 | `interp`, in both configurations | 8 | 9.7 | 78 |
-| `trim` | 6 | 1.9 | 11 |
+| `trim` | 8 | 1.9 | 15 |
 | `offset`, 20 samples | 1 | 4.5 | 4.5 |
 | `logic` (6.4 of it the case `default_line_wait`, 6 ms of RTL in Icarus) | 2 | 7.5 | 15 |
 | `flow`, 2 threads | 1 | 47 | 47 |
 | tests, synthesis, layout, DRC, LVS and extraction | 1 | about 5 | 5 |
-| total | | | about 315 |
+| total | | | about 340 |
 
 Three attempts at the budget are recorded:
 
@@ -151,7 +151,7 @@ Three attempts at the budget are recorded:
 2. The interpolator deck again: device bypass, a looser Newton tolerance, a shorter dwell, and for the model a half-length table with the other half taken by sign symmetry. None was kept. They saved 10 to 23 % at tt and moved the phases by 0.9 to 1.8 ps, or cost time at ff_cold, and the symmetry holds only to 7.4 ps at ss_cold (interpolator note, Cuts tried and not taken).
 3. The lane deck's clocks as B sources with a 20 ps step limit, 0.81 of the deck's CPU time with the margins within 0.002 UI of a run at finer steps (lane note, Clock sources), and the flow on 2 threads with cell padding, 46.8 CPU minutes against 54.4 on 8 threads (flow note).
 
-200 CPU minutes is out of reach with the interpolator as it is: CI runs its deck 18 times at about 10 CPU minutes, 175 CPU minutes on its own, and what sets the deck's length is the duty loop of cml2cmos, which trails every code step by several ns and rings at ss_cold (45 ns of start-up, 6 ns a code). A duty loop that settles within a few ns (design review D1) would allow about half of both.
+200 CPU minutes is out of reach with the interpolator as it is: CI runs its deck 20 times at about 10 CPU minutes, about 195 CPU minutes on its own, and what sets the deck's length is the duty loop of cml2cmos, which trails every code step by several ns and rings at ss_cold (45 ns of start-up, 6 ns a code). A duty loop that settles within a few ns (design review D1) would allow about half of both.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` and `signoff/clocking.toml` at the typical, slow and fast corners of the locked limits files and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45, the sky130A PDK under `PDK_ROOT`, g++, Icarus Verilog 13, Yosys with `read_slang`, Magic, Netgen, KLayout, and OpenROAD with the stock OpenROAD-flow-scripts under `FLOW_HOME`. cocotb and pyibis-ami come from PyPI through `requirements.txt`.
 

@@ -151,6 +151,19 @@ The design review's recurrence (R1) was run again at the chosen latency, on the 
 
 The tracking error replaces the 0.100 UI loop line of the horizontal half-eye budget. With the other lines unchanged (random jitter at 1e-12 0.070 UI, edge-to-data spacing 0.031 UI, duty-cycle error 0.016 UI, half the aperture 0.015 UI) the half eye must be 0.308 UI, so the slow corners need an eye of 0.62 UI at L = 5. That is more than the 0.55 UI design target, so the budget now closes on the measured slow-corner eye (0.80 and 0.81 UI at ss_hot and ss_cold, extracted, in the README) and not on the target.
 
+## At every corner
+
+The `model` bench of the clean-clone `.ci/run` at ef7afa1 (parameters from the block decks at each corner, clkin_buf, interp and cml2cmos extracted, the rest schematic; the model's own loop at L = 5 and the logic's lock cases on the model):
+
+| Corner | Jitter tolerance at 1 MHz (UIpp) | Jitter-transfer peaking (dB) | Dither (UIpp) | Latency from the earliest sample (updates) | Worst lock (word clocks) |
+|---|---|---|---|---|---|
+| tt | 1.69 | 4.47 | 0.251 | 5.20 | 278 |
+| ss_hot | 1.53 | 4.84 | 0.262 | 5.22 | 278 |
+| ss_cold | 1.55 | 5.46 | 0.209 | 5.21 | 278 |
+| ff_cold | 1.70 | 3.86 | 0.193 | 5.18 | 278 |
+
+Every corner meets the 0.5 UIpp row and the 1 UIpp stretch, and every lock case passed. The peaking misses the 0.1 dB stretch at every corner (Jitter transfer).
+
 ## Lock
 
 Lock means that data are being sampled correctly, whatever the payload. It is judged over windows of `lock_window` updates (default 256). A window passes when all of these hold:
