@@ -37,7 +37,7 @@ A frequency offset of 300 ppm drifts the phase by 0.077 code an update, and 0.5 
 
 The datasheet (`doc/datasheet.md`, written by `make datasheet` from the sign-off run at commit 63fe612) gives every row at every corner with its kind.
 
-The loop was rebuilt at commits 48641b6 and c3a7570 (state-held steering, L = 5, the steering delay of the routed logic in the model), after the sign-off run whose figures the table below gives, so its model and loop rows are those of the first loop. On the rebuilt loop, own runs of the model at tt (committed typical parameters of c3a7570, `fukari.model`) gave 1.68 UIpp of jitter tolerance at 1 MHz, 4.44 dB of jitter-transfer peaking, 0.22 UIpp of dither and 5.20 updates of latency from the earliest sample, and the logic bench locked every one of its 16 cases in at most 278 word clocks with no PRBS error. In the clean-clone `.ci/run` at ef7afa1 the `model` bench gave 1.53 to 1.70 UIpp of jitter tolerance, 3.86 to 5.46 dB of peaking and a worst lock of 278 word clocks over the four corners (loop note, At every corner). The transistor lane itself, its blocks and the interpolator did not change.
+The loop was rebuilt at commits 48641b6 and c3a7570 (state-held steering, L = 5, the steering delay of the routed logic in the model), after the sign-off run whose figures the table below gives, so its model and loop rows are those of the first loop. On the rebuilt loop, own runs of the model at tt (committed typical parameters of c3a7570, `fukari.model`) gave 1.68 UIpp of jitter tolerance at 1 MHz, 4.44 dB of jitter-transfer peaking, 0.22 UIpp of dither and 5.20 updates of latency from the earliest sample, and the logic bench locked every one of its 16 cases in at most 278 word clocks with no PRBS error. In the clean-clone `.ci/run` at ef7afa1 the `model` bench (model, on parameters from the block decks with the clocking blocks extracted) gave 1.53 to 1.70 UIpp of jitter tolerance, 3.86 to 5.46 dB of peaking and a worst lock of 278 word clocks over the four corners (loop note, At every corner). The transistor lane itself, its blocks and the interpolator did not change.
 
 Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clone, ngspice 45) at commit 68e8bdb. "Extracted" figures are transistor simulations with clkin_buf, interp and cml2cmos as Magic extracts them from their layouts (capacitance only) and every other block as its schematic netlist with junction areas and estimated wire loads. "Schematic" figures have no drawn block in them. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner, which the `model`, `lane` and `interp` benches share. The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering. The same figures before the layout, all schematic, are in the block notes and the lane note (sign-off run at commit 9f6afa9).
 

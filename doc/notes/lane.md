@@ -85,7 +85,7 @@ So the deck kept its step control and ngspice's default tolerances, and took onl
 
 ### Clock sources
 
-The clock phases are now B sources with the same trapezoid as the pulse sources, as in the interpolator deck, and the step is held to 20 ps (`tran 20p`). The breakpoints of the pulse sources gave the finest steps at the clock edges, so without them the truncation error alone let the steps grow and moved the data against the clock, as a larger trtol does. The 20 ps limit gives the resolution back. Copies of the deck that `signoff sim signoff/fukari.toml lane --corner tt` wrote on the working copy of e4ec619 (code 55, trims 129, 1, 129 and 129), under `ngspice -b` and `/usr/bin/time`, each through the bench's `analyse()` and `compare()`, two to four at a time on the 8 cores:
+The clock phases are now B sources with the same trapezoid as the pulse sources, as in the interpolator deck, and the step is held to 20 ps (`tran 20p`). The breakpoints of the pulse sources gave the finest steps at the clock edges, so without them the truncation error alone let the steps grow and moved the data against the clock, as a larger trtol does. The 20 ps limit gives the resolution back. Copies of the deck that `signoff sim signoff/fukari.toml lane --corner tt` wrote on the working copy of e4ec619 (clkin_buf, interp and cml2cmos extracted, the rest schematic; code 55, trims 129, 1, 129 and 129), under `ngspice -b` and `/usr/bin/time`, each through the bench's `analyse()` and `compare()`, two to four at a time on the 8 cores:
 
 | Deck at tt | CPU (s) | Time points | Eye width (UI) | Eye height (mV) | Margins D0 left, right, D1 left, right (UI) | Word delay (ps) | margin_error_ui |
 |---|---|---|---|---|---|---|---|
@@ -144,6 +144,7 @@ The code moved with the logic between the two runs, not with the deck, and the v
 - **The lane bench ran past its time-out on a slower machine.** With `tran 5p` and the sparse solver the tt deck took 52 minutes on a machine of the same kind, past the bench's 30 minutes. The deck now takes about a sixth of the CPU time (table above).
 - **The found code sampled late.** The first run on found codes gave code 63 at tt with 0 early and 133 late votes on the transistors, because the model's line had its own timing. The line phase above moved the code to 59.
 - **Failed lock cases still gave a lock time.** A lock case that raised the flag and then made errors returned its lock time, so a planted sign error in the votes still printed a lock time. Such a case now counts as the give-up time.
+- **B-source clocks let the steps grow.** Without the pulse sources' breakpoints the truncation error alone set the steps, 6,934 time points instead of 11,729 at tt, and the data came later against the clock: margin_error_ui rose from 0.026 to 0.038 UI. A 20 ps step limit gives the resolution back (Clock sources).
 - **Device bypass stopped the clocks.** With `.option bypass=1` the deck ran a third faster and was wrong: in the first 20 ns ckd crossed mid-supply once instead of 39 times, and the supply current fell to a quarter, with KLU and with the sparse solver alike. The deck leaves bypass off, as ngspice does by default.
 - **A faster operating point latched the other way.** Fixed gmin steps and source stepping reach the operating point sooner than ngspice's default sequence, but with the divider and the demultiplexers in other states, so ck250 starts at another phase and the words are cut at other bits. The deck keeps the default sequence (Run time).
 - **The bits compared had one bit to spare.** With 310 bits the ss_cold lane compared 255 bits against the 254 of the prbs_bits row, because the last ck250 edge before the stop moves with the clock phase. The deck now sends 312 bits.
