@@ -43,19 +43,16 @@ offset-corners: venv layout
 crossed: venv layout
 	signoff run benches/crossed.toml
 
-# the GetWave library, with its .ibs, .ami and typical parameters beside it
+# the GetWave library with the four corner parameter sets built in, and its .ibs and .ami beside it
 MODEL_SOURCES := $(wildcard model/*.cpp)
-model: build/model/libfukari_ami.so build/model/fukari.ibs build/model/fukari.ami build/model/fukari_tt.params
+MODEL_CORNERS := $(foreach corner,tt ss_hot ss_cold ff_cold,model/corners/$(corner).params)
+model: build/model/libfukari_ami.so build/model/fukari.ibs build/model/fukari.ami
 
-build/model/libfukari_ami.so: $(MODEL_SOURCES) model/model.hpp model/fukari_lane.h
+build/model/libfukari_ami.so: $(MODEL_SOURCES) $(MODEL_CORNERS) model/model.hpp model/fukari_lane.h
 	@mkdir -p $(@D)
-	g++ -std=c++17 -O2 -fPIC -shared -fvisibility=hidden -Wall -Wextra -o $@ $(MODEL_SOURCES) -ldl
+	g++ -std=c++17 -O2 -fPIC -shared -fvisibility=hidden -Wall -Wextra -o $@ $(MODEL_SOURCES)
 
 build/model/fukari.ibs build/model/fukari.ami: build/model/%: model/%
-	@mkdir -p $(@D)
-	cp $< $@
-
-build/model/fukari_tt.params: tests/cases/model_tt.params
 	@mkdir -p $(@D)
 	cp $< $@
 

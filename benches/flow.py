@@ -1,7 +1,9 @@
 """Sign-off bench flow: rx_digital through the stock OpenROAD flow (flow/run.sh), then the routed
-slack at the slow and fast corners and the detailed-route violations."""
+slack at the slow and fast corners, the detailed-route violations, and the routed power at the typical
+corner with the activity of a gate-level run of the logic bench."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -16,16 +18,47 @@ STAGE = Path("sky130hd") / "rx_digital" / "base"
 CORNER_LINES = {"cell_count": int, "cell_area_um2": float, "core_area_um2": float, "utilisation_pct": float,
                 "setup_slack_ns": float, "hold_slack_ns": float, "setup_violations": int, "hold_violations": int}
 
+# power at the typical corner
+POWER_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+LANE_RATE_GBPS = 2.0
+POWER_LINES = {"annotated_pins": int, "unannotated_pins": int, "antenna_diode_pins": int, "activity_window_ns": float,
+               "ck250_mhz": float, "ck125_mhz": float, "clk_cfg_mhz": float, "word_toggles_per_cycle": float}
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Total")
+
+# The activity comes from the logic bench's case lane_settings on the routed netlist, tracking PRBS7
+# at the specification's +300 ppm, dumped from the first rise of lock to the end of the case.
+TRACKING_PPM = 300.0
+ACTIVITY_DUMP = ROOT / "flow" / "activity_dump.sv"
+ACTIVITY_SCOPE = "logic_bench/dut"
+
 
 class FlowError(RuntimeError):
     pass
 
 
-def read(path):
+def read_path(path):
     path = Path(path)
     if not path.is_file():
         raise FlowError(f"{path} is missing")
-    return path.read_text()
+    return path
+
+
+def read(path):
+    return read_path(path).read_text()
+
+
+def typed_lines(path, text, kinds):
+    """The lines 'name value' of a report, one per name, converted to their types."""
+    figures = {}
+    for name, kind in kinds.items():
+        lines = re.findall(rf"^{name} (.*)$", text, re.MULTILINE)
+        if len(lines) != 1:
+            raise FlowError(f"{path}: {len(lines)} lines for {name}, expected one")
+        number = r"-?\d+" if kind is int else r"-?\d+(\.\d+)?"
+        if not re.fullmatch(number, lines[0]):
+            raise FlowError(f"{path}: cannot read '{name} {lines[0]}'")
+        figures[name] = kind(lines[0])
+    return figures
 
 
 def corner_report(path, corner):
@@ -35,15 +68,7 @@ def corner_report(path, corner):
     if not named or named.group(1) != corner:
         raise FlowError(f"{path}: no line 'corner {corner}'")
 
-    figures = {}
-    for name, kind in CORNER_LINES.items():
-        lines = re.findall(rf"^{name} (.*)$", text, re.MULTILINE)
-        if len(lines) != 1:
-            raise FlowError(f"{path}: {len(lines)} lines for {name}, expected one")
-        number = r"-?\d+" if kind is int else r"-?\d+(\.\d+)?"
-        if not re.fullmatch(number, lines[0]):
-            raise FlowError(f"{path}: cannot read '{name} {lines[0]}'")
-        figures[name] = kind(lines[0])
+    figures = typed_lines(path, text, CORNER_LINES)
 
     skews = {}
     for clock, body in re.findall(r"^Clock (\S+)\n(.*?)(?=^Clock |^Startpoint|\Z)", text, re.MULTILINE | re.DOTALL):
@@ -70,6 +95,41 @@ def corner_report(path, corner):
     return figures, skews, paths
 
 
+def power_report(path):
+    """Figures of the typical corner's routed power report (flow/power_report.tcl), powers in mW."""
+    text = read(path)
+    for name, expected in (("corner", "typical"), ("liberty", POWER_LIB)):
+        found = re.search(rf"^{name} (\S+)$", text, re.MULTILINE)
+        if not found or found.group(1) != expected:
+            raise FlowError(f"{path}: no line '{name} {expected}'")
+    figures = typed_lines(path, text, POWER_LINES)
+    if figures["annotated_pins"] == 0 or figures["unannotated_pins"] != 0:
+        raise FlowError(f"{path}: {figures['unannotated_pins']} pins without simulated activity, "
+                        f"{figures['annotated_pins']} with")
+
+    number = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+    groups = {}
+    for group in POWER_GROUPS:
+        row = re.search(rf"^{group}\s+{number}\s+{number}\s+{number}\s+{number}\s+[\d.]+%$", text, re.MULTILINE)
+        if not row:
+            raise FlowError(f"{path}: cannot read the report_power row {group}")
+        groups[group] = [float(value) * 1e3 for value in row.groups()]
+    internal, switching, leakage, total = groups["Total"]
+    if total <= 0 or abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise FlowError(f"{path}: the total {total:g} mW is not the sum of its parts")
+
+    power = {
+        "logic_power_mw": round(total, 4),
+        "logic_energy_pj_per_bit": round(total / LANE_RATE_GBPS, 4),
+        "logic_internal_mw": round(internal, 4),
+        "logic_switching_mw": round(switching, 4),
+        "logic_leakage_uw": round(leakage * 1e3, 4),
+    }
+    for group in POWER_GROUPS[:-1]:
+        power[f"logic_{group.lower()}_mw"] = round(groups[group][3], 4)
+    return {**power, **figures}
+
+
 def route_violations(path):
     """Violations left after the last pass of the detailed router."""
     counts = re.findall(r"Number of violations = (\d+)", read(path))
@@ -87,6 +147,7 @@ def collect(work):
         "setup_slack_ns": min(corners[corner][0]["setup_slack_ns"] for corner in CORNERS),
         "hold_slack_ns": min(corners[corner][0]["hold_slack_ns"] for corner in CORNERS),
         "route_violations": route_violations(logs / "5_2_route.log"),
+        **power_report(reports / "6_power_typical.rpt"),
     }
     first = corners[CORNERS[0]][0]
     for name in ("cell_count", "cell_area_um2", "core_area_um2", "utilisation_pct"):
@@ -115,6 +176,99 @@ def run_flow(work, script=ROOT / "flow" / "run.sh"):
         raise FlowError(f"flow/run.sh failed with status {status} ({tail[0] if tail else 'no output'}), see {log}")
 
 
+def tracking_activity(work):
+    """VCD of the routed netlist in the logic bench while the lane tracks; returns its path and window in ns."""
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    import lane_model
+    import runner
+    from cocotb_tools.runner import Icarus
+
+    # cocotb's runner turns Icarus's dumping off unless it dumps the whole design itself, so we ask
+    # for a VCD in place of its -none and let flow/activity_dump.sv choose the signals and the window
+    class DumpingIcarus(Icarus):
+        def _test_command(self):
+            commands = super()._test_command()
+            if not any("-none" in command for command in commands):
+                raise FlowError("cocotb no longer passes -none to vvp, the dump option needs a new look")
+            return [["-vcd" if argument == "-none" else argument for argument in command] for command in commands]
+
+    folder = Path(work).resolve() / "activity"
+    netlist = Path(work).resolve() / "results" / STAGE / "6_final.v"
+    folder.mkdir(parents=True, exist_ok=True)
+    vcd = folder / "activity.vcd"
+    results = folder / "results.jsonl"
+    for stale in (vcd, results):
+        stale.unlink(missing_ok=True)
+
+    try:
+        lane_model.load()
+        sources, defines = runner.design_sources(folder, netlist)
+        simulator = DumpingIcarus()
+        simulator.build(sources=[ACTIVITY_DUMP, *sources], hdl_toplevel=runner.TOP, build_dir=folder,
+                        defines=defines, build_args=["-g2012", "-s", "activity_dump"], timescale=("1ps", "1ps"),
+                        always=True, log_file=folder / "build.log")
+        environment = {"FUKARI_MODEL_LIBRARY": str(lane_model.LIBRARY), "FUKARI_PARAMS": str(runner.TYPICAL),
+                       "FUKARI_RESULTS": str(results), "FUKARI_SEED": "1",
+                       "FUKARI_SETTINGS_PPM": str(TRACKING_PPM), "FUKARI_SETTINGS_START_UI": "0.0"}
+        simulator.test(test_module="test_logic", hdl_toplevel=runner.TOP, testcase=["lane_settings"],
+                       build_dir=folder, test_dir=folder, extra_env=environment, log_file=folder / "sim.log",
+                       timescale=("1ps", "1ps"))
+    except (runner.BenchError, lane_model.ModelError, subprocess.CalledProcessError, OSError, RuntimeError) as error:
+        raise FlowError(f"gate-level run for the activity failed: {error}") from error
+    except SystemExit as error:
+        raise FlowError(f"gate-level run for the activity: simulator exited with {error.code}") from error
+
+    records = [json.loads(line) for line in results.read_text().splitlines()] if results.exists() else []
+    if len(records) != 1 or not records[0]["passed"]:
+        note = records[0]["note"] if records else f"no result, see {folder / 'sim.log'}"
+        raise FlowError(f"gate-level run for the activity: lane_settings failed ({note})")
+    return vcd, vcd_window_ns(vcd)
+
+
+def vcd_window_ns(path):
+    """Nanoseconds from the first to the last time stamp of a VCD in picoseconds."""
+    first = last = None
+    header = ""
+    with open(read_path(path)) as handle:
+        for line in handle:
+            if "$enddefinitions" in line:
+                break
+            header += line
+        timescale = re.search(r"\$timescale\s+(.*?)\s*\$end", header, re.DOTALL)
+        if not timescale or re.sub(r"\s", "", timescale.group(1)) != "1ps":
+            raise FlowError(f"{path}: timescale {timescale.group(1) if timescale else 'missing'}, expected 1 ps")
+        for line in handle:
+            if line.startswith("#"):
+                last = int(line[1:])
+                if first is None:
+                    first = last
+    if first is None or last <= first:
+        raise FlowError(f"{path}: no value changes")
+    return (last - first) / 1e3
+
+
+def run_power(work, vcd, window_ns):
+    """flow/power_report.tcl on the routed layout of work with the activity of vcd."""
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT must point at the PDK for the power report")
+    liberty = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / POWER_LIB
+    read_path(liberty)
+    work = Path(work).resolve()
+    log = work / "logs" / STAGE / "6_power_typical.log"
+    report = work / "reports" / STAGE / "6_power_typical.rpt"
+    report.unlink(missing_ok=True)
+    environment = {**os.environ, "POWER_LIB": str(liberty), "RESULTS_DIR": str(work / "results" / STAGE),
+                   "RX_DIGITAL_SDC": str(ROOT / "flow" / "constraint.sdc"), "ACTIVITY_VCD": str(vcd),
+                   "ACTIVITY_SCOPE": ACTIVITY_SCOPE, "ACTIVITY_WINDOW_NS": f"{window_ns:.1f}",
+                   "REPORT": str(report)}
+    with open(log, "w") as handle:
+        status = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                                 str(ROOT / "flow" / "power_report.tcl")], cwd=work, env=environment,
+                                stdout=handle, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise FlowError(f"flow/power_report.tcl failed with status {status}, see {log}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reports-only", action="store_true", help="read the reports of the last run, run nothing")
@@ -124,6 +278,7 @@ def main(argv=None):
     try:
         if not arguments.reports_only:
             run_flow(work.resolve())
+            run_power(work, *tracking_activity(work))
         figures, paths = collect(work)
     except FlowError as error:
         print(f"flow: {error}")

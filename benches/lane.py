@@ -24,6 +24,8 @@ PATTERN_START = 1e-9
 CK0_CROSSING = 66.7e-12
 TRIM_BITS = 8
 SAMPLERS = ("d0", "d1", "e0", "e1")
+# CTLE sources, which are the tails' drains, by stage
+TAILS = ("v(xlane.xctle1.sp)", "v(xlane.xctle1.sn)", "v(xlane.xctle2.sp)", "v(xlane.xctle2.sn)")
 
 # 1 GHz quadrature clocks, 1.2 to 1.6 V with 133 ps edges, written as B sources: a pulse source
 # puts a breakpoint on each corner, eight a ns, and ngspice restarts with small steps after each
@@ -86,7 +88,7 @@ def lane_deck(levels, stop):
                      trims, "cal_en", *outputs, "rx_lane"])
     loads = [f"Cl{name} {name} 0 10f" for name in outputs]
     saves = " ".join(f"v({name})" for name in outputs)
-    probes = "v(rxp) v(rxn) v(xlane.samp_p) v(xlane.samp_n) v(xlane.ckd) i(vdd)"
+    probes = "v(rxp) v(rxn) v(xlane.samp_p) v(xlane.samp_n) v(xlane.ckd) i(vdd) " + " ".join(TAILS)
     # KLU, and steps chosen by the truncation error up to 20 ps (lane note, Run time)
     body = "\n".join([
         source, BOARD, channel.subckt_text(), CLOCKS,
@@ -127,12 +129,17 @@ def analyse(raw, bits, vdd, stop, aperture):
     periods = 2 * 127 * UI
     mean = measure.mean_level(time, raw["v(rxp)"] - raw["v(rxn)"], stop - periods, stop)
     delay_low, delay_high = measure.output_delays(time, clock, data + edge, vdd, after=first)
+    running = time >= PATTERN_START
+    stage1 = min(raw[name][running].min() for name in TAILS[:2])
+    stage2 = min(raw[name][running].min() for name in TAILS[2:])
     figures = {
         "errors": errors, "bits": compared, "bit_offset": offset,
         "eye_width_ui": width, "eye_height_mv": height * 1e3,
         "energy_pj_per_bit": energy * 1e12, "input_mean_mv": mean * 1e3,
         "votes_early": early, "votes_late": late,
         "word_delay_min_ps": delay_low * 1e12, "word_delay_max_ps": delay_high * 1e12,
+        "tail_vds_min_mv": min(stage1, stage2) * 1e3,
+        "tail_vds_min_stage1_mv": stage1 * 1e3, "tail_vds_min_stage2_mv": stage2 * 1e3,
     }
     for name, instants in zip(("d0", "d1"), sampling_instants(time, raw["v(xlane.ckd)"], vdd, aperture, first)):
         left, right = ami.timing_margins(time, differential, instants, first, stop)
@@ -187,11 +194,16 @@ def model_bench(setting):
 
 def lane_bench(setting):
     params = parameters(setting)
+    swing = spice.parse_figures((setting.run_dir / "ctle_swing.log").read_text())
     start = line_phase(params)
     found = runner.lane_settings(params, build_dir=setting.run_dir / "logic", start_ui=start)
     code = int(found["mean_code"])
     figures = {"line_phase_ui": start, "code_data": code, "code_edge": (code + 16) % 64}
     figures.update({f"trim_{sampler}": value for sampler, value in zip(SAMPLERS, found["trims"])})
+
+    # headroom from this run's swing deck, for the datasheet
+    figures["largest_input_mvppd"] = swing["largest_input_mvppd"]
+    figures["largest_input_knee_reached"] = swing["knee_reached"]
 
     stop = PATTERN_START + channel.analytic_delay() + LANE_BITS * UI
     bits, source, body = lane_deck(control_levels(found), stop)

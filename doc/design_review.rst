@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and each finding below came with a failing case worked by hand. A second reading added cases S1 to S5. The first transistor lane was then read as a whole (L1 to L7), and the plan for the logic and the model once more before they were built (P1 to P5). The drawn lane, the model and the revised loop plan were read last (D6 and V1 to V4 so far). The table keeps the case, how bad it was, what changed, and what covers it now. "Built" means the cover exists and runs in ``make check``; "to come" means the part that carries the fix is not built yet and the case stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the specification and the plan, and each finding below came with a failing case worked by hand. A second reading added cases S1 to S5. The first transistor lane was then read as a whole (L1 to L7), and the plan for the logic and the model once more before they were built (P1 to P5). The drawn lane, the model and the revised loop plan were read last (D1 to D6, M1 to M3 and V1 to V4). The table keeps the case, how bad it was, what changed, and what covers it now. "Built" means the cover exists and runs in ``make check``; "to come" means the part that carries the fix is not built yet and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,11 +142,51 @@ The plan was reviewed before design work by readers who had only the specificati
      - medium
      - A current trim of sign and 7 bits with steps that track over the corners, carried through the ports, the RTL, the model and the decks.
      - Built: the ``trim`` bench rows at every corner and the ``offset`` bench.
+   * - D1
+     - At ss, 1.71 V, -40 C with low resistors and half input swing, the cml2cmos duty loop rang with a 20 ns period and 73 ps of duty error against 8 ps, and at ss_cold it settled poorly (36 ps after 40 ns, extracted). The correction biases the trip point of an AC-coupled inverter fed by a small swing, so its gain follows the swing.
+     - high
+     - A dominant-pole loop whose gain does not follow the swing, with at least 45 degrees of phase margin in a broken-loop ac run at the locked and crossed corners and both swings, the duty judged after the loop has settled, and a reference current of +-10 % among the crossed cases.
+     - Open, in ``signoff/pending`` (``crossed_cml2cmos_duty``). A cut with the correction at a rail-to-rail stage and an integrator as the only low pole had at least 50.3 degrees of margin on the schematic at all eight corners and both swings, but missed the duty row at ff_hot_low_vdd (8.22 ps, schematic) and gave 231.5 ps extracted at ss_cold_rc_low, so it was not kept (cml2cmos note, Problems met). The cell, the interpolator deck and the lane stay as they were.
+   * - D2
+     - rx_term's bench loaded the termination with 25 fF where the first CTLE stage's 200 um pair sits, so the pad capacitance read 193 fF instead of about 395 fF at tt, and the pad-to-gate bandwidth 5.8 GHz instead of 1.36 GHz at ss_cold. The .ibs C_comp came from that run.
+     - medium
+     - ``rx_term_tb`` carries both CTLE stages, biased as in the lane, with the four samplers behind them, and ``scripts/make_ibs.py`` takes C_comp from it (typ 395.0 fF, min 331.2 fF). The series calibration switch stays at 30 um: without it the pad would grow by 10 to 102 fF and the return loss fall at three corners, and calibration would lose its line cut-off (rx_term note, Series switch).
+     - Built: the deck, run by the ``model`` and ``lane`` benches for the model's pad transfer at every corner, the generated .ibs, and ``rx_term_switch`` in ``benches/crossed.toml`` with the switch's figures, outside CI.
+   * - D3
+     - The sampler decks drove 1.35 V behind an ideal 300 ohm, while the CTLE delivers 1.20 V at ss and 1.51 V at ff_cold, and cml2cmos_tb drove 1.4 V with stand-in pins while the interpolator delivers 1.42 to 1.67 V. The model's aperture and clock-to-q came from those decks.
+     - medium
+     - Every sampler deck drives its sampler from both real CTLE stages, so common mode, swing and source impedance are the CTLE's at the corner, with the lane's wire loads and the other samplers' pins. cml2cmos_tb is driven by the interpolator itself with the lane's clock load (cml2cmos note).
+     - Built: the decks, run by the ``model``, ``lane`` and ``trim`` benches at every corner. The model's timing margin against the transistors at ss_cold moved from 0.0475 to about 0.04 UI in own lane runs (sampler note).
+   * - D4
+     - The CTLE tail's lowest VDS was checked only at its operating point, and a long run of the 0.8 Vppd launch pulls stage 1's low-side source toward the knee.
+     - low
+     - The lane reports the tails' lowest VDS over its whole pattern, and ``ctle_swing`` ramps the pads slowly and reports the largest input before a tail comes within 50 mV of its VDSAT.
+     - Built: ``tail_vds_min_mv`` and ``largest_input_mvppd`` of the ``lane`` bench at every corner, in the datasheet's Further figures (969 mVppd at ss_hot in own runs, ctle_stage note, Headroom).
+   * - D5
+     - The energy row counted every analog block and the clock path but not rx_digital.
+     - low
+     - The flow bench runs the routed netlist in the logic bench for a VCD of tracking with PRBS7 and reads OpenROAD's power report at the typical Liberty corner. The datasheet adds it to the lane's figure and holds the sum to the energy row's limit, and the idle register groups of the logic are clock gated.
+     - Built: ``logic_power_mw`` and ``logic_energy_pj_per_bit`` of the ``flow`` bench and the datasheet's Energy section. The first figure, 26.78 mW (13.39 pJ/bit), put the receiver over 22 pJ/bit, so rx_digital now gates the clocks of the groups that are idle while tracking (offset calibration, status and command copies, mean code, forced code, settings): 19.18 mW, 9.59 pJ/bit, in an own run of the flow bench (logic and flow notes).
    * - D6
      - The model, lane and interpolator benches of both configurations read block-deck figures from a store under ``build/block_runs/`` that outlived the sign-off run and whose key left out the start-up file.
      - high
      - The store is gone. Every bench runs its own block decks in its own run folder, and the decks were made cheaper instead (block decks about 74 CPU seconds at tt instead of about 500, a shorter interpolator deck, a lane deck with B-source clocks, a cheaper trim bench).
      - Built: ``fukari/model_params.py`` (``run_deck``) and its test that a run writes nothing outside its folder and reruns every time (``tests/test_model_params.py``). CI's time per bench is in the README.
+   * - M1
+     - GetWave failed for good on blocks of one to three bits, from the eighth call on at one bit a call.
+     - high
+     - Each word's sampling instants are worked out exactly before the waveform is checked, pending steering changes included, and the clocks take their first code before the first check. A call returns the clock times it has ready.
+     - Built: ``tests/test_model_ami.py`` runs the declared triple through pyibis-ami's AMIModel at 1, 2, 3 and 80 bits a call against one long call (same output, decisions, clock times and final code).
+   * - M2
+     - AMI_Init opened a parameter file that the .ibs does not name, and on failure returned a message that pyibis-ami does not check, so GetWave passed the input through.
+     - high
+     - The four corner sets are built into the library (``model/corners/``, written by ``scripts/make_model_params.py``) and the .ami parameter ``corner`` picks one. A parameter file is an optional override. AMI_Init returns 0 on an unknown corner, an unreadable file or a value out of range, and GetWave repeats the failure.
+     - Built: tests through pyibis-ami with only the .ibs, .ami and library in a folder (AMI_Init, one-bit GetWave, every corner set against its file, seven bad parameters). The typical set is also the logic bench's, and ``model_params_distance`` holds it to the tt decks.
+   * - M3
+     - pyibis-ami joins whole clock buffers, so -1 terminators and zeros appear among the clock times, and the parameter builder's pad step always used the 30 cm channel.
+     - low
+     - The README's model section says how clock times come back. ``fukari.model_params`` takes ``--length`` for the channel, and ``--from`` rebuilds a set for another channel without the decks.
+     - Built: the README (The model) and ``tests/test_model_params.py``.
    * - V1
      - Besides the code, the frequency register, the mean code, the density sum, the lock windows, the run lengths and the PRBS count all had carries of 8 to 24 bits in one-cycle recurrences.
      - high

@@ -12,6 +12,10 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
+# rx_clock_gate places the kit's integrated clock gate, which CTS builds a tree
+# behind and OpenSTA checks as a gate. Elsewhere it is a latch and an AND.
+export VERILOG_DEFINES = -D RX_DIGITAL_KIT_CELLS
+
 # ORFS drops SDC_FILE after synthesis, so the hooks read the SDC under this name
 export RX_DIGITAL_SDC = $(FLOW_DIR)/constraint.sdc
 
@@ -35,6 +39,12 @@ export PLACE_DENSITY = 0.55
 # room for the pins on met1
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# CTS's stock arguments, with the clock gates taken as plain sinks. By default
+# CTS counts the tree behind each gate as its insertion delay and delays the
+# whole ck250 tree to match, and the steering and trim ports then miss their
+# output delay by up to 0.95 ns at ss_100C_1v60 (flow note, Problems met).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
 
 # word clock root buffer
 export POST_SYNTH_TCL = $(FLOW_DIR)/word_clock.tcl

@@ -73,14 +73,24 @@ def load(ibs=IBS):
         raise AmiError(f"{ibs}: {failure}") from None
     model = ibis.model
     if not model.dll_file or not ibis.ami_path.is_file() or not ibis.dll_path.is_file():
-        raise AmiError(f"{ibs}: no AMI executable and parameter file for this platform beside it")
+        raise AmiError(f"{ibs}: no AMI executable and .ami file for this platform beside it")
     return model, ibis.ami_path.read_text(), ibis.dll_path
 
 
-def run(wave, params_path, code=-1, clock_offset_ps=0.0, seed=1, step=STEP, ibs=IBS, impulse=None):
-    """The sampler-input waveform and the clock times that AMI_GetWave returns for a pad waveform."""
+def clock_times(buffer):
+    """The clock times of one GetWave call's buffer, up to its -1."""
+    buffer = np.asarray(buffer, float)
+    end = np.flatnonzero(buffer == -1.0)
+    return buffer[:end[0]] if end.size else buffer
+
+
+def run(wave, params_path=None, code=-1, clock_offset_ps=0.0, seed=1, step=STEP, ibs=IBS, impulse=None, corner="tt"):
+    """The sampler-input waveform and the clock times that AMI_GetWave returns for a pad waveform.
+
+    The model takes the corner's built-in parameters, or the parameter file when one is given."""
     from pyibisami.ami.configurator import AMIParamConfigurator
     from pyibisami.ami.model import AMIModel
+    from traits.api import TraitError
 
     _, ami_text, library = load(ibs)
     wave = np.asarray(wave, float)
@@ -88,9 +98,14 @@ def run(wave, params_path, code=-1, clock_offset_ps=0.0, seed=1, step=STEP, ibs=
     if wave.size == 0 or wave.size % per_bit:
         raise AmiError(f"the pad waveform holds {wave.size} samples, not a whole number of bits")
     configurator = AMIParamConfigurator(ami_text)
-    for name, value in (("parameters", str(Path(params_path).resolve())), ("code", code),
-                        ("clock_offset_ps", clock_offset_ps), ("seed", seed)):
-        configurator.set_param_val(["Model_Specific", name], value)
+    settings = {"corner": corner, "code": code, "clock_offset_ps": clock_offset_ps, "seed": seed}
+    if params_path is not None:
+        settings["parameter_file"] = str(Path(params_path).resolve())
+    for name, value in settings.items():
+        try:
+            configurator.set_param_val(["Model_Specific", name], value)
+        except TraitError as failure:
+            raise AmiError(f"AMI parameter {name}: {failure}") from None
     if impulse is None:
         impulse = np.zeros(int(round(IMPULSE / step)))
         impulse[0] = 1 / step
@@ -104,8 +119,7 @@ def run(wave, params_path, code=-1, clock_offset_ps=0.0, seed=1, step=STEP, ibs=
     failed = [text for text in outputs if "(error" in text]
     if failed:
         raise AmiError(f"AMI_GetWave: {failed[0]}")
-    clocks = clocks[clocks > 0]
-    return out, clocks + UI / 2
+    return out, clock_times(clocks) + UI / 2
 
 
 def timing_margins(time, wave, instants, start, stop):

@@ -1,6 +1,4 @@
 // IBIS-AMI entry points (IBIS specification version 7, section 10): 1 for success, 0 for failure
-#include <dlfcn.h>
-
 #include <cctype>
 #include <cmath>
 #include <algorithm>
@@ -103,18 +101,6 @@ double number(const Leaf &leaf, double low, double high, bool integer) {
     return value;
 }
 
-// relative parameter files sit beside the library
-std::string beside_library(const std::string &path) {
-    if (path.empty() || path[0] == '/')
-        return path;
-    Dl_info info{};
-    if (!dladdr(reinterpret_cast<void *>(&beside_library), &info) || !info.dli_fname)
-        return path;
-    std::string library = info.dli_fname;
-    auto slash = library.rfind('/');
-    return slash == std::string::npos ? path : library.substr(0, slash + 1) + path;
-}
-
 struct Model {
     std::unique_ptr<Lane> lane;
     std::unique_ptr<Ctle> ctle;
@@ -123,9 +109,11 @@ struct Model {
     long samples = 0;
     std::deque<double> clock_times;
     std::string message, out;
+    bool failed = false;
 };
 
-thread_local std::string init_message;
+// the last AMI_Init failure, for GetWave calls that still come without a model
+thread_local std::string init_message, init_out;
 
 }  // namespace
 
@@ -141,16 +129,18 @@ FK_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors, 
         if (AMI_memory_handle)
             *AMI_memory_handle = nullptr;
         auto leaves = ParameterString(AMI_parameters_in).parse();
-        std::string path = "fukari_tt.params";
+        std::string corner = "tt", path;
         int code = -1;
         unsigned long seed = 1;
         double clock_offset_ps = 0.0;
         Loop loop;
         double noise_mv = -1.0;
         for (const Leaf &leaf : leaves) {
-            if (leaf.name == "parameters") {
+            if (leaf.name == "corner") {
+                corner = leaf.value;
+            } else if (leaf.name == "parameter_file") {
                 if (!leaf.quoted)
-                    throw ModelError("AMI parameter parameters must be a quoted file name");
+                    throw ModelError("AMI parameter parameter_file must be a quoted file name");
                 path = leaf.value;
             } else if (leaf.name == "code") {
                 code = static_cast<int>(number(leaf, -1, CODES - 1, true));
@@ -184,7 +174,8 @@ FK_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors, 
             if (!std::isfinite(impulse_matrix[i]))
                 throw ModelError("the impulse response is not finite at sample " + std::to_string(i));
 
-        auto parameters = Parameters::read(beside_library(path));
+        // a parameter file, when given, takes the place of the corner's built-in set
+        auto parameters = path.empty() ? Parameters::corner(corner) : Parameters::read(path);
         model->step_ps = sample_interval * 1e12;
         model->per_bit = std::lround(per_bit);
         model->lane = std::make_unique<Lane>(parameters, seed, model->step_ps, clock_offset_ps);
@@ -205,6 +196,8 @@ FK_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors, 
                 impulse[i] = filter.run(impulse[i]);
         }
 
+        init_message.clear();
+        init_out.clear();
         model->message = "fukari: " + parameters.path() + (code >= 0 ? ", code " + std::to_string(code) : ", loop");
         model->out = "(fukari)";
         if (AMI_parameters_out)
@@ -216,13 +209,11 @@ FK_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors, 
         return 1;
     } catch (const std::exception &failure) {
         init_message = std::string("fukari: ") + failure.what();
+        init_out = "(fukari (error \"AMI_Init: " + std::string(failure.what()) + "\"))";
         if (msg)
             *msg = init_message.data();
-        if (AMI_parameters_out) {
-            static thread_local std::string out;
-            out = "(fukari (error \"" + std::string(failure.what()) + "\"))";
-            *AMI_parameters_out = out.data();
-        }
+        if (AMI_parameters_out)
+            *AMI_parameters_out = init_out.data();
         return 0;
     }
 }
@@ -230,8 +221,24 @@ FK_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors, 
 FK_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_parameters_out,
                            void *AMI_memory) {
     auto *model = static_cast<Model *>(AMI_memory);
-    if (!model)
+    if (clock_times)
+        clock_times[0] = -1.0;
+    if (!model) {
+        if (AMI_parameters_out) {
+            if (init_out.empty())
+                init_out = "(fukari (error \"AMI_GetWave: no model, AMI_Init was not called\"))";
+            *AMI_parameters_out = init_out.data();
+        }
         return 0;
+    }
+
+    // a failed block leaves the lane part way through a word, so every later call fails too
+    if (model->failed) {
+        if (AMI_parameters_out)
+            *AMI_parameters_out = model->out.data();
+        return 0;
+    }
+    bool touched = false;
     try {
         if (!wave || wave_size <= 0)
             throw ModelError("the waveform is empty");
@@ -242,6 +249,7 @@ FK_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times, ch
             if (!std::isfinite(wave[i]))
                 throw ModelError("the waveform is not finite at sample " + std::to_string(i));
 
+        touched = true;
         Ctle &ctle = *model->ctle;
         if (model->samples == 0)
             ctle.reset(wave[0]);
@@ -275,6 +283,7 @@ FK_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times, ch
             *AMI_parameters_out = model->out.data();
         return 1;
     } catch (const std::exception &failure) {
+        model->failed = touched;
         model->message = failure.what();
         model->out = "(fukari (error \"" + model->message + "\"))";
         if (AMI_parameters_out)

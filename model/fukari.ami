@@ -9,8 +9,10 @@
       (Description "bits for the loop to settle from code 0"))
   )
   (Model_Specific
-    (parameters (Usage In) (Type String) (Value "fukari_tt.params")
-      (Description "parameter file from the block decks at one corner, beside the library unless absolute"))
+    (corner (Usage In) (Type String) (List "tt" "ss_hot" "ss_cold" "ff_cold") (Default "tt")
+      (Description "process corner of the parameter set built into the library"))
+    (parameter_file (Usage In) (Type String) (Value "")
+      (Description "parameter file in place of the corner's set, empty for none"))
     (code (Usage In) (Type Integer) (Range -1 -1 63)
       (Description "data interpolator code held fixed, or -1 for the loop"))
     (seed (Usage In) (Type Integer) (Range 1 0 1000000)

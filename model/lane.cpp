@@ -247,12 +247,44 @@ double Lane::ck250_time(long cycle) const {
     return edge() + ck250_delay_ps_;
 }
 
-bool Lane::ready() const {
+// The last sampling instant that the next word needs, with the steering changes that
+// instant() will have applied by then, so that GetWave's waveform is known to reach it.
+double Lane::latest_instant() const {
+    Clock data_clock = data_clock_, edge_clock = edge_clock_;
+    size_t next = 0;
+    double latest = -INFINITY;
     long last = FIRST_WORD_CYCLE + 4 * word_ - 2;
+    for (long cycle = next_cycle_; cycle <= last; ++cycle)
+        for (Sampler sampler : {D0, E0, D1, E1}) {
+            bool data = sampler == D0 || sampler == D1;
+            bool rising = sampler == D0 || sampler == E0;
+            auto edge_time = [&] {
+                const Clock &clock = data ? data_clock : edge_clock;
+                return clock_offset_ps_ + cycle * CLOCK_PS + (rising ? clock.rise : clock.fall);
+            };
+            while (next < pending_.size() && pending_[next].time <= edge_time()) {
+                move(data_clock, pending_[next].data_code, false);
+                move(edge_clock, pending_[next].edge_code, true);
+                ++next;
+            }
+            latest = std::max(latest, edge_time() + aperture_ps_);
+        }
+    return latest;
+}
 
-    // a few codes of room for steps still pending
-    double latest = clock_offset_ps_ + last * CLOCK_PS + edge_clock_.fall + aperture_ps_ + 100.0;
-    return signal_->available(latest);
+bool Lane::ready() const {
+    return started_ && signal_->available(latest_instant());
+}
+
+void Lane::start(const Pending &change) {
+    data_clock_.code = change.data_code;
+    data_clock_.rise = ck_rise_[change.data_code];
+    move(data_clock_, change.data_code, false);
+    edge_clock_.code = change.edge_code;
+    edge_clock_.rise = cke_rise_[edge_row(change.edge_code)];
+    move(edge_clock_, change.edge_code, true);
+    apply(change);
+    started_ = true;
 }
 
 void Lane::step(int data_code, int edge_code, const int trims[SAMPLERS], bool cal, unsigned &data, unsigned &edge) {
@@ -262,16 +294,8 @@ void Lane::step(int data_code, int edge_code, const int trims[SAMPLERS], bool ca
         if (trims[i] < -127 || trims[i] > 127)
             throw ModelError("trims must lie in -127 to 127");
     Pending change{0.0, data_code, edge_code, {trims[0], trims[1], trims[2], trims[3]}, cal};
-    if (!started_) {
-        data_clock_.code = data_code;
-        data_clock_.rise = ck_rise_[data_code];
-        move(data_clock_, data_code, false);
-        edge_clock_.code = edge_code;
-        edge_clock_.rise = cke_rise_[edge_row(edge_code)];
-        move(edge_clock_, edge_code, true);
-        apply(change);
-        started_ = true;
-    }
+    if (!started_)
+        start(change);
 
     long m = FIRST_WORD_CYCLE + 4 * word_;
     while (next_cycle_ <= m - 2)
@@ -335,11 +359,16 @@ bool Lane::sent(unsigned &bits) const {
 }
 
 bool Lane::loop_step(double *clock_ui, double *line_ui, int *vote) {
-    if (!ready())
-        return false;
     int code = fixed_code_ >= 0 ? fixed_code_ : decode_steering(filter_.therm, filter_.sign);
     if (code < 0)
         throw ModelError("internal: the loop's code state is not a legal steering");
+
+    // The clocks take their first code before the first word, because that code, not the
+    // reset state, sets how far the waveform must reach.
+    if (!started_)
+        start({0.0, code, (code + 16) % CODES, {trims_[0], trims_[1], trims_[2], trims_[3]}, cal_});
+    if (!ready())
+        return false;
     unsigned data = 0, edge = 0;
     step(code, (code + 16) % CODES, trims_, cal_, data, edge);
 

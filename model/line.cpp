@@ -300,7 +300,8 @@ Sample WaveSource::at(double time_ps, bool, bool) {
 }
 
 bool WaveSource::available(double time_ps) const {
-    return time_ps / step_ps_ + 1 < first_ + static_cast<double>(samples_.size());
+    // a sample to spare against rounding between this and at()
+    return time_ps / step_ps_ + 2 < first_ + static_cast<double>(samples_.size());
 }
 
 void WaveSource::append(const double *wave, long size) {

@@ -4,6 +4,7 @@
 #include <complex>
 #include <cstdint>
 #include <deque>
+#include <istream>
 #include <map>
 #include <memory>
 #include <random>
@@ -28,10 +29,15 @@ public:
     using std::runtime_error::runtime_error;
 };
 
-// 'name = value ...' text file
+// the corner sets built into the library, or null for an unknown name
+const char *corner_text(const std::string &name);
+
+// 'name = value ...' text file, or a corner set
 class Parameters {
 public:
     static Parameters read(const std::string &path);
+    static Parameters corner(const std::string &name);
+    static Parameters parse(std::istream &text, const std::string &path);
     bool has(const std::string &name) const;
     const std::vector<double> &values(const std::string &name, size_t count = 0) const;
     double value(const std::string &name) const;
@@ -244,6 +250,8 @@ private:
 
     void move(Clock &clock, int code, bool edge) const;
     void apply(const Pending &change);
+    void start(const Pending &change);
+    double latest_instant() const;
     double instant(Sampler sampler, long cycle);
     void compute_cycle(long cycle);
     const Cycle &cycle(long index) const;

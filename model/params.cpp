@@ -13,6 +13,18 @@ Parameters Parameters::read(const std::string &path) {
     std::ifstream file(path);
     if (!file)
         throw ModelError(path + ": cannot open the parameter file");
+    return parse(file, path);
+}
+
+Parameters Parameters::corner(const std::string &name) {
+    const char *text = corner_text(name);
+    if (!text)
+        throw ModelError("corner '" + name + "' is not one of tt, ss_hot, ss_cold and ff_cold");
+    std::istringstream stream(text);
+    return parse(stream, "corner " + name);
+}
+
+Parameters Parameters::parse(std::istream &file, const std::string &path) {
     Parameters parameters;
     parameters.path_ = path;
     std::string line;

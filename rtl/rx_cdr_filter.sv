@@ -317,9 +317,6 @@ module rx_cdr_filter (
             offset <= '0;
             sum_bits <= '0;
             sum_carries <= '0;
-            block_bits <= '0;
-            block_carries <= '0;
-            mean_code <= '0;
         end else begin
             block_count <= 6'(count_by_one({1'b0, block_count}, 1'b1, 1'b0));
             block_first <= block_count == 6'd63;
@@ -327,15 +324,34 @@ module rx_cdr_filter (
             offset <= block_last ? '0 : count_by_one(offset, moved_up, moved_down);
 
             if (block_first) begin
-                block_bits <= sum_bits;
-                block_carries <= sum_carries;
                 sum_bits <= {code, 6'b0};
                 sum_carries <= '0;
             end else begin
-                block_bits <= block_bits ^ block_carries;
-                block_carries <= {block_bits[10:0] & block_carries[10:0], 1'b0};
                 sum_bits <= sum_bits ^ sum_carries ^ offset_wide;
                 sum_carries <= {sum_majority[10:0], 1'b0};
+            end
+        end
+
+    // The resolved block and the mean change only at the first update of a
+    // block, while carries are left and at the copy, so their clock is gated
+    // in every other cycle. The values stay exactly those of an open clock.
+    logic block_clock;
+
+    rx_clock_gate block_gate (.clock, .enable(block_first || block_carries != '0 || block_count == 6'd16),
+                              .gated_clock(block_clock));
+
+    always_ff @(posedge block_clock or negedge reset_n)
+        if (!reset_n) begin
+            block_bits <= '0;
+            block_carries <= '0;
+            mean_code <= '0;
+        end else begin
+            if (block_first) begin
+                block_bits <= sum_bits;
+                block_carries <= sum_carries;
+            end else begin
+                block_bits <= block_bits ^ block_carries;
+                block_carries <= {block_bits[10:0] & block_carries[10:0], 1'b0};
             end
             if (block_count == 6'd16)
                 mean_code <= block_bits;

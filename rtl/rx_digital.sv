@@ -137,7 +137,7 @@ module rx_digital (
     logic [5:0] lane_forced_code;
     logic [1:0] lane_cal_count, lane_acq_count;
 
-    rx_handshake #(.WIDTH(13)) command_crossing (
+    rx_handshake #(.WIDTH(13), .GATED(1'b1)) command_crossing (
         .source_clock(clk_cfg), .source_reset_n(cfg_reset_n),
         .source_value({force_code, forced_code, seq_cal_run, cal_count, seq_track, acq_count}),
         .dest_clock(ck250), .dest_reset_n(lane_reset_n),
@@ -239,7 +239,7 @@ module rx_digital (
     // its own copy on the same request.
     logic lane_sampling, word_sampling;
 
-    rx_sample #(.WIDTH(62)) status_sample (
+    rx_sample #(.WIDTH(62), .GATED(1'b1)) status_sample (
         .source_clock(ck250), .source_reset_n(lane_reset_n),
         .source_value({fine, pending, fraction, code, integral, mean_code, run_high_longest, run_low_longest}),
         .dest_clock(clk_cfg), .dest_reset_n(cfg_reset_n), .request(sample_request),

@@ -2,10 +2,12 @@
 // The source holds a copy and toggles a request; the destination takes the
 // copy once the request has passed its synchroniser and answers with a toggle.
 // The copy changes only after that answer returns, so it is stable whenever
-// the destination reads it.
+// the destination reads it. With GATED set the destination's copy takes its
+// clock only when a new value has arrived.
 module rx_handshake #(
     parameter int WIDTH = 8,
-    parameter logic [WIDTH-1:0] RESET_VALUE = '0
+    parameter logic [WIDTH-1:0] RESET_VALUE = '0,
+    parameter bit GATED = 1'b0
 ) (
     input  logic             source_clock,
     input  logic             source_reset_n,
@@ -35,7 +37,15 @@ module rx_handshake #(
     );
 
     // destination side
-    always_ff @(posedge dest_clock or negedge dest_reset_n)
+    logic copy_clock;
+
+    if (GATED) begin : gate
+        rx_clock_gate copy_gate (.clock(dest_clock), .enable(request_sync != acknowledge), .gated_clock(copy_clock));
+    end else begin : direct
+        assign copy_clock = dest_clock;
+    end
+
+    always_ff @(posedge copy_clock or negedge dest_reset_n)
         if (!dest_reset_n) begin
             dest_value <= RESET_VALUE;
             acknowledge <= 1'b0;

@@ -4,7 +4,8 @@
 // to 1. Before a step the sampler's decisions are counted over cal_words words,
 // and more ones than zeros moves the trim up (higher threshold, fewer ones). A
 // trim that ends at +127 or -127 sets its rail flag, and the finished search
-// returns its count to the sequencer.
+// returns its count to the sequencer. While run is low the search registers
+// have their clock gated, and only cal_en and the trims keep ck250.
 module rx_offset_cal (
     input  logic       clock,
     input  logic       reset_n,
@@ -30,6 +31,20 @@ module rx_offset_cal (
     typedef enum logic [2:0] {IDLE, SETTLE, COUNT, GROUP, DECIDE, STEP, CHECK, FINISHED} state_t;
     state_t state;
 
+    // Search clock, on while run is high and for four cycles after it falls.
+    // From the third cycle the state, the trim writes and the trims hold still,
+    // and the counters that run on outside a search are reloaded before use.
+    logic [3:0] run_history;
+    logic search_clock;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
+            run_history <= '0;
+        else
+            run_history <= {run_history[2:0], run};
+
+    rx_clock_gate search_gate (.clock, .enable(run || run_history != '0), .gated_clock(search_clock));
+
     // ones minus two of each sampler in a word (D0, D1, E0, E1), taken on the
     // rising edge and worked out a cycle later, off the half-cycle path
     logic [7:0] data_word, edge_word;
@@ -39,7 +54,7 @@ module rx_offset_cal (
         return (3'(value[0]) + 3'(value[1])) + (3'(value[2]) + 3'(value[3])) - 3'd2;
     endfunction
 
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge search_clock or negedge reset_n)
         if (!reset_n) begin
             data_word <= '0;
             edge_word <= '0;
@@ -82,7 +97,7 @@ module rx_offset_cal (
     // after each step, and cal_words after any last word; in COUNT that
     // reload is not used. borrow tells that the coming step borrows into the
     // high nibble.
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge search_clock or negedge reset_n)
         if (!reset_n) begin
             left_high <= '0;
             left_low <= '0;
@@ -159,7 +174,7 @@ module rx_offset_cal (
                                                : carry_save(balance_sum[s], balance_carry[s], word_excess[s]);
     end
 
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge search_clock or negedge reset_n)
         if (!reset_n) begin
             balance_groups <= '0;
             up <= '0;
@@ -168,7 +183,7 @@ module rx_offset_cal (
             up <= ~signs;
         end
 
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge search_clock or negedge reset_n)
         if (!reset_n) begin
             balance_sum <= '0;
             balance_carry <= '0;
@@ -187,16 +202,15 @@ module rx_offset_cal (
     logic [1:0] search_count;
 
     // a new count starts the search a cycle later, from a register
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge search_clock or negedge reset_n)
         if (!reset_n)
             starting <= 1'b0;
         else
             starting <= run && count != search_count && !starting;
 
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge search_clock or negedge reset_n)
         if (!reset_n) begin
             state <= IDLE;
-            cal_en <= 1'b0;
             done_count <= '0;
             search_count <= '0;
             rail <= '0;
@@ -205,12 +219,10 @@ module rx_offset_cal (
             balance_start <= 1'b0;
         end else if (!run) begin
             state <= IDLE;
-            cal_en <= 1'b0;
             balance_start <= 1'b0;
         end else if (starting) begin
             state <= SETTLE;
             search_count <= count;
-            cal_en <= 1'b1;
             rail <= '0;
             step <= 7'b1000000;
             step_bits <= 7'b1111111;
@@ -240,7 +252,6 @@ module rx_offset_cal (
                 end
                 CHECK: begin
                     state <= FINISHED;
-                    cal_en <= 1'b0;
                     done_count <= search_count;
                     for (int s = 0; s < 4; s++)
                         rail[s] <= &trim_magnitude[s];
@@ -248,6 +259,18 @@ module rx_offset_cal (
                 default: ;
             endcase
         end
+
+    // cal_en drives a port, so it stays on the lane clock, which keeps its
+    // output timing as it was
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
+            cal_en <= 1'b0;
+        else if (!run)
+            cal_en <= 1'b0;
+        else if (starting)
+            cal_en <= 1'b1;
+        else if (state == CHECK)
+            cal_en <= 1'b0;
 
     // Trim writes: zero a cycle after a search starts, then one step a cycle
     // after each DECIDE. The write enable of each bit is registered a cycle
@@ -258,7 +281,7 @@ module rx_offset_cal (
 
     assign deciding = state == DECIDE;
 
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge search_clock or negedge reset_n)
         if (!reset_n) begin
             fresh <= 1'b0;
             stepped <= 1'b0;
@@ -284,7 +307,7 @@ module rx_offset_cal (
         assign magnitude_next[s] = (write_magnitude & written) | (~write_magnitude & trim_magnitude[s]);
     end
 
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge search_clock or negedge reset_n)
         if (!reset_n) begin
             trim_sign <= '0;
             trim_magnitude <= '0;

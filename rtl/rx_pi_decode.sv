@@ -24,13 +24,24 @@ module rx_pi_decode (
         return {quadrant[1], quadrant[1] ^ quadrant[0], cell_on};
     endfunction
 
+    // The steering always belongs to forced_code, so the code and steering
+    // registers need the clock only when a new code arrives. forcing stays on
+    // the lane clock, because it lies on the filter's longest paths.
+    logic code_clock;
+
+    rx_clock_gate code_gate (.clock, .enable(code != forced_code), .gated_clock(code_clock));
+
     always_ff @(posedge clock or negedge reset_n)
-        if (!reset_n) begin
+        if (!reset_n)
             forcing <= 1'b0;
+        else
+            forcing <= force_code;
+
+    always_ff @(posedge code_clock or negedge reset_n)
+        if (!reset_n) begin
             forced_code <= '0;
             {sign, therm} <= steering(6'd0);
         end else begin
-            forcing <= force_code;
             forced_code <= code;
             {sign, therm} <= steering(code);
         end

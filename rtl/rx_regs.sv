@@ -74,13 +74,27 @@ module rx_regs (
 
     localparam logic [31:0] IDENTITY = 32'h464b_0001;
 
-    // writes
+    // command pulses
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
-            run <= 1'b1;
             restart <= 1'b0;
             prbs_clear <= 1'b0;
             sample <= 1'b0;
+        end else begin
+            restart <= cfg_write && cfg_addr == CONTROL && cfg_wdata[1];
+            prbs_clear <= cfg_write && cfg_addr == CONTROL && cfg_wdata[2];
+            sample <= cfg_write && cfg_addr == CONTROL && cfg_wdata[4];
+        end
+
+    // The settings change only on a write, so they take the clock only in a
+    // cycle with cfg_write.
+    logic write_clock;
+
+    rx_clock_gate write_gate (.clock, .enable(cfg_write), .gated_clock(write_clock));
+
+    always_ff @(posedge write_clock or negedge reset_n)
+        if (!reset_n) begin
+            run <= 1'b1;
             force_code <= 1'b0;
             forced_code <= '0;
             kp <= 2'd2;
@@ -98,9 +112,6 @@ module rx_regs (
             cal_timeout <= 16'd1000;
             acq_timeout <= 24'd5000;
         end else begin
-            restart <= cfg_write && cfg_addr == CONTROL && cfg_wdata[1];
-            prbs_clear <= cfg_write && cfg_addr == CONTROL && cfg_wdata[2];
-            sample <= cfg_write && cfg_addr == CONTROL && cfg_wdata[4];
             // A write of 0 or 3 leaves KP as it is. Three quarter codes could step
             // the code in two updates running, which the filter relies on never
             // doing (loop note).

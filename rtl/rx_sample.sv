@@ -1,9 +1,11 @@
 // Read-only status of one clock domain, sampled on request for another. A
 // toggle of request takes a copy on the source side, and the destination reads
 // that copy in place once the answer has come back, because it does not change
-// until the next request.
+// until the next request. With GATED set the copy takes its clock only when a
+// request is pending.
 module rx_sample #(
-    parameter int WIDTH = 8
+    parameter int WIDTH = 8,
+    parameter bit GATED = 1'b0
 ) (
     input  logic             source_clock,
     input  logic             source_reset_n,
@@ -22,7 +24,15 @@ module rx_sample #(
         .async_in(request), .sync_out(request_sync)
     );
 
-    always_ff @(posedge source_clock or negedge source_reset_n)
+    logic copy_clock;
+
+    if (GATED) begin : gate
+        rx_clock_gate copy_gate (.clock(source_clock), .enable(request_sync != taken), .gated_clock(copy_clock));
+    end else begin : direct
+        assign copy_clock = source_clock;
+    end
+
+    always_ff @(posedge copy_clock or negedge source_reset_n)
         if (!source_reset_n) begin
             sample <= '0;
             taken <= 1'b0;

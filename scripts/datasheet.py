@@ -26,6 +26,7 @@ KINDS = {
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 STATUS = re.compile(r"(met|missed|not measured)( on the schematic)?( \(stretch\))?")
 SAMPLE = re.compile(r"(\S+) sample (\d+)")
 
@@ -38,6 +39,24 @@ and edge clocks 90 degrees apart, and a bang-bang CDR with Alexander phase detec
 (rx_digital) steers them. The lane delivers 8-bit data and edge words at 250 MHz, which the logic \
 widens to 16-bit words at 125 MHz with a lock flag. An IBIS-AMI GetWave model runs the same loop bit \
 by bit for channel simulation, with its parameters taken from the block simulations at each corner."""
+
+
+# Figures that no row judges, from what the command benches print: words, bench, figures, kind, joined by
+FURTHER = [
+    ("Data code found by the logic", "lane", ["code_data"], "model", ", "),
+    ("Trims found by calibration, D0, D1, E0, E1 (bit 7 as the sign)", "lane", ["trim_d0", "trim_d1", "trim_e0", "trim_e1"],
+     "model", "trim"),
+    ("Alexander votes at the found code, early and late", "lane", ["votes_early", "votes_late"], KINDS["lane"], ", "),
+    ("ck250 rise to word change (ps)", "lane", ["word_delay_min_ps", "word_delay_max_ps"], KINDS["lane"], " to "),
+    ("Lowest VDS of the CTLE tails in the lane run (mV)", "lane", ["tail_vds_min_mv"], KINDS["lane"], ", "),
+    ("Largest differential input at the pads before a CTLE tail reaches its knee (mVppd)", "lane",
+     ["largest_input_mvppd", "largest_input_knee_reached"], "schematic", "input"),
+    ("Dither when locked (UIpp)", "model", ["dither_uipp"], "model", ", "),
+    ("Latency from the earliest sample of a word (updates)", "model", ["latency_updates"], "model", ", "),
+    ("Longest runs of equal votes, high and low (updates)", "model", ["vote_run_high", "vote_run_low"], "model", ", "),
+]
+
+LOGIC_KIND = "routed, extracted parasitics, typical Liberty"
 
 
 class DatasheetError(RuntimeError):
@@ -76,6 +95,7 @@ class Configuration:
             self.rows += [dict(row, locked=True) for row in locked.get("spec", [])]
         self.corners += config.get("corner", [])
         self.rows += [dict(row, locked=False) for row in config.get("spec", [])]
+        self.run_dir = Path(run_dir)
         self.table_path = Path(run_dir) / "spec" / "table.md"
         self.values_path = Path(run_dir) / "spec" / "values.csv"
         self.table = read_table(self.table_path)
@@ -145,6 +165,83 @@ def read_values(path):
             raise DatasheetError(f"{path}:{number}: cannot read the line '{with_header[number - 1]}'") from None
         values.setdefault(name, []).append((where, value, netlist))
     return values
+
+
+def bench_figures(run_dir, bench, corner=None):
+    """What a command bench printed at one corner ('name = value' lines of its command.log), or in its one run."""
+    folder = Path(run_dir) / "spec" / bench
+    if corner is None:
+        logs = sorted(folder.glob("*/command.log"))
+        if len(logs) != 1:
+            raise DatasheetError(f"{folder}: expected one command.log of the {bench} bench, found {len(logs)}")
+        path = logs[0]
+    else:
+        path = folder / corner / "command.log"
+    figures = {}
+    for line in read_text(path).splitlines():
+        found = FIGURE.fullmatch(line.strip())
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                continue
+    return path, figures
+
+
+def bench_figure(run_dir, bench, corner, names):
+    path, figures = bench_figures(run_dir, bench, corner)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path} gives no {missing[0]}")
+    return [figures[name] for name in names]
+
+
+def signed_trim(code):
+    """A trim code of sign and 7-bit magnitude as a signed number of steps."""
+    code = int(code)
+    return str(-(code & 127) if code & 128 else code & 127)
+
+
+def further_table(run_dir, corners):
+    lines = ["| Figure | " + " | ".join(corners) + " | Kind |", "|---|" + "---|" * len(corners) + "---|"]
+    for words, bench, names, kind, joint in FURTHER:
+        cells = []
+        for corner in corners:
+            values = bench_figure(run_dir, bench, corner, names)
+            if joint == "trim":
+                cells.append(", ".join(signed_trim(value) for value in values))
+            elif joint == "input":
+                # a ramp that ends with every tail clear gives only a bound
+                cells.append(number(values[0]) if values[1] else f"at least {number(values[0])}")
+            else:
+                cells.append(joint.join(number(value) for value in values))
+        lines.append(f"| {words} | " + " | ".join(cells) + f" | {kind} |")
+    return lines
+
+
+def energy_table(config, corners):
+    """The lane's energy row beside the routed logic's, and their sum held to the row's limit at tt."""
+    run_dir = config.run_dir
+    rows = [row for row in config.rows if row["figure"] == "lane.energy_pj_per_bit"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise DatasheetError(f"{config.path} has no one row with a maximum on lane.energy_pj_per_bit")
+    limit = rows[0]["max"]
+    lane = [bench_figure(run_dir, "lane", corner, ["energy_pj_per_bit"])[0] for corner in corners]
+    power, energy = bench_figure(run_dir, "flow", None, ["logic_power_mw", "logic_energy_pj_per_bit"])
+    typical = corners.index("tt") if "tt" in corners else 0
+    blank = [""] * len(corners)
+    logic = list(blank)
+    logic[typical] = f"{number(energy)} ({number(power)} mW)"
+    total = list(blank)
+    total[typical] = number(lane[typical] + energy)
+    status = "met" if lane[typical] + energy <= limit else "**missed**"
+    return ["| Part | Limit | " + " | ".join(corners) + " | Kind | Status |",
+            "|---|---|" + "---|" * len(corners) + "---|---|",
+            "| Lane on transistors, clock path included (pJ/bit) | | " + " | ".join(number(value) for value in lane)
+            + f" | {KINDS['lane']} | |",
+            "| Logic, rx_digital (pJ/bit) | | " + " | ".join(logic) + f" | {LOGIC_KIND} | |",
+            f"| Receiver, the sum (pJ/bit) | at most {number(limit)} | " + " | ".join(total)
+            + f" | both | {status} |"]
 
 
 def read_pending(path):
@@ -318,7 +415,7 @@ def write(run, configs, pending, readme):
         "|---|---|",
         *[f"| {bench} | {kind} |" for bench, kind in KINDS.items()],
         "",
-        "The interpolator rows stand in both configurations, which read the same run of the interpolator deck.",
+        "The interpolator rows stand in both configurations, and each configuration runs the interpolator deck itself.",
         "",
         "A blank cell is a corner at which the row is not judged, because the specification names fewer "
         "corners for it or its mismatch samples run at the typical corner only. Where samples were run, the "
@@ -334,6 +431,22 @@ def write(run, configs, pending, readme):
         "### Project rows",
         "",
         *own,
+        "",
+        "## Energy",
+        "",
+        "The lane's figure is the supply current of the transistor lane over the compared bits, which holds every "
+        "analog block and the clock path. The logic's is OpenROAD's power report of the routed rx_digital at the "
+        "typical Liberty corner (flow note, Power), divided by the 2 Gb/s line rate. Their sum at the typical corner "
+        "is the receiver's energy per bit, which is held here to the limit of the energy row.",
+        "",
+        *energy_table(configs[0], corners),
+        "",
+        "## Further figures",
+        "",
+        "These figures come from the same benches and gate nothing. The codes and trims are those that rx_digital "
+        "found on the model at that corner, and the transistor lane runs at them.",
+        "",
+        *further_table(configs[0].run_dir, corners),
         "",
     ]
     if notes:

@@ -46,7 +46,7 @@ def main(out):
     axis.plot([1], [1.0], "D", color="tab:orange", fillstyle="none", label="stretch, 1.0 UIpp")
     axis.set_xlabel("SJ frequency (MHz)")
     axis.set_ylabel("SJ tolerated (UIpp)")
-    axis.set_title(f"Model, committed typical parameters (tests/cases/model_tt.params)\n"
+    axis.set_title(f"Model, committed typical parameters (model/corners/tt.params)\n"
                    f"BER estimate 1e-12 with {model.JTOL_RJ_UI} UI rms RJ, seed {SEED}", fontsize=9)
     axis.legend(loc="upper right", fontsize=8)
     axis.grid(alpha=0.3, which="both")

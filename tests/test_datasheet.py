@@ -122,3 +122,38 @@ def test_a_pending_row_without_a_reason_fails_in_one_line(tmp_path):
     pending.write_text("datasheet_fukari:spec:flow_setup_slack\n")
     status, errors = datasheet(CASES, tmp_path / "datasheet.md", pending)
     assert status == 1 and len(errors) == 1 and "needs a key and a reason" in errors[0]
+
+
+def test_the_energy_adds_the_routed_logic_to_the_lane(sheet):
+    energy = sheet.split("## Energy")[1].split("## ")[0]
+    assert "| Lane on transistors, clock path included (pJ/bit) | | 10.7 | 9.50 |" in energy
+    assert "| Logic, rx_digital (pJ/bit) | | 2.10 (4.20 mW) |  |" in energy
+    assert "| Receiver, the sum (pJ/bit) | at most 22 | 12.8 |  | both | met |" in energy
+
+
+def test_a_sum_over_the_energy_limit_is_marked_missed(tmp_path):
+    run = copy_run(tmp_path)
+    log = run / "datasheet_fukari" / "spec" / "flow" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("logic_energy_pj_per_bit = 2.1", "logic_energy_pj_per_bit = 13.4"))
+    status, errors = datasheet(run, tmp_path / "datasheet.md")
+    assert status == 0, errors
+    assert "| Receiver, the sum (pJ/bit) | at most 22 | 24.1 |  | both | **missed** |" in (tmp_path / "datasheet.md").read_text()
+
+
+def test_the_further_figures_come_from_the_bench_logs(sheet):
+    assert row(sheet, "Trims found by calibration")[1:3] == ["-1, 1, -1, -1", "-1, 1, 1, -1"]
+    assert row(sheet, "ck250 rise to word change")[1:3] == ["266 to 286", "364 to 376"]
+    assert row(sheet, "Lowest VDS of the CTLE tails")[1:4] == ["412", "251", "schematic, clocking extracted"]
+    assert row(sheet, "Largest differential input")[1:4] == ["at least 1601", "1068", "schematic"]
+
+
+def test_a_figure_missing_from_a_bench_log_fails_in_one_line(tmp_path):
+    status, errors = broken(tmp_path, "datasheet_fukari/spec/model/ss_cold/command.log", "dither_uipp = 0.19\n", "")
+    assert status == 1 and len(errors) == 1 and "gives no dither_uipp" in errors[0]
+
+
+def test_a_missing_flow_log_fails_in_one_line(tmp_path):
+    run = copy_run(tmp_path)
+    (run / "datasheet_fukari" / "spec" / "flow" / "tt" / "command.log").unlink()
+    status, errors = datasheet(run, tmp_path / "datasheet.md")
+    assert status == 1 and len(errors) == 1 and "expected one command.log of the flow bench, found 0" in errors[0]

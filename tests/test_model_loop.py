@@ -151,9 +151,6 @@ def test_ber_estimate_timing_term_matches_counted_errors_near_the_eye_edge():
     assert fixed_code_ber(0.0, 50)[0] < 1e-30
 
 
-@pytest.mark.xfail(strict=True, reason="the filter carries its proportional fraction and its fine accumulator into the "
-                   "code apart, which adds a code to single excursions: with a random payload at seed 1 both runs give "
-                   "0.222 UIpp (0.187 held and 0.222 repeated with the 18-bit phase of the first loop)")
 def test_holding_on_bits_without_transitions_lowers_the_dither():
     # a random payload has long runs; without the hold each of their bits repeats the last vote
     held = model.locked(PARAMS, updates=10000, line=3, extra_latency=0)

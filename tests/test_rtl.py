@@ -1,5 +1,5 @@
 """RTL in Icarus: loop filter against the model's, interpolator decode, Alexander votes, PRBS
-checker, reset test and the latency measurement of the logic bench."""
+checker, clock gate, reset test and the latency measurement of the logic bench."""
 
 import random
 import shutil
@@ -252,6 +252,36 @@ def test_prbs_checker_all_ones(tmp_path):
     # every bit of an all-ones stream breaks x^7 + x^6 + 1; the first word only primes the history
     rows = [(0xFFFF, 0, 0)] + [(0xFFFF, 1, 0)] * 3 + [(0xFFFF, 0, 0)]
     assert run_checker(tmp_path, rows) == [0, 0, 16, 32, 48]
+
+
+# clock gate
+
+def run_clock_gate(tmp_path, sources, seed):
+    image = tmp_path / "clock_gate_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "clock_gate_tb", *map(str, sources),
+                    str(BENCH / "clock_gate_tb.sv")], check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(image), f"+seed={seed}", "+cycles=4000"], check=True,
+                            capture_output=True, text=True).stdout
+    return {line.split()[0]: [int(value) for value in line.split()[1:]] for line in output.splitlines()
+            if line.split() and line.split()[0] in ("edges", "misplaced", "cycles")}
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_clock_gate_passes_every_enabled_edge_and_no_other(tmp_path, seed):
+    results = run_clock_gate(tmp_path, [ROOT / "rtl" / "rx_clock_gate.sv"], seed)
+    seen, expected = results["edges"]
+    enabled, disabled = results["cycles"]
+    assert enabled > 1000 and disabled > 1000
+    assert seen == expected == enabled
+    assert results["misplaced"] == [0]
+
+
+def test_clock_gate_bench_catches_a_gate_without_latch(tmp_path):
+    gate = tmp_path / "and_gate.sv"
+    gate.write_text("module rx_clock_gate (input logic clock, input logic enable, output logic gated_clock);\n"
+                    "    assign gated_clock = clock && enable;\nendmodule\n")
+    results = run_clock_gate(tmp_path, [gate], 1)
+    assert results["misplaced"][0] > 0
 
 
 # reset test

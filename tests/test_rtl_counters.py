@@ -21,7 +21,8 @@ def simulate(tmp_path, top, module, *plusargs):
         assert shutil.which(tool), f"{tool} is missing"
     image = tmp_path / f"{top}.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", top, str(ROOT / "rtl" / f"{module}.sv"),
-                    str(BENCH / f"{top}.sv")], check=True, capture_output=True, text=True)
+                    str(ROOT / "rtl" / "rx_clock_gate.sv"), str(BENCH / f"{top}.sv")],
+                   check=True, capture_output=True, text=True)
     output = subprocess.run(["vvp", "-n", str(image), *plusargs], check=True, capture_output=True, text=True).stdout
     return [line.split() for line in output.splitlines()]
 

@@ -1,4 +1,21 @@
 * rx_term: VTERM settling at power-up with discharged board coupling caps
+.option rshunt=1e12
+
+* equaliser as in the lane, clocks held low
+.subckt lane_front vdd vss inp inn
+Iref vdd iref 50u
+Xbias vdd vss iref vbn bias
+X1 vdd vss inp inn midp midn vbn ctle_stage
+Cwmp midp vss 20f
+Cwmn midn vss 20f
+X2 vdd vss midp midn outp outn vbn ctle_stage
+Cwop outp vss 30f
+Cwon outn vss 30f
+Xd0 vdd vss outp outn vss d0 d0b vss vss vss vss vss vss vss vss sampler
+Xd1 vdd vss outp outn vss d1 d1b vss vss vss vss vss vss vss vss sampler
+Xe0 vdd vss outp outn vss e0 e0b vss vss vss vss vss vss vss vss sampler
+Xe1 vdd vss outp outn vss e1 e1b vss vss vss vss vss vss vss vss sampler
+.ends lane_front
 
 * supply ramp
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -10,8 +27,7 @@ Rtxn txn 0 50
 Ccp txp rxp 100n
 Ccn txn rxn 100n
 X1 vdd 0 rxp rxn inp inn vterm cal rx_term
-Cgp inp 0 25f
-Cgn inn 0 25f
+Xfront vdd 0 inp inn lane_front
 
 .control
 set num_threads=1

@@ -7,16 +7,43 @@ XMn x d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.
 Cw d vss 3f
 .ends flop_stub
 
+.subckt sampler_input vdd vss inp inn
+* input pair and tail of a sampler in precharge
+XMtail tail vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMinp vdd inp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinn vdd inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends sampler_input
+
 Vdd vdd 0 {vdd}
 Vsup vdds 0 {vdd}
+Iref vdd iref 50u
+Xbias vdd 0 iref vbn bias
 
-* CTLE output stand-in at 1.35 V, the input step is placed by the bisection
-Vinp ip 0 pwl(0 1.34 1n 1.34)
-Vinn in 0 pwl(0 1.36 1n 1.36)
-Rinp ip inp 300
-Rinn in inn 300
-Cinp inp 0 30f
-Cinn inn 0 30f
+* both CTLE stages with the lane's wire loads
+* Stage 1's gates sit at VTERM, 0.695 vdd from the termination's divider. The output common mode
+* of each stage does not depend on its gates, so the sampler sees the corner's own.
+Vterm vterm 0 {0.695*vdd}
+X1 vdd 0 vterm vterm midp midn vbn ctle_stage
+Cwmp midp 0 20f
+Cwmn midn 0 20f
+X2 vdd 0 midp midn ctlep ctlen vbn ctle_stage
+* Starting values within about 50 mV of the operating point at tt, ss_cold and ff_cold, through
+* their fit to vdd. Without them every run's operating point falls back to gmin stepping.
+.nodeset v(vbn)=0.8 v(midp)={1.54*vdd-1.37} v(midn)={1.54*vdd-1.37} v(ctlep)={1.54*vdd-1.37} v(ctlen)={1.54*vdd-1.37}
+.nodeset v(x1.sp)={0.59*vdd-0.58} v(x1.sn)={0.59*vdd-0.58} v(x2.sp)={1.98*vdd-2.96} v(x2.sn)={1.98*vdd-2.96}
+
+* The differential sits on sources in series with the stage 2 outputs, so the sampler sees the
+* stage's output impedance, and the control language's 6 digits resolve it finely.
+* The input step is placed by the bisection.
+Vinp inp ctlep pwl(0 -0.2 1n -0.2)
+Vinn inn ctlen pwl(0 0.2 1n 0.2)
+Cwsp inp 0 30f
+Cwsn inn 0 30f
+
+* the other three samplers as input load
+Xd1 vdd 0 inp inn sampler_input
+Xe0 vdd 0 inp inn sampler_input
+Xe1 vdd 0 inp inn sampler_input
 
 * clock through two inverters, rising edges near 0.2, 1.2 and 2.2 ns
 Vck ck0 0 pulse(0 {vdd} 100p 40p 40p 460p 1n)
@@ -28,7 +55,6 @@ XMn2 clk ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58
 
 Xdut vdds 0 inp inn clk q qb 0 0 0 0 0 0 0 0 sampler
 Xloadq vdd 0 q flop_stub
-Xloadqb vdd 0 qb flop_stub
 
 .control
 set num_threads=1
@@ -46,14 +72,18 @@ setplot const
 * that holds a late decision across that edge can stop with a timestep error. Eleven halvings
 * of 200 ps leave 0.1 ps. Runs take 10 ps steps, which move the aperture by about 0.1 ps
 * against 2 ps.
+* The step goes from -400 to +400 mV in 220 ps around the time under test. At the pins that is
+* about the swing and the crossing slope of the data at the samplers in the lane (3.4 against
+* 3.3 mV/ps at ss_cold). The aperture moves by a few ps with the step's size and slope.
 let early = 1.15e-9
 let late = 1.35e-9
 let n = 0
 while n < 11
-  let start = (early + late)/2
-  let finish = start + 20e-12
-  alter @vinp[pwl] = [ 0 1.34 $&start 1.34 $&finish 1.36 ]
-  alter @vinn[pwl] = [ 0 1.36 $&start 1.36 $&finish 1.34 ]
+  let centre = (early + late)/2
+  let start = centre - 110e-12
+  let finish = centre + 110e-12
+  alter @vinp[pwl] = [ 0 -0.2 $&start -0.2 $&finish 0.2 ]
+  alter @vinn[pwl] = [ 0 0.2 $&start 0.2 $&finish -0.2 ]
   tran 10p 2.06n
   meas tran qhigh find v(q) at=2.04n
   meas tran qlow find v(qb) at=2.04n
@@ -62,9 +92,9 @@ while n < 11
   setplot const
   destroy all
   if $decided > 0
-    let early = start
+    let early = centre
   else
-    let late = start
+    let late = centre
   end
   let n = n + 1
 end
@@ -78,10 +108,11 @@ if late > 1.349e-9
 end
 
 * crossing times at the flip point
-let start = (early + late)/2
-let finish = start + 20e-12
-alter @vinp[pwl] = [ 0 1.34 $&start 1.34 $&finish 1.36 ]
-alter @vinn[pwl] = [ 0 1.36 $&start 1.36 $&finish 1.34 ]
+let centre = (early + late)/2
+let start = centre - 110e-12
+let finish = centre + 110e-12
+alter @vinp[pwl] = [ 0 -0.2 $&start -0.2 $&finish 0.2 ]
+alter @vinn[pwl] = [ 0 0.2 $&start 0.2 $&finish -0.2 ]
 tran 10p 2.06n
 let half = $supply/2
 meas tran clock_edge when v(clk)=half rise=2
@@ -94,10 +125,10 @@ destroy all
 
 * clk to q with 2 mV and 10 mV, after the opposite decision in both directions
 foreach millivolts 2 10
-  let high = 1.35 + $millivolts/2000
-  let low = 1.35 - $millivolts/2000
-  alter @vinp[pwl] = [ 0 1.325 0.6n 1.325 0.62n $&high 1.6n $&high 1.62n $&low ]
-  alter @vinn[pwl] = [ 0 1.375 0.6n 1.375 0.62n $&low 1.6n $&low 1.62n $&high ]
+  let high = $millivolts/2000
+  let low = -$millivolts/2000
+  alter @vinp[pwl] = [ 0 -0.025 0.6n -0.025 0.62n $&high 1.6n $&high 1.62n $&low ]
+  alter @vinn[pwl] = [ 0 0.025 0.6n 0.025 0.62n $&low 1.6n $&low 1.62n $&high ]
   tran 2p 3n
   let half = $supply/2
   meas tran edge_rise when v(clk)=half rise=2

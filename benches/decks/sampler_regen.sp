@@ -7,19 +7,44 @@ XMn x d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.
 Cw d vss 3f
 .ends flop_stub
 
+.subckt sampler_input vdd vss inp inn
+* input pair and tail of a sampler in precharge
+XMtail tail vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMinp vdd inp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinn vdd inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends sampler_input
+
 Vdd vdd 0 {vdd}
 Vsup vdds 0 {vdd}
+Iref vdd iref 50u
+Xbias vdd 0 iref vbn bias
 
-* CTLE output stand-in at 1.35 V common mode
-* The differential sits on sources of its own, because ngspice writes a vector into a command
-* with six significant digits, which would round levels near 1.35 V to 10 uV.
-Vcm cm 0 1.35
-Vinp ip cm pwl(0 -0.025 600p -0.025 620p 0)
-Vinn in cm pwl(0 0.025 600p 0.025 620p 0)
-Rinp ip inp 300
-Rinn in inn 300
-Cinp inp 0 30f
-Cinn inn 0 30f
+* both CTLE stages with the lane's wire loads
+* Stage 1's gates sit at VTERM, 0.695 vdd from the termination's divider. The output common mode
+* of each stage does not depend on its gates, so the sampler sees the corner's own.
+Vterm vterm 0 {0.695*vdd}
+X1 vdd 0 vterm vterm midp midn vbn ctle_stage
+Cwmp midp 0 20f
+Cwmn midn 0 20f
+X2 vdd 0 midp midn ctlep ctlen vbn ctle_stage
+* Starting values within about 50 mV of the operating point at tt, ss_cold and ff_cold, through
+* their fit to vdd. Without them every run's operating point falls back to gmin stepping.
+.nodeset v(vbn)=0.8 v(midp)={1.54*vdd-1.37} v(midn)={1.54*vdd-1.37} v(ctlep)={1.54*vdd-1.37} v(ctlen)={1.54*vdd-1.37}
+.nodeset v(x1.sp)={0.59*vdd-0.58} v(x1.sn)={0.59*vdd-0.58} v(x2.sp)={1.98*vdd-2.96} v(x2.sn)={1.98*vdd-2.96}
+
+* The differential sits on sources in series with the stage 2 outputs, so the sampler sees the
+* stage's output impedance, and the control language's 6 digits resolve it finely. The history
+* decision before each test lies only 10 mV off, because a larger step leaves more of the
+* stage's settling tail in the test decision.
+Vinp inp ctlep pwl(0 -0.005 600p -0.005 620p 0)
+Vinn inn ctlen pwl(0 0.005 600p 0.005 620p 0)
+Cwsp inp 0 30f
+Cwsn inn 0 30f
+
+* the other three samplers as input load
+Xd1 vdd 0 inp inn sampler_input
+Xe0 vdd 0 inp inn sampler_input
+Xe1 vdd 0 inp inn sampler_input
 
 * ckd and ckdb, each through 100 ohm and two inverters
 * ckd rises near 0.14 and 1.14 ns and ckdb 500 ps later. The runs below move ckd's second
@@ -66,8 +91,8 @@ while n < 9
   let mid = (lo + hi)/2
   let vp = mid/2
   let vn = -mid/2
-  let pb = (mid - 0.05)/2
-  let nb = -(mid - 0.05)/2
+  let pb = (mid - 0.01)/2
+  let nb = -(mid - 0.01)/2
   alter @vinp[pwl] = [ 0 $&pb 600p $&pb 620p $&vp ]
   alter @vinn[pwl] = [ 0 $&nb 600p $&nb 620p $&vn ]
   tran 10p 2.05n
@@ -104,8 +129,8 @@ foreach microvolts 1000 100
   let level = balance + $microvolts*1e-6
   let vp = level/2
   let vn = -level/2
-  let pb = (level - 0.05)/2
-  let nb = -(level - 0.05)/2
+  let pb = (level - 0.01)/2
+  let nb = -(level - 0.01)/2
   alter @vinp[pwl] = [ 0 $&pb 600p $&pb 620p $&vp ]
   alter @vinn[pwl] = [ 0 $&nb 600p $&nb 620p $&vn ]
   tran 10p 2.05n
@@ -133,8 +158,8 @@ end
 let level = balance + 100e-6
 let vp = level/2
 let vn = -level/2
-let pb = (level - 0.05)/2
-let nb = -(level - 0.05)/2
+let pb = (level - 0.01)/2
+let nb = -(level - 0.01)/2
 alter @vinp[pwl] = [ 0 $&pb 600p $&pb 620p $&vp ]
 alter @vinn[pwl] = [ 0 $&nb 600p $&nb 620p $&vn ]
 let centre = clk_to_q_100uv_ps*1e-12 - 470e-12

@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "logic_bench"
-TYPICAL = ROOT / "tests" / "cases" / "model_tt.params"
+TYPICAL = ROOT / "model" / "corners" / "tt.params"
 
 # Gate-level runs take the routed netlist with the cells' functional models. Their flops get a
 # clock-to-Q of 100 ps, which keeps the clock tree's zero-delay buffers from racing the data and

@@ -44,6 +44,15 @@ about = "sampler input-referred offset after trim, every mismatch sample"
 samples = 3
 
 [[spec]]
+name = "energy"
+figure = "lane.energy_pj_per_bit"
+max = 22
+unit = "pJ/bit"
+about = "receiver energy on transistors, clock buffers included"
+corners = ["tt"]
+reason = "typical corner"
+
+[[spec]]
 name = "lock_time"
 figure = "model.lock_word_clocks"
 max = 4000

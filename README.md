@@ -33,50 +33,23 @@ The CDR is a bang-bang loop with Alexander phase detection, designed in normalis
 
 A frequency offset of 300 ppm drifts the phase by 0.077 code an update, and 0.5 UIpp of sinusoidal jitter at 1 MHz needs at most 0.20 code an update, so one proportional step slews both. Lock means that the data are being sampled correctly, whatever the payload. A window of 256 updates must hold enough transitions, words voting each way, no run of equal votes longer than 16 updates (which would mean slew-rate limiting, and lies well above 2L+1), and few edge samples that differ from two equal data neighbours. Silence, noise from a dead line and a plain timer never set it.
 
+## The model
+
+The IBIS-AMI model is three files, `fukari.ibs`, `fukari.ami` and `libfukari_ami.so`, which `make model` writes into `build/model/`. The .ibs names the other two in its `[Algorithmic Model]` and gives C_comp from rx_term loaded by the lane's equaliser. The parameter sets of the four corners, made from the block decks by `scripts/make_model_params.py`, are built into the library, and the model parameter `corner` picks one (tt, ss_hot, ss_cold or ff_cold, tt by default). `parameter_file` can name a set of one's own instead. An unknown corner, an unreadable parameter file or a value outside its range makes AMI_Init return 0 with the reason in its message, and every GetWave call after that returns 0 with the same reason.
+
+GetWave takes any whole number of bits a call, one bit included, and gives the same decisions and clock times as one long call. Each call returns the clock times it has ready, ended by -1 as the AMI standard asks. A clock time is a data sampling instant less half a UI, and a call returns at most one for each of its bits. A word needs about 5 ns of waveform, so the first calls return none and the last few times of a call come with the next ones. pyibis-ami 10.1.0 joins each call's whole clock buffer, so in a run of several calls its list holds a -1 and unused zeros after each call's times. Take each call's times up to its -1, or pass the whole waveform in one call. The model note gives the equations and the parameters.
+
 ## Results
 
-The datasheet (`doc/datasheet.md`, written by `make datasheet` from the sign-off run at commit 63fe612) gives every row at every corner with its kind.
+The datasheet (`doc/datasheet.md`) gives every row of the specification and every row of the project at every corner, each tagged model, schematic or extracted, from the sign-off run that a clean-clone `.ci/run` made at the commit named at its top. `make datasheet` writes it from that run, together with the receiver's energy with its routed logic and the further figures of the same benches: the data code and trims that the logic found on the model, the Alexander votes and the ck250-to-word delay of the transistor lane, the CTLE tails' lowest VDS and the largest input, and the model's dither, latency and longest vote runs. The status of each row is the sign-off's, and `signoff/pending` holds what stays open.
 
-The loop was rebuilt at commits 48641b6 and c3a7570 (state-held steering, L = 5, the steering delay of the routed logic in the model), after the sign-off run whose figures the table below gives, so its model and loop rows are those of the first loop. On the rebuilt loop, own runs of the model at tt (committed typical parameters of c3a7570, `fukari.model`) gave 1.68 UIpp of jitter tolerance at 1 MHz, 4.44 dB of jitter-transfer peaking, 0.22 UIpp of dither and 5.20 updates of latency from the earliest sample, and the logic bench locked every one of its 16 cases in at most 278 word clocks with no PRBS error. In the clean-clone `.ci/run` at ef7afa1 the `model` bench (model, on parameters from the block decks with the clocking blocks extracted) gave 1.53 to 1.70 UIpp of jitter tolerance, 3.86 to 5.46 dB of peaking and a worst lock of 278 word clocks over the four corners (loop note, At every corner). The transistor lane itself, its blocks and the interpolator did not change.
-
-Figures from the sign-off run that `.ci/run` makes (`make check` on a clean clone, ngspice 45) at commit 68e8bdb. "Extracted" figures are transistor simulations with clkin_buf, interp and cml2cmos as Magic extracts them from their layouts (capacitance only) and every other block as its schematic netlist with junction areas and estimated wire loads. "Schematic" figures have no drawn block in them. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner, which the `model`, `lane` and `interp` benches share. The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering. The same figures before the layout, all schematic, are in the block notes and the lane note (sign-off run at commit 9f6afa9).
-
-| Figure | Kind | tt | ss_hot | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|---|---|
-| PRBS7 bit errors (bits compared) | extracted | 0 (262) | 0 (258) | 0 (255) | 0 (262) | 0, at least 254 bits |
-| Data code found by the logic | model | 55 | 49 | 13 | 63 | |
-| Trims found by calibration (D0, D1, E0, E1, signed) | model | -1, 1, -1, -1 | -1, 1, 1, -1 | -1, 1, 1, -1 | -1, -1, -1, -1 | |
-| Eye width at the sampler inputs (UI) | extracted | 0.86 | 0.80 | 0.81 | 0.90 | at least 0.40 at the slow corners |
-| Eye height at the sampler inputs (mV) | extracted | 470 | 590 | 557 | 352 | at least 80 at the slow corners |
-| Receiver energy, clock path included (pJ/bit) | extracted | 10.7 | 9.8 | 9.5 | 11.4 | at most 22 at tt |
-| Mean differential input at the pads (mV) | extracted | 2.6 | 2.9 | 2.8 | 2.3 | at most 5 |
-| Alexander votes at the found code, early and late | extracted | 98, 35 | 64, 65 | 89, 39 | 99, 34 | |
-| ck250 to word change (ps) | extracted | 266 to 286 | 359 to 383 | 364 to 376 | 203 to 218 | |
-| AMI eye height against the transistors (%) | model, extracted | 2.4 | 0.8 | 2.7 | 3.3 | at most 20 |
-| AMI eye width against the transistors (%) | model, extracted | 0.4 | 0.1 | 1.7 | 0.3 | at most 20 |
-| Timing-margin difference, model against transistors (UI) | model, extracted | 0.026 | 0.033 | 0.045 | 0.030 | at most 0.05 |
-| Jitter tolerance at 1 MHz, 0.01 UI rms RJ, BER estimate 1e-12 (UIpp) | model | 1.83 | 1.67 | 1.72 | 1.84 | at least 0.5 (stretch 1.0) |
-| Lock from +-300 ppm, worst of 16 cases (word clocks) | model, RTL | 278 | 278 | 278 | 278 | at most 4,000 |
-| Jitter-transfer peaking (dB) | model | 3.6 | 3.1 | 1.0 | 2.2 | stretch at most 0.1, not met |
-| Dither when locked (UIpp) | model | 0.22 | 0.20 | 0.18 | 0.16 | |
-| Latency from the earliest sample of a word (updates) | model | 3.51 | 3.53 | 3.53 | 3.50 | |
-| Interpolator INL (degrees) | extracted | 3.7 | 5.1 | 3.2 | 2.7 | at most 15 |
-| Interpolator non-monotonic steps | extracted | 0 | 0 | 0 | 0 | 0 |
-| Edge to data clock spacing error (degrees) | extracted | 0.34 | 0.46 | 0.91 | 0.27 | at most 11 |
-| Sampling clock duty-cycle error (ps) | extracted | 2.8 | 3.8 | 4.7 | 1.7 | at most 8 |
-| Sampler trim, largest step (mV) | schematic | 0.95 | 0.96 | 0.71 | 0.93 | at most 2 |
-| Sampler trim, reach (mV) | schematic | 106 | 111 | 77 | 101 | at least 60 |
-| Sampler offset after trim, 20 mismatch samples (mV) | schematic | 0.09 to 0.94 | | | | at most 15 |
-
-The interpolator rows are judged twice, in `signoff/fukari.toml` and in `signoff/clocking.toml`, on the same extracted netlists, and each configuration runs the deck itself. The benches of the `.ci/run` at b85532e, which did not finish (see Using it), gave the same lane, model, interpolator and logic figures at every corner, and the logic bench ran its 26 cases with no failure on the RTL with the lock flag on the falling edge.
-
-The logic bench (cocotb on Icarus around the model with the committed typical parameters) ran 26 cases with no failure at L = 5, and the reset test found no unknown output bit (`make logic` at c3a7570, 448 CPU s). The stock OpenROAD flow (`benches/flow.py` through `signoff sim` with the cell padding of the flow note, on the RTL and constraints of c3a7570, 8 threads, routed, extracted parasitics, one corner loaded at a time) routed `rx_digital` with 0 detailed-route violations and 6,629 cells at 53.3 % of a 148,016 um2 core. Setup slack is 0.221 ns at ss_100C_1v60 and 1.423 ns at ff_n40C_1v95, and hold slack 0.095 and 0.148 ns. The same run on 2 threads gave the same figures. The worst setup path at the slow corner is in the loop filter (`updating` to `filter.up_if_early`). In the run before the cell padding (flow files of 12b7b02, 0.119 ns), the loop's own paths were the worst: the vote register at 0.12 ns and the filter's at 0.17 ns (OpenSTA on the same routed layout and parasitics). The steering outputs are held to settle within their own update, 3.5 ns after ck250, because the routed clock tree and the flops put them about 3.0 ns after ck250 at the slow corner, which is also the steering delay the model now takes (loop note, Latency). The flow took 46.8 CPU minutes and 26.5 minutes of wall time on 2 threads, and 54.4 CPU minutes and 16.1 minutes on 8, while other runs shared the machine (flow note), so the bench takes 2 threads. `make timing` times the same synthesis unplaced, with a row for every recurrence (receiver logic note).
+"Extracted" figures are transistor simulations with clkin_buf, interp and cml2cmos as Magic extracts them from their layouts (capacitance only) and every other block as its schematic netlist with junction areas and estimated wire loads. "Model" figures come from the GetWave model with its parameters from the block decks at the same corner, which the `model` and `lane` benches each simulate for themselves. The codes and trims are the ones that `rx_digital` found on the model at that corner, and they drive the transistor lane through rx_pi_decode's steering. The logic's energy is OpenROAD's power report of the routed `rx_digital` at the typical Liberty corner with the switching activity of a gate-level run of the logic bench (flow note, Power).
 
 A transient run shows no low error rate: ngspice's devices are silent in transient, and the PRBS figure is the count of bits simulated, not a rate. A rate from the model is an estimate under 0.01 UI rms random jitter, 2 mV rms sampler noise and offsets of +6 and -6 mV on the data samplers. The channel is the project's own RLGC model (`fukari/channel.py`, 14.0 dB at 1 GHz), and no compliance with a standard is claimed.
 
-The jitter-transfer peaking misses its stretch row. The bang-bang loop with 3.5 updates of latency peaks near 12 MHz, and the peaking grows as the small-signal SJ falls below the loop's own dither (model note). The same 20 offset samples at ss_cold and ff_cold (`make offset-corners`) give at most 0.72 and 1.53 mV (sampler note).
+The jitter-transfer peaking misses its stretch row. The bang-bang loop peaks near 12 MHz, and the peaking grows as the small-signal SJ falls below the loop's own dither (model note). The offset bench's 20 mismatch samples run at tt in CI, and `make offset-corners` runs them at ss_cold and ff_cold (sampler note).
 
-Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png` (transistor eye at the sampler inputs from the `lane` bench of the sign-off run above, extracted, `scripts/plot_eye.py`), `doc/img/eye_ss_hot.png` and `doc/img/eye_ss_cold.png` (the same at the slow corners from the sign-off run at commit 63fe612, `make plots-eye`), `doc/img/jtol_tt.png` (jitter tolerance from 0.1 to 20 MHz on the model with the committed typical parameters, same criterion as the 1 MHz row, `make plots-jtol`), `doc/img/training_tt.png` (data code against word clocks from +300 ppm, rx_digital on the model with the typical parameters of the extracted blocks, `scripts/plot_training.py`) and `doc/img/bathtub_tt.png` (the model's BER estimate against the data clock phase with the committed typical parameters, estimates below 1e-40 drawn at 1e-40, `scripts/plot_bathtub.py`).
+Plots: `doc/img/channel_loss.png` (channel loss), `doc/img/eye_tt.png`, `doc/img/eye_ss_hot.png` and `doc/img/eye_ss_cold.png` (transistor eyes at the sampler inputs from the `lane` bench of a sign-off run, extracted, `make plots-eye`, each naming its run), `doc/img/jtol_tt.png` (jitter tolerance from 0.1 to 20 MHz on the model with the committed typical parameters, same criterion as the 1 MHz row, `make plots-jtol`), `doc/img/training_tt.png` (data code against word clocks from +300 ppm, rx_digital on the model with the typical parameters, `scripts/plot_training.py`) and `doc/img/bathtub_tt.png` (the model's BER estimate against the data clock phase with the committed typical parameters, estimates below 1e-40 drawn at 1e-40, `scripts/plot_bathtub.py`).
 
 ## Drawn blocks
 
@@ -113,7 +86,7 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 |---|---|
 | `make check` | the model library, the tests, synthesis of the logic, then `signoff run` on `signoff/fukari.toml` and `signoff/clocking.toml` at every corner |
 | `make lane` | the `lane` bench at typical through `signoff sim` (`make lane CORNER=ss_cold` for another corner), printing its figures (about 25 CPU minutes at tt) |
-| `make model` | the GetWave library, with its `.ibs`, `.ami` and typical parameters, in `build/model/` |
+| `make model` | the GetWave library with the four corner parameter sets built in, and its `.ibs` and `.ami`, in `build/model/` |
 | `make rtl` | `rx_digital` through Yosys (`read_slang`) to generic cells, failing on any warning |
 | `make logic` | the logic bench around the model with the typical parameters, and the reset test |
 | `make timing` | the flow's synthesis of `rx_digital` timed without placement at both corners, with the setup slack of every recurrence (about a minute) |

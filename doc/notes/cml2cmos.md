@@ -129,4 +129,15 @@ With that cut and the earlier 1.5/3.5 um first stage and 3.8 um coupling caps, t
 | first stage of twice the width and 55 fF coupling caps (built) | `signoff sim benches/crossed.toml cml2cmos --corner ss_cold_rc_low`, extracted | 73.4 ps |
 | as built, with the integrator tails at L 1 (half the current) | the same, extracted, in a copy | 44.8 ps, and 0.42 ps at ss_cold_high_vdd |
 
-The tail change was not kept, since it halves the loop bandwidth and still misses. The likely cure is a pre-amplifier swing held by a replica, so that the loop gain no longer follows the resistors. This stays open in `signoff/pending` (see `doc/notes/corners.md`).
+The tail change was not kept, since it halves the loop bandwidth and still misses.
+
+A fourth cut moved the correction away from the small swing. Each chain became four stages: the first inverter (3/7 um) held at its own trip point by a 100 kohm res_xhigh_po from its output to its input, a 0.5/1.2 um stage that squares its output, a 1/4.5 um correction stage whose trip point is set by the control voltage through series helper stacks (NMOS 2 + 2 um, PMOS 6 + 6 um), and the same 5/20 um driver. The loop kept its 1:4 averaging divider, now with a 7 um MIM cap (pole near 60 MHz), and its OTA (10 uA tail) integrated on a 7 um MIM cap, with no zero. A broken-loop deck measured the chain gain by forcing the control voltage 20 mV either side of its locked value and put it into an .ac run of the OTA and filter as a controlled source.
+
+| Figure (schematic unless said) | Result |
+|---|---|
+| chain gain over the eight corners, both swings | 0.075 to 0.43 V/V, no longer rising as the swing falls |
+| least phase margin, eight corners and both swings | 50.3 degrees (ss_hot, half swing) at 20.6 MHz |
+| duty error, testbench driven by clkin_buf and the interpolator, lane clock load | 3.5 to 6.4 ps, but 8.22 ps at ff_hot_low_vdd, where the fall is 22 ps slower than the rise |
+| duty error, extracted, ss_cold_rc_low | 231.5 ps |
+
+The layout of that cut was drawn clean (DRC and LVS, 6022 um2, 280 fF of wiring), but the extracted cell failed at ss_cold_rc_low and the cause was not found. The likeliest one is the wiring on the small second stage, which slows the edge into the correction stage until the control runs out of range, as the first stage's wiring did in the first cut. The cut was not kept, and the cell and the interpolator deck stay as described above. Two things are left to try: a larger second stage, sized against its extracted wiring, and duty sensing where both edges are alike (at the driver's input, or with a replica of the driver), which the ff_hot_low_vdd miss asks for. This stays open in `signoff/pending` (see `doc/notes/corners.md`).

@@ -11,7 +11,7 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 
 ## Results
 
-Schematic. Each crossed figure comes from one run of `signoff sim benches/crossed.toml BENCH --corner CORNER`. The locked-corner spread beside it comes from the same decks through `signoff sim` at the locked corners for interp, cml2cmos and the sampler, and from the block notes for the others. The sampler is the one with the 7-bit trim magnitude, and it also loads the CTLE decks. It contains no kit resistors or capacitors, so its figures at ss_cold_rc_low equal those at ss_cold, and at ff_cold_rc_high those at ff_cold.
+Schematic. Each crossed figure comes from one run of `signoff sim benches/crossed.toml BENCH --corner CORNER`. The rx_term and sampler rows are from the decks as they were then, with a 25 fF stand-in for the CTLE behind rx_term and an ideal 1.35 V source in front of the sampler. With the lane's equaliser behind it, rx_term_tb gives a pad capacitance of 331.7 to 410.3 fF at the four crossed corners (rx_term note), and the sampler decks driven by both CTLE stages give clock-to-q figures about 40 to 50 ps lower (sampler note). The new sampler decks have not been run at the crossed corners. The locked-corner spread beside it comes from the same decks through `signoff sim` at the locked corners for interp, cml2cmos and the sampler, and from the block notes for the others. The sampler is the one with the 7-bit trim magnitude, and it also loads the CTLE decks. It contains no kit resistors or capacitors, so its figures at ss_cold_rc_low equal those at ss_cold, and at ff_cold_rc_high those at ff_cold.
 
 | Block | Testbench | Figure | ss_cold_high_vdd | ff_hot_low_vdd | ss_cold_rc_low | ff_cold_rc_high | Locked corners | Judged against | Result |
 |---|---|---|---|---|---|---|---|---|---|

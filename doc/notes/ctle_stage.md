@@ -41,6 +41,23 @@ Deck `ctle_swing` drives a 1 GHz sine into rx_term and compares the peak-to-peak
 
 The deck is a single transient of 17.5 ns at 20 ps steps. The source amplitude steps every 2.5 ns at a zero crossing of the sine, through the seven amplitudes, and each one is measured over the last cycle of its 2.5 ns after 1.5 ns of settling. It replaced seven runs of 6 ns at 2 ps steps, one for each amplitude, which took 206 CPU seconds at tt against 9.9 now. The gains of the two versions agree within 0.25 % at every amplitude, and the model's limiter fit moves from 898.6 mV and order 3.70 to 899.1 mV and 3.69 (own runs of `fukari.spice.run` on sign-off's header, cells and start-up file under `/usr/bin/time`, working copy, schematic, with other runs sharing the machine). At ss_cold the present deck gives 42.6 to 590 mVppd in and 273 to 1914 mVppd out, a limiter of 978 mV and order 3.81, in 10.9 CPU seconds.
 
+## Headroom
+
+Each tail holds its 1.25 mA only while its VDS stays above its VDSAT, about 0.13 V for the L 0.5 tails at ss_cold and 0.21 V at ss_hot (the kit model's figure). With no signal the lowest tail VDS is 0.35 V at ss_cold. A long run at the input moves the two sources apart, because at DC the low side's tail draws part of its current through Rs from the high side, so the low side's source falls toward its tail's knee, most of all in stage 1. At high frequency Cs holds the sources together, so a long run is the worst case and a fast pattern is not.
+
+`ctle_swing` checks this after its sine. It drives the pads through 50 ohm from VTERM plus and minus half of a level that rises from 0 to 1.6 V in 200 ns, which is what a long run leaves at the pads behind the coupling caps, and stops where the first of the four tails comes within 50 mV of its VDSAT, interpolated between time points. We take that point as the knee. `largest_input_mvppd` is twice the pad differential there, so it is the peak-to-peak amplitude at the pads of a pattern of long runs. `knee_reached` is 0 when every tail stayed clear to the end of the ramp, and the figure is then the ramp's last level, so at tt and ff_cold the tails stay clear to at least that. `tail_vds_idle_mv` is the lowest tail VDS with no signal.
+
+| Corner | tail_vds_idle_mv | largest_input_mvppd | knee_reached |
+|---|---|---|---|
+| tt | 483 | 1601 | 0 |
+| ss_cold | 350 | 1068 | 1 |
+| ss_hot | 416 | 969 | 1 |
+| ff_cold | 559 | 1465 | 0 |
+
+These are schematic runs of the deck at each corner through `signoff sim` with the deck as its only bench (as `scripts/sim.py` runs it), on the working copy. The largest input at the pads at which every tail stays clear of its knee at every corner is therefore 969 mVppd, set by ss_hot. At both slow corners stage 1's low-side tail reaches the knee first (VDS 0.26 V against a VDSAT of 0.21 V at ss_hot, 0.18 V against 0.13 V at ss_cold), and at ss_hot stage 2's low-side tail is 11 mV behind it. The specification's 0.8 Vppd launch loses about 8 % through the channel at DC, so a long run of it leaves about 0.73 Vppd at the pads, below this limit at every corner. The lane bench reports the tails' lowest VDS over its whole pattern (`tail_vds_min_mv`). At ss_cold its PRBS7 took the pads to +307 and -293 mV and the tails down to 241 mV in stage 1 and 281 mV in stage 2, so stage 1's low-side tail stayed about 58 mV above its knee (lane note).
+
+The ramp is slow because the line switch on the low side is weak at that level. With a ramp ten times as fast, stage 1's gate lagged its pad by 55 mV at ss_cold. With 1 ns time steps and no interpolation the figure was 964 mVppd at ss_hot and 1066 mVppd at ss_cold. A dc sweep is no substitute either, since at ss_cold it landed on an operating point with VTERM near 0.8 V, which the transient does not reach. The headroom part adds about 1 CPU second to the deck at tt (13.1 before and 13.8 after, user and system time from `/usr/bin/time` in runs one after the other), and the sine's figures are unchanged.
+
 ## Notes
 
 The first cut gave 20.8 dB of peaking at tt. Each of the two Cs plates had been sized for the whole Cs, so the zero sat near 110 MHz. Each plate is now half of Cs.

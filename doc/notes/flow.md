@@ -1,6 +1,6 @@
 # Place and route of the logic
 
-`rx_digital` goes through the stock OpenROAD-flow-scripts (ORFS) flow for sky130hd. `make flow` runs `flow/run.sh`, which calls the ORFS Makefile in `$FLOW_HOME` with `flow/config.mk` and writes everything under `build/flow`, so nothing lands in the ORFS tree. When the flow has finished, the script times the routed layout again with one corner loaded at a time (`flow/corner_report.tcl`) and writes `6_corner_slow.rpt` and `6_corner_fast.rpt` beside the ORFS reports. The sign-off bench `benches/flow.py` runs the same script into `$SIGNOFF_DIR/flow` and reads those two reports and the detailed router's log.
+`rx_digital` goes through the stock OpenROAD-flow-scripts (ORFS) flow for sky130hd. `make flow` runs `flow/run.sh`, which calls the ORFS Makefile in `$FLOW_HOME` with `flow/config.mk` and writes everything under `build/flow`, so nothing lands in the ORFS tree. When the flow has finished, the script times the routed layout again with one corner loaded at a time (`flow/corner_report.tcl`) and writes `6_corner_slow.rpt` and `6_corner_fast.rpt` beside the ORFS reports. The sign-off bench `benches/flow.py` runs the same script into `$SIGNOFF_DIR/flow`, then works out the logic's power on the routed layout (see Power), and reads the two timing reports, the power report and the detailed router's log.
 
 ORFS reads `rtl/*.sv` itself through Yosys's built-in `read_slang` (`SYNTH_HDL_FRONTEND = slang`), so there is no pre-synthesis step. `make timing` times the same synthesis without placement in about a minute (receiver logic note) and is the check to run before the flow.
 
@@ -24,6 +24,8 @@ Most of the flow's CPU time goes to the detailed router and to pin access, the s
 | `SKIP_ANTENNA_REPAIR_POST_DRT`, `POST_DETAIL_ROUTE_TCL` | 1, `flow/routed_antennas.tcl` | the stock antenna loop after detailed routing, except that the new diodes get access points before the router runs again |
 | `SKIP_REPORT_METRICS` | 1 | ORFS's metrics reports at every stage, which nothing reads |
 | `POST_SYNTH_TCL` | `flow/word_clock.tcl` | root buffer of ck125 and the divider's drive (see Constraints) |
+| `VERILOG_DEFINES` | `-D RX_DIGITAL_KIT_CELLS` | `rx_clock_gate` places the kit's `sky130_fd_sc_hd__dlclkp_1` (see Clock gates) |
+| `CTS_ARGS` | the stock arguments and `-no_insertion_delay` | CTS takes the clock gates as plain sinks (see Clock gates) |
 | `LAYER_PARASITICS_FILE` | `flow/rc_derate.tcl` | the platform's wire RC, then the 5 % derate (see Problems met) |
 | `NUM_CORES` | 2 unless set | in sign-off the flow shares the machine with single-threaded benches, and the same run took less CPU time on 2 threads than on 8 (Results). Sign-off's `OMP_NUM_THREADS=1` is not used (see Problems met). |
 
@@ -56,6 +58,14 @@ The crossings between clk_cfg and the lane clocks are handshakes and settings re
 | `cfg_rdata[*]`, `lock` | clk_cfg | output, min 0, max 10 | the same |
 
 The word delays come from `word_delay_min_ps` and `word_delay_max_ps` of the sign-off run at 68e8bdb (transistor lane, extracted clocking): 359 to 383 ps at ss_hot, 364 to 376 ps at ss_cold and 203 to 218 ps at ff_cold. Every input is driven by a `sky130_fd_sc_hd__buf_4` and every output carries 10 fF. The port delays count from ck250 at the port, not from the mean clock arrival at the registers, because the lane's figures are measured from ck250 at its own output and the lane sees the steering against the same edge. The SDC therefore does not change once the tree is built, and the stock timing repair after CTS is kept.
+
+## Clock gates
+
+The logic gates the clock of six register groups that sit still in mission mode (*Receiver logic*, Clock gating). Each gate is a `sky130_fd_sc_hd__dlclkp_1`, five on ck250 and one on `clk_cfg`, and CTS builds a tree of its own behind each, named after the gated net (for example `offset_cal.search_clock` with 237 sinks). The gate itself is a sink of the tree above it, and OpenSTA propagates the clock through it, so the corner reports include every gated register and every gate's enable.
+
+By default CTS counts the tree behind a gate as that sink's insertion delay and balances the rest of the clock against it. In the first run with the gates it put a delay buffer at the root of the ungated ck250 tree and one more level under it, and after CTS the port registers saw ck250 about 2.34 ns after the port at ss_100C_1v60 (placement parasitics), against 1.6 to 1.7 ns without the gates. The steering and trim outputs then missed their output delay (see Problems met). `CTS_ARGS` now repeats the stock arguments with `-no_insertion_delay`, which builds the ungated tree as before and leaves the gated trees later. In run D (Results) the command copy's gate, for example, sits at the leaf level of the ck250 tree, adds 0.34 ns at ss_100C_1v60, and its own tree two levels of `clkbuf_16`. At ss_100C_1v60 the ungated ck250 registers see their clock from 1.44 ns after the port and the gated ones up to 2.97 ns, which is most of the ck250 setup skew of 1.45 ns (0.56 ns at ff_n40C_1v95). Paths from the open clock into a gated group therefore need hold buffers, and the hold repair put in 153 where the layout without gates had 30. The worst setup path of the run lies between ungated registers (`alexander.early_pairs[4]` to `alexander.vote[0]`, 0.030 ns), and the worst hold path runs into a gated group (`filter.integral[8]` to `status_sample.sample[36]`, 0.085 ns at ff_n40C_1v95).
+
+OpenSTA times each gate's enable against the clock at the gate with the cell's setup and hold checks (clock gating checks). On the layout of run D the worst of them had 0.355 ns of setup slack at ss_100C_1v60 (the new code into `pi_decode.code_gate`) and 0.311 ns of hold slack at ff_n40C_1v95 (`offset_cal.run_history[3]` into `offset_cal.search_gate`), own OpenSTA run with one corner loaded at a time.
 
 ## Results
 
@@ -109,6 +119,7 @@ Earlier runs of this change, each `flow/run.sh` on a copy of the tree at 2 threa
 | A | 48641b6 | core 45 %, density 0.55, stored access points, no metrics reports | -1.030, 0.876 | 0.164, 0.126 | 6,705 | 52.8 |
 | B | c3a7570 (commit d260333) | A with the layer adjustment, the antenna margin and the divider's drive (flow files of 12b7b02) | 0.119, 1.421 | 0.204, 0.094 | 6,618 | 50.8 |
 | C | c3a7570 | B with cell padding and an antenna margin of 50 % | 0.166, 1.411 | 0.135, 0.148 | 6,663 | 43.0 |
+| D | 6d02588 with the clock gates | the settings above with `CTS_ARGS` (flow bench, Power) | 0.030, 1.414 | 0.239, 0.085 | 6,791 | 39.1 |
 
 Every run routed with 0 violations. A missed setup on two groups of paths at the slow corner (see Problems met), which the RTL and constraints of c3a7570 resolved. Run-to-run CPU time differs by up to a fifth with the load of the machine. The router's first iteration on the same global routes took 5.9 CPU minutes in run A and 7.6 in a repeat.
 
@@ -118,9 +129,56 @@ Every run routed with 0 violations. A missed setup on two groups of paths at the
 
 On the routed netlist of the 2-thread run above (`make -o flow logic-gates FLOW_NETLIST=` that run's `6_final.v`, 10 s), the reset test found 0 unknown output bits, and `lane_settings` locked in 150 word clocks with mean code 63, trims 129, 1, 129 and 129 and steering `pid_therm` 1, `pid_sign` 2, `pie_therm` 32767 and `pie_sign` 0. The RTL gives the same figures in the same case (`benches/logic/runner.py --cases lane_settings` on the same working copy).
 
+The routed netlist of run D (Results), with the clock gates, gave the same figures in the same target, with the kit's model of `sky130_fd_sc_hd__dlclkp_1` in each gate.
+
 The cell models give every flop a clock-to-Q of 100 ps (`UNIT_DELAY`) and every gate none. Without that delay the buffers of the clock tree would race the data in zero time, and 100 ps still lets the bench read the steering 300 ps after ck250, as it does on the RTL.
 
+## Power
+
+The lane's energy figure counts the supply current of the analog blocks and the clock path, so the bench adds the logic's own power, taken from the routed layout at the typical corner. After the flow it runs the routed netlist in the logic bench to get the switching activity, then loads `6_final.odb` with sky130_fd_sc_hd tt_025C_1v80 and the extracted parasitics (`6_final.spef`), reads the activity and runs OpenROAD's `report_power` (`flow/power_report.tcl`, report `6_power_typical.rpt`).
+
+The activity comes from the case `lane_settings` of the logic bench on `6_final.v`, set up as in Gate-level simulation above, with the model at +300 ppm, 0.01 UI of random jitter and PRBS7 on the line. `flow/activity_dump.sv` starts a VCD at the first rise of `lock` and keeps it to the end of the case, about 4.5 us. That is about 1,024 ck250 cycles of tracking, then the status reads and 40 updates at the forced mean code, all with PRBS data at the samplers. The dump holds the ports of every cell, because `read_vcd` looks the activity up by pin. The power analysis therefore sees the following activity.
+
+| Activity | In the simulation |
+|---|---|
+| ck250 | 250 MHz, from the bench's 4 ns clock |
+| ck125 | 125 MHz at `word_clock_root/X`, from the divider |
+| clk_cfg | 50 MHz |
+| `data[*]`, `edges[*]` | 0.506 toggles per bit and ck250 cycle, the lane's PRBS words |
+| every other net | as simulated, clock tree included |
+
+Every cell pin gets its activity from the VCD except those of the antenna diodes, which `6_final.v` leaves out. The diodes take the activity of their nets. The bench fails when any other pin has none, when the lane loses lock in the simulation, or when the report cannot be read. The cell models switch in zero time, apart from the flops' 100 ps, so glitches on the combinational logic are not counted. That logic takes under a tenth of the total.
+
+The figures below come from the flow bench run alone (`signoff sim signoff/fukari.toml flow --out build/e1/flow -j 1` with `NUM_CORES=2`) on the working copy of commit 6d02588 with the clock gates (*Receiver logic*, Clock gating) and the CTS setting of Clock gates, run D in Results. The column without gates is the same bench on the same commit before the gates went in.
+
+| Group | Without gates, total (mW) | Internal (mW) | Switching (mW) | Total (mW) |
+|---|---|---|---|---|
+| flops (Sequential) | 12.61 | 7.94 | 0.54 | 8.48 |
+| clock tree and gates (Clock) | 12.29 | 4.97 | 3.73 | 8.70 |
+| other logic (Combinational) | 1.87 | 0.92 | 1.09 | 2.01 |
+| total | 26.78 | 13.83 | 5.36 | 19.18 |
+
+Leakage is 0.04 uW. At 2 Gb/s the logic takes 19.18 mW / 2 Gb/s = 9.59 pJ/bit, against 13.39 pJ/bit without the gates, and with the lane's 10.7 pJ/bit the receiver takes 20.3 pJ/bit. The table below splits the flops by module and adds the clock buffers, from `report_power` per instance on the same layout and activity (own OpenROAD run), and the same on the routed layout and activity of `make flow` on the tree without gates (26.80 mW in all).
+
+| Flops of | Registers | Without gates (mW) | With gates (mW) |
+|---|---|---|---|
+| `offset_cal` | 270, with gates 274 | 2.80 | 0.38 |
+| `status_sample` | 67 | 0.66 | 0.03 |
+| `pi_decode` | 24 | 0.24 | 0.01 |
+| `command_crossing` | 32 | 0.20 | 0.07 |
+| `regs` | 218 | 0.44 | 0.08 |
+| `filter` | 206 | 2.49 | 2.13 |
+| `lock_detect` | 286 | 3.14 | 3.15 |
+| `alexander` | 106 | 1.43 | 1.43 |
+| clock buffers | 207, with gates 208 | 10.84 | 7.92 |
+
+The six gates and the 62 buffers of the trees behind them take under 0.1 mW together. In the activity window the calibration's gate stays closed, the forced code's and the status copy's open on 0.1 % of the ck250 cycles, the command copy's on 6.7 % and the mean code block's on 9.7 %. What is left is the loop itself. The lock detector, the filter and the Alexander votes run in every update and hold 598 registers (35 of the filter's behind a gate), which with the ungated part of the tree take most of the 19.18 mW. The same bench on a copy of the tree whose settings registers were left ungated, otherwise the same, gave 19.85 mW, with 0.099 ns of setup slack at ss_100C_1v60 and 0.079 ns of hold slack at ff_n40C_1v95, so the settings gate saves 0.67 mW. The simulation and the power report add about 20 CPU seconds to the bench. The whole bench took 39.1 CPU minutes and 22.9 minutes of wall time, against 45.9 and 27.0 without the gates, on a shared machine.
+
 ## Problems met
+
+**The logic put the receiver over its energy limit.** The lane's transistor figure in the datasheet (receiver energy on transistors, typical corner) is 10.7 pJ/bit. On the working copy of 6d02588 the logic took 13.39 pJ/bit, so the receiver took 24.1 pJ/bit, above the specification's 22 pJ/bit. The cause was the clock, which reached every ck250 register 250 million times a second whether its data changed or not, so that flops and clock tree took 24.9 of the 26.78 mW. The offset calibration alone held 270 of the 992 ck250 registers, and they only work while `cal_en` is set. Six register groups that sit still in mission mode now take their clock through integrated clock gates (Clock gates), and the logic takes 9.59 pJ/bit, which brings the receiver to 20.3 pJ/bit.
+
+**CTS delayed the whole ck250 tree to the gates.** With the stock CTS arguments CTS balanced the ungated ck250 registers against the trees behind the clock gates, with a delay buffer at the root and one more level of `clkbuf_16`. The steering, trim and `cal_en` outputs count from ck250 at the port, and after CTS 94 of them missed their output delay at ss_100C_1v60, by up to 0.951 ns (`pie_therm[0]`), and still by 0.300 ns after the timing repair of that stage. The run was stopped there. With `-no_insertion_delay` the ungated tree is built as before, and the same outputs missed by at most 0.514 ns after CTS and 0.046 ns after its repair, as close as the flow without gates (0.633 and 0.026 ns), and passed routed.
 
 **Pin access ran four times.** In the stock flow global routing runs pin access, and so does every call of the detailed router, including each rerun after an antenna repair. On the first loop (bba7408) that was four runs of 11 to 13 CPU minutes each, 47 of the flow's 104 CPU minutes. Pin access stores its access points in the database, and `detailed_route -no_pin_access` routes from them. On the routed database of that run the router then gave the same violation counts in every iteration (3,410, 1,545, 1,420 and so on to 0) in 27.7 CPU minutes without pin access (own run of `detailed_route` on `5_1_grt.odb`, 2 threads).
 

@@ -16,6 +16,8 @@ The `lane` bench goes on:
 
 The transistors' Alexander votes at the found code are printed beside it (`votes_early`, `votes_late`).
 
+`tail_vds_min_mv` is the lowest VDS of the four CTLE tails from the start of the pattern to the end of the run, and `tail_vds_min_stage1_mv` and `tail_vds_min_stage2_mv` give it for each stage. The tails' sources sit on vss, so it is the lowest voltage of the stages' source nodes. The CTLE stage note (Headroom) gives the knee and the largest input.
+
 ## Drawn clocking blocks
 
 With clkin_buf, interp and cml2cmos extracted from their layouts the lane gives nearly the same figures as before the layout. Each cell gives the schematic figure (sign-off run at commit 9f6afa9, estimated wire loads), then the extracted one (sign-off run at commit 68e8bdb).
@@ -111,7 +113,7 @@ At tt dynamic gmin stepping fails and true gmin stepping converges, in about 1,7
 
 ### Bits
 
-How many bits are compared depends on where the last ck250 edge before the stop falls, which moves with the phase of the clock path. With 310 bits the sign-off run at commit 68e8bdb compared 262, 258, 255 and 262 bits at tt, ss_hot, ss_cold and ff_cold, one bit above the 254 of the prbs_bits row at ss_cold. Over the phases of ck250 the count takes eight neighbouring values, and the four corners gave 255 to 262, so the deck now sends 312 bits, which keeps about 257 or more. At tt the two bits add no word and 262 bits are still compared. The deck saves only the 17 outputs and the six probes that the bench reads, so saving costs nothing worth measuring.
+How many bits are compared depends on where the last ck250 edge before the stop falls, which moves with the phase of the clock path. With 310 bits the sign-off run at commit 68e8bdb compared 262, 258, 255 and 262 bits at tt, ss_hot, ss_cold and ff_cold, one bit above the 254 of the prbs_bits row at ss_cold. Over the phases of ck250 the count takes eight neighbouring values, and the four corners gave 255 to 262, so the deck now sends 312 bits, which keeps about 257 or more. At tt the two bits add no word and 262 bits are still compared. The deck saves only the 17 outputs and the ten probes that the bench reads, so saving costs nothing worth measuring.
 
 ### At ss_cold
 
@@ -134,6 +136,34 @@ The whole `lane` bench took 1,479 CPU seconds and as many seconds of wall time i
 | 48641b6 working copy, from 1 ns, 312 bits | 56 | 0 (262) | 0.858 | 468.8 | 10.66 | 2.62 | 84, 49 | 267 to 287 | 2.55 | 0.31 | 0.0273 |
 
 The code moved with the logic between the two runs, not with the deck, and the votes and margins moved with the code. The bench's time-out of 75 minutes is three times the wall time of the run on 48641b6 and one and a half times that of the run on bba7408.
+
+## Sampler decks on the CTLE's output
+
+The sampler decks that give the model its aperture, regeneration and trim table now drive the sampler from both CTLE stages at the corner's own common mode, with a 400 mV aperture step at about the slope of the lane's data (sampler note). At ss_cold that moves the aperture from 45.6 to 56.5 ps, regen_tau_ps from 71.6 to 68.6 ps, late_input_mv from 0.139 to 0.129 and the trim table's ends from -76.9 and 77.0 mV to -71.3 and 71.2 mV. The whole bench ran once on the working copy with `signoff sim signoff/fukari.toml lane --corner ss_cold --out build/d3/lane_ss_cold -j 1` (clkin_buf, interp and cml2cmos extracted, the rest schematic), in 1,406 CPU seconds and 1,427 s of wall time. Beside it stands the run at ss_cold of the deck now in Clock sources:
+
+| Figure | Clock sources run | Decks on the CTLE |
+|---|---|---|
+| line_phase_ui | | 0.4214 |
+| code_data, code_edge | 14 | 14, 30 |
+| trims d0, d1, e0, e1 | | 129, 1, 1, 129 |
+| errors (bits) | 0 (263) | 0 (263) |
+| bit_offset | | -17 |
+| eye_width_ui | 0.809 | 0.809 |
+| eye_height_mv | | 557.3 |
+| energy_pj_per_bit | | 9.53 |
+| input_mean_mv | | 2.85 |
+| votes_early, votes_late | | 71, 62 |
+| word_delay_min_ps, word_delay_max_ps | | 365.7, 375.8 |
+| tail_vds_min_mv (stage 1, stage 2) | | 240.6 (240.6, 281.1) |
+| margins D0 left, right, D1 left, right (UI) | 0.3627, 0.4462, 0.3665, 0.4424 | 0.3845, 0.4244, 0.3883, 0.4207 |
+| AMI margins D0 left, right, D1 left, right (UI) | | 0.4032, 0.3907, 0.4131, 0.3808 |
+| ami_eye_width_ui, ami_eye_height_mv | | 0.794, 572.0 |
+| ami_width_error_pct, ami_height_error_pct | | 1.86, 2.62 |
+| margin_error_ui | 0.0475 | 0.0399 |
+
+The logic found the same code, and the transistors' margins moved by 0.022 UI, which is the aperture's move of 10.9 ps, because the bench takes the sampling instants as the data clock's crossings plus the model's aperture. margin_error_ui is now the D1 right margin, 0.0399 UI against the limit of 0.05.
+
+With no signal the tails' VDS is 350 mV in stage 1 and 398 mV in stage 2 at ss_cold. Over the pattern, with the pads at up to +307 and -293 mV, it falls to 241 and 281 mV, which leaves stage 1's low-side tail 58 mV above the knee of the CTLE stage note (Headroom). The other corners were not run.
 
 ## Problems met
 

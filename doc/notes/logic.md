@@ -18,6 +18,7 @@ There are three clocks. The loop runs on ck250 from the lane (4 ns, one update a
 | rx_seq | clk_cfg | lane clock watchdog, line wait, calibration, acquisition and lock, with time-outs |
 | rx_regs | clk_cfg | register block |
 | rx_handshake, rx_sample, rx_sync, rx_reset_sync | both sides | crossings and resets |
+| rx_clock_gate | any | latch-based clock gate (see Clock gating) |
 
 ## Ports
 
@@ -146,9 +147,40 @@ A `cal_words` of 0 counts 256 words, outside the register's range of 1 to 255. T
 
 The lane deck runs open loop at one code, so the logic keeps the mean of the applied data code over blocks of 64 updates (*Clock and data recovery loop*, Code for the transistor lane). Each code is unwrapped against the block's first code, so a loop dithering across 63 and 0 averages near 0 and not 32. The offset from the first code counts up and down with the binary code, the block sum is carry-save, and its carries are added back one bit a cycle once a block, so none of it has a carry chain. For example the codes 63, 63, 63, 0, 0, 1, 0, 0 repeated give 63.75, which the register rounds to 0.
 
+## Clock gating
+
+Most of the logic's power is clock: every register on ck250 takes about 45 fJ a cycle whether its value changes or not (flow note, Power). Register groups that sit still in mission mode therefore take their clock through `rx_clock_gate`, a latch-based gate. The enable passes a latch while the clock is low and is ANDed with the clock, so a change of the enable in the high phase can neither cut a pulse nor add one. In the flow the module is the kit's integrated gate `sky130_fd_sc_hd__dlclkp_1`, selected by the define `RX_DIGITAL_KIT_CELLS` that `flow/config.mk` sets. Icarus and `make rtl` see the same latch and AND written out.
+
+A gated register takes an edge exactly when its enable was high at the end of the low phase before it, as a register with a load enable would. Each enable below is high in every cycle in which a register of its group would change, apart from counters of the calibration that nothing reads (see below), so the gated group computes what it computed with an open clock, bit for bit.
+
+| Group | Clock | Registers | Enable |
+|---|---|---|---|
+| offset calibration search (`offset_cal.search_clock`) | ck250 | 237 | `run`, or `run` in any of the last four cycles |
+| status copy of the lane (`status_sample.copy_clock`) | ck250 | 63 | a sample request pending (`request_sync != taken`) |
+| mean code block (`filter.block_clock`) | ck250 | 35 | the first update of a block, carries left in the block sum, or the copy into `mean_code` |
+| forced code and its steering (`pi_decode.code_clock`) | ck250 | 23 | a new code (`code != forced_code`) |
+| command copy in the lane (`command_crossing.copy_clock`) | ck250 | 14 | a new command (`request_sync != acknowledge`) |
+| settings registers (`regs.write_clock`) | clk_cfg | 183 | `cfg_write` |
+
+The register counts are the sinks of each clock net in CTS of the flow run in the flow note (Power). Of the 996 registers on ck250 372 are gated, and 183 of the 322 on `clk_cfg`. In mission mode `run` of the calibration is low, no sample or command is on its way, and the settings take no writes.
+
+Some registers stay on the open clock on purpose. `cal_en` and the four trims drive ports, whose output delay counts from ck250 at the port, and a register behind a gate sees its clock later by the gate and its own tree (flow note, Clock gates). `cal_en` is therefore a register of its own with the search's conditions (cleared while `run` is low, set when a search starts, cleared in CHECK). `forcing` in `rx_pi_decode` stays ungated because it lies on the filter's longest paths. The command pulses of `rx_regs` (`restart`, `prbs_clear`, `sample`) must fall again in the cycle after a write, and `cfg_rdata` follows the address.
+
+The edges of the enables are where the care is needed.
+
+- Calibration. The gate opens on the first edge that sees `run` high, so `starting` is decided on that edge as before. When `run` falls, the state goes to IDLE on the first edge, and on the second the trim write strobes clear and the trims take their last write. The gate keeps the clock for four edges. The word count, the balances and the captured words ran on unused with an open clock. A search reloads the count when it starts and the balances when COUNT begins, and the captured words are read only while `cal_en` is set, from the second edge after the gate has opened, so none of their frozen values is ever read.
+- Status and command copies. The enable is the copy's own load condition, so a cycle without it changed nothing before.
+- Forced code. The steering registers always hold the steering of `forced_code`, from reset on, so in a cycle with `code == forced_code` the load would write the values already held.
+- Mean code block. Outside the first update of a block the resolved sum adds its carries back, which changes nothing once they are all zero, and `mean_code` loads only at count 16.
+- Settings. They change only in a cycle with `cfg_write`. The host's `cfg_write` is timed against `clk_cfg` like the data (input delay 0.5 to 10 ns), so it reaches the gate's latch well before the next edge.
+
+`benches/logic/clock_gate_tb.sv` drives the gate with a random enable that changes at random times in both phases of the clock (4,000 cycles, three seeds, in `tests/test_rtl.py`). It counts the gated rising edges against the cycles whose enable was high at the end of the low phase and flags any gated edge away from a clock edge. Each seed passed every one of its 1,936 to 2,013 enabled edges, none of its 1,990 to 2,066 disabled ones, and no edge out of place. The same bench with a plain AND in place of the gate finds misplaced edges, which the test also checks.
+
+`make logic` on the working copy of 6d02588 with the gates printed the same line for every one of its 26 cases as on the same working copy without them (lock times, vote runs, integrals, states and rail flags), and the reset test found no unknown output bit (own runs, 385 and 505 CPU s, run side by side). On the routed netlist of the flow run with the gates, `make logic-gates` gave the same lane settings as the ungated layout (flow note, Gate-level simulation). `tests/test_rtl.py` and `tests/test_rtl_counters.py` still hold the filter against the model and the calibration against its reference with the gates in place.
+
 ## Testbench
 
-`make logic` runs `benches/logic.py`, which builds the cocotb bench on Icarus, runs every case around the model with the typical parameter file `tests/cases/model_tt.params`, then runs the reset test. The bench steps the model once per ck250 cycle through its C interface. It passes the steering, trims and `cal_en` that the logic drives 300 ps after ck250 rises, and presents the model's words from then until the next edge. Lock time counts 125 MHz word clocks from the sequencer's entry into acquisition to the `lock` port. Lock cases start with the line wait set to 20 cycles, and each checks 512 word clocks (8,192 bits) of PRBS after lock. Reads of the lane status sample it first. `benches/logic/runner.py` also gives `lock_time(params)`, the worst lock time on any parameter file, and `lane_settings(params)`, the mean code, trims and steering after lock.
+`make logic` runs `benches/logic.py`, which builds the cocotb bench on Icarus, runs every case around the model with the typical parameter set `model/corners/tt.params` (built into the library too), then runs the reset test. The bench steps the model once per ck250 cycle through its C interface. It passes the steering, trims and `cal_en` that the logic drives 300 ps after ck250 rises, and presents the model's words from then until the next edge. Lock time counts 125 MHz word clocks from the sequencer's entry into acquisition to the `lock` port. Lock cases start with the line wait set to 20 cycles, and each checks 512 word clocks (8,192 bits) of PRBS after lock. Reads of the lane status sample it first. `benches/logic/runner.py` also gives `lock_time(params)`, the worst lock time on any parameter file, and `lane_settings(params)`, the mean code, trims and steering after lock.
 
 The figures below are model figures, from one run of `make logic` on the working copy of commit 48641b6 with the steering delay of 3.2 ns and L = 5, and its typical parameter file regenerated there (26 cases, 0 failures, 448 CPU s). The same cases at L = 4 on the commit itself gave the same lock times.
 
@@ -175,7 +207,7 @@ With `LOCK_MIN_VOTES` at 0 the static case set lock with three of those combinat
 
 `make rtl` synthesises `rx_digital` with Yosys (`read_slang`) to generic cells and fails on any warning. Yosys's default ABC script includes `scorr`, which warns about every purely combinational network, so the target runs the same script without it. The settings are read in place and the status is sampled, where both used to be held in full on each side, which keeps the crossings small.
 
-The flow's own synthesis (the unplaced check below) gives the lock detector 286 flops, the offset calibration 270 and the PRBS checker 73, where the binary counts of the committed tree had 159, 156 and 37. The carry-save sums with their sign stages, the Johnson-coded counts and the registered decisions cost these registers, and they keep every recurrence of those blocks within a few gates.
+The flow's own synthesis (the unplaced check below) gives the lock detector 286 flops, the offset calibration 274 (270 before its clock gate) and the PRBS checker 73, where the binary counts of the committed tree had 159, 156 and 37. The carry-save sums with their sign stages, the Johnson-coded counts and the registered decisions cost these registers, and they keep every recurrence of those blocks within a few gates.
 
 The stock ORFS flow (`flow/run.sh`, flow note) places and routes the RTL of the committed tree with no route violation. Timed routed with one corner loaded at a time, it gave the figures below (own run of the flow on this RTL before the lock flag moved to the falling edge, 4 cores, extracted parasitics). The worst setup path runs from `filter.phase[0]` to `pi_decode.pid_therm[6]`.
 
@@ -213,6 +245,17 @@ Setup slack at ss_100C_1v60 (ns), from `make timing` on the committed tree at bb
 
 In the same runs the worst clk_cfg setup slack was 6.82 and 6.77 ns, so the sequencer and the registers were left as they were. Hold slack was positive at both corners in both runs: 0.19 ns on ck250, 0.14 to 0.16 ns on ck125 (removal of the word reset) and 0.20 ns on clk_cfg at ff_n40C_1v95. The worst ck125 setup path of the working copy is no longer the PRBS count but the half cycle from the falling-edge words into `widen` (0.77 ns), which the word clock's later tree helps in the flow. Both runs fail on the half cycle from the `data` port into the falling-edge decisions of `rx_alexander` (-0.09 ns, the same in both).
 
+The clock gates cost nothing in this check, whose clocks are ideal, but they change the netlist that ABC maps, and the filter's rows moved with it. `make timing` on the working copy of 6d02588 without the gates and with them gave the figures below, together with two copies of the gated RTL, one with the settings registers of `rx_regs` ungated and one with `rx_pi_decode` ungated (each `flow/unplaced.sh` on its own copy of the tree).
+
+| Row (ns) | Without gates | With gates | Settings ungated | Forced code ungated |
+|---|---|---|---|---|
+| filter code state | 0.294 | -0.055 | 0.141 | 0.149 |
+| filter fraction and deferred step | 0.206 | -0.199 | 0.178 | -0.041 |
+| integral (multicycle) | 1.086 | 0.433 | 0.199 | 0.119 |
+| worst ck250 setup | -0.088 (`data[0]`) | -0.199 (`filter.integral[10]` to `filter.up_if_early`) | -0.088 (`data[0]`) | -0.088 (`data[0]`) |
+
+The settings gate is on `clk_cfg` and has no path into the filter, so the spread of 0.4 ns on the same filter RTL is the mapping alone. The worst of these paths runs through a half adder and a `mux2_1` of 0.7 ns each, which the flow's repair resizes. The routed flow with the gates met 4 ns at ss_100C_1v60 with 0.030 ns to spare, on a path of `rx_alexander` (flow note, Clock gates), so the gated RTL stays as it is. The unplaced check now fails on two filter endpoints (-0.199 and -0.055 ns) besides the nine of the half cycle from the port, which failed without the gates too.
+
 **Adders became chains of slow full adders.** The flow's synthesis extracts full and half adders from any adder-shaped logic (`extract_fa`), and a written-out lookahead is extracted the same way, because a carry is a majority function whatever its form. At ss_100C_1v60 a full adder's sum takes 1.1 to 1.2 ns and its carry 0.9 ns, so the PRBS sum of 16 bits, written as a loop of adds, missed 8 ns by 1.45 ns. The counts that must step in one cycle now step Johnson-coded nibbles or nibbles whose carry is decided a cycle ahead, the sums that need no binary value until a window ends are in carry-save form, and the PRBS checker counts each half word on the word's own clock and adds the halves into the count on the next. Its upper bits step a clock after a carry out of the low six, and the count shows its previous value for that clock. `benches/logic/prbs_count_tb.sv` checks the count at every word clock on all-ones words from six start values forced into its registers, across each nibble's carry and into saturation at 2^24 - 1 (`tests/test_rtl_counters.py`). One run from zero through 1,048,600 words to saturation took 50 CPU s in Icarus and is not part of the tests.
 
 **The first count of a balance was dropped.** The first carry-save balance loaded -1 in the first cycle of COUNT instead of adding that cycle's word to it, so with `cal_words` 1 every trim ran to a rail in the offset testbench. The first word is now added to -1.
@@ -238,5 +281,7 @@ The filter has since been rebuilt on ck250 with the code held as its steering, a
 **Static samplers could pass the lock windows.** With only the first three conditions of the lock criterion, D0 unequal to D1 and E0 equal to E1 tie every word's vote with eight transitions and no bad edge, and the static case locked. The `lock_min_votes` condition was added, and the loop note now includes it.
 
 **Lock stayed up when ck250 stopped.** The lane's lock flag freezes with its clock, so the synchronised flag stayed high after the lane clock stopped. The `lock` port now follows the sequencer's locked state, which the watchdog ends.
+
+**The logic took 13.4 pJ/bit.** The routed logic took 26.78 mW at the typical corner, and with the lane's transistors the receiver was over the specification's 22 pJ/bit (flow note, Power). Flops and clock tree took 24.9 mW of it, because every ck250 register was clocked in every cycle, including the 270 of the offset calibration that only work while `cal_en` is set. The groups of Clock gating now have their clock gated, which brought the logic to 19.18 mW, 9.59 pJ/bit, with the loop unchanged bit for bit. Most of what is left is the lock detector, the filter and the votes, which must run in every update.
 
 **Synthesis warnings from ABC.** See Synthesis and timing.

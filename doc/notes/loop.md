@@ -201,4 +201,4 @@ The logic follows the code's offset from the block's first code with an up and d
 
 **The level sums slowed the logic bench.** Written as loops over bits inside functions, the vote sums and the counters made Icarus run `rx_digital` about eight times slower. The sums are now whole-vector expressions on continuous assignments, which are evaluated only when the pairs change. On 10,000 updates in Icarus, `rx_digital` with this filter and detector and the other blocks as committed ran as fast as the committed RTL on silent words and 1.4 to 1.7 times slower on changing words (two own runs of each, working copy, on a shared machine).
 
-**The dither of a random payload no longer shows the hold on bits without transitions.** The proportional fraction and the fine accumulator carry into the code apart, so the applied code can lag the phase by up to one code where the first loop floored the whole phase. With Ki at 0 the two loops dither alike. The model test that compares the dither of a random payload with and without the hold at seed 1 gave 0.222 UIpp both ways (0.187 and 0.222 with the first loop) and is kept as a strict expected failure.
+**The dither of a random payload no longer shows the hold on bits without transitions.** The proportional fraction and the fine accumulator carry into the code apart, so the applied code can lag the phase by up to one code where the first loop floored the whole phase. With Ki at 0 the two loops dither alike. The model test that compares the dither of a random payload with and without the hold at seed 1 gave 0.222 UIpp both ways (0.187 and 0.222 with the first loop) on the typical set of c3a7570 and was kept as a strict expected failure. On the typical set made from the CTLE-driven sampler decks (`model/corners/tt.params`) it gives 0.187 UIpp held against 0.222 repeated, so it passes again and is an ordinary test. The difference lies in the phase table and the aperture, not in the filter, so the lag above remains.

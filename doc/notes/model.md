@@ -2,7 +2,7 @@
 
 The model is a C++ library, `build/model/libfukari_ami.so`, that carries the lane from its pads to the demux words bit by bit: the front end as a rational fit with a limiter, four samplers with their offsets, trims and noise, the data and edge clocks from the interpolators' measured phase table, the demux pipeline, and the same bang-bang loop as the logic. It serves three users. Channel tools load it as an IBIS-AMI GetWave model through `model/fukari.ibs` and `model/fukari.ami`. The logic bench steps it one ck250 cycle at a time through the C interface in `model/fukari_lane.h`, so that `rx_digital` closes its loops around it. The `model` bench runs the model's own copy of the loop for jitter tolerance, jitter transfer, dither and latency. Every figure it uses comes from block decks at the corner (`fukari/model_params.py`).
 
-`make model` builds the library with g++ -O2 and puts the .ibs, the .ami and the typical parameter file (`fukari_tt.params`, a copy of `tests/cases/model_tt.params`) beside it.
+`make model` builds the library with g++ -O2 and puts the .ibs and the .ami beside it. The parameter sets of the four corners are built into the library (Corner sets), so these three files are the whole model and a user picks the corner with the `corner` parameter.
 
 ## Signal path
 
@@ -91,7 +91,7 @@ A new line starts from an idle (zero) line at the last sample taken. The seed of
 |---|---|---|
 | ctle_poles, ctle_residues, ctle_direct | rational fit of the pads to the sampler inputs (rad/s) | front_ac |
 | ctle_swing_mv, ctle_limit_order | limiter level and sharpness | ctle_swing |
-| pad_step_ps, pad_step | differential pad response to one TX step (V, 10 ps grid, 64 ns) | fukari/channel.py with rx_term_tb |
+| pad_step_ps, pad_step | differential pad response to one TX step through the channel (V, 10 ps grid, 64 ns, 30 cm unless another length is given) | fukari/channel.py with rx_term_tb |
 | c_in_ff, r_term_ohm | rx_term input capacitance and termination | rx_term_tb |
 | aperture_ps | sampler clock crossing to sampling instant | sampler_aperture |
 | regen_tau_ps, late_input_mv | regeneration time constant, input below which the capture is late | sampler_regen, else sampler_aperture |
@@ -102,11 +102,17 @@ A new line starts from an idle (zero) line at the last sample taken. The seed of
 | ck250_delay_ps | ckd to ck250 | clkdiv_tb |
 | steer_delay_ps | ck250 edge to the moved clock | estimate |
 
-`python -m fukari.model_params --generate` runs the tt decks through `signoff sim`, as sign-off runs them, and writes `tests/cases/model_tt.params`. Inside a sign-off bench, `--write PATH` writes the corner's set. `distance()` returns the largest relative difference of the key figures (the front end's gain at 0.1, 0.5, 1 and 2 GHz, the limiter level, aperture, regeneration time constant, c_in, r_term, ck250 delay and the pad step's final value) and of the interpolator phases against the clock period. The `model` bench prints it at tt as `params_distance`. `scripts/make_ibs.py` runs rx_term_tb at the four corners and writes `model/fukari.ibs`.
+### Corner sets
+
+The committed sets are `model/corners/tt.params`, `ss_hot.params`, `ss_cold.params` and `ff_cold.params`. Their generator is `scripts/make_model_params.py`, one command that runs `python -m fukari.model_params --write` as a command bench through `signoff sim` at the four corners, two at a time, as sign-off runs the decks (its header, cells and start-up file, the drawn blocks extracted from `build/gds`). It replaces the committed files only when every corner has written its set, so the four always come from one run, and it puts on each file's first line that the file is generated and by what. `make model` builds the four files into the library with the assembler's `.incbin`, so the library holds exactly the committed bytes, and `tests/test_model_ami.py` checks each built-in set against its file. The tt set is also the project's typical set: the logic bench, the plots and the model tests read `model/corners/tt.params`.
+
+Inside a sign-off bench, `python -m fukari.model_params --write PATH` writes the corner's set, with `{corner}` in PATH replaced by the corner. The pad step is that of the lane's 30 cm channel unless `--length` gives another length in metres. The step depends only on the line and on c_in_ff and r_term_ohm, so `--from SET --length 0.5 --write OUT` copies a set with another channel and runs no deck, which is how the model's own loop runs take another channel.
+
+`distance()` returns the largest relative difference of the key figures (the front end's gain at 0.1, 0.5, 1 and 2 GHz, the limiter level, aperture, regeneration time constant, c_in, r_term, ck250 delay and the pad step's final value) and of the interpolator phases against the clock period. The `model` bench prints it at tt as `params_distance`. `scripts/make_ibs.py` runs rx_term_tb at the four corners and writes `model/fukari.ibs`.
 
 ### Block decks
 
-The `model` and `lane` benches each run every block deck of `BLOCK_DECKS` themselves, in their own run folder (`run_deck`), and the `interp` bench runs the interpolator deck in the same way. Nothing is kept between benches or between runs, and a deck that does not write its table fails even when an older one lies in the folder. CI runs these decks in two benches at each of four corners, and again for the planted faults of the sampler, so they are kept short:
+The `model` and `lane` benches each run every block deck of `BLOCK_DECKS` themselves, in their own run folder (`run_deck`), and the `interp` bench runs the interpolator deck in the same way. Nothing is kept between benches or between runs, and a deck that does not write its table fails even when an older one lies in the folder. CI runs these decks in two benches at each of four corners, so they are kept short. The table's last column is from before the sampler and rx_term decks took the real CTLE as their source and load (sampler and rx_term notes), which made the sampler decks 1 to 33 % dearer and rx_term_tb about 12 CPU s:
 
 | Deck | Parameters | A run | CPU s at tt, before | now |
 |---|---|---|---|---|
@@ -121,7 +127,7 @@ The `model` and `lane` benches each run every block deck of `BLOCK_DECKS` themse
 
 The times are user and system time from `/usr/bin/time` around own runs of `fukari.spice.run` on sign-off's header, cells and start-up file at tt, one deck after another, on the working copy, schematic but for the extracted clocking blocks of the interpolator deck, with other runs sharing the machine (load average 10 to 12 on 8 cores, which inflates CPU time). Without the interpolator the decks took 494 CPU seconds before and take 73.5 now. At ss_cold they take 83.4 (3.5, 10.9, 8.5, 1.0, 5.6, 37.4 and 16.5 in the order of the table). The vector fit on 50 points a decade gives the same poles and key gains as on 100 to within 1e-6 dB. At tt and ss_cold the aperture moved by at most 0.12 ps, the ck250 delay by 0.2 ps, the trim table by at most 0.35 mV (at the largest codes, from the longer steps) and the limiter level at tt by 0.05 %. The regeneration figures changed more, because their earlier values came from input levels that ngspice had rounded to 10 uV (sampler note, Problems met).
 
-The interpolator deck's 580 s is from a `signoff sim` run of the `interp` bench alone on the machine at e4ec619, and its 1039 s from the deck as committed at 68e8bdb. The committed typical set was regenerated from these decks with `python -m fukari.model_params --generate` on the working copy, first with the interpolator deck as committed at 68e8bdb: its distance from the set before was 0.21, all of it in regen_tau_ps (17.16 to 20.72 ps), the other key figures moved by at most 0.26 % (the aperture), and the phase table not at all. The set in `tests/cases/model_tt.params` is the one generated at c3a7570, when the interpolator deck took 15 ps steps. The deck went back to 10 ps at e4ec619, which moves its phases by under 1 ps, and the `model` bench's `params_distance` at tt holds the set to the decks as they are.
+The interpolator deck's 580 s is from a `signoff sim` run of the `interp` bench alone on the machine at e4ec619, and its 1039 s from the deck as committed at 68e8bdb. The committed typical set was regenerated from these decks with `python -m fukari.model_params --generate` on the working copy, first with the interpolator deck as committed at 68e8bdb: its distance from the set before was 0.21, all of it in regen_tau_ps (17.16 to 20.72 ps), the other key figures moved by at most 0.26 % (the aperture), and the phase table not at all. That set, generated at c3a7570 when the interpolator deck took 15 ps steps, was the typical set until the corner sets replaced it. The four sets in `model/corners/` were made by `scripts/make_model_params.py` on the working copy of 6d02588 while the sampler, rx_term and CTLE swing decks were being changed (extracted clocking blocks, the rest schematic). In that run tt failed in `ctle_swing` on an unfinished edit of the deck, so only ss_hot, ss_cold and ff_cold were kept from it, and tt was run again alone through the same function right after it. The run took 50.4 CPU minutes and 28.4 minutes of wall time for the four corners two at a time (the failed tt included), and the tt run alone 12.5 CPU minutes and 12.8 minutes. Against the earlier typical set the new tt set has c_in_ff at 395.0 fF instead of 193.6 fF and aperture_ps at 41.5 ps instead of 38.1 ps, with the front end, limiter, regeneration, ck250 delay and pad step within 0.05 % and the phase table within 0.75 ps. These sets are interim, and the generator is run once more when those decks are final. The `model` bench's `params_distance` at tt holds the tt set to the decks as they are.
 
 ## Figures
 
@@ -165,18 +171,25 @@ Where errors are frequent enough to count, the estimate and the counted errors a
 
 ## IBIS-AMI use
 
-The .ibs describes one Input model for the pins rxp and rxn (a differential pair) with C_comp from rx_term (typ at tt, min and max over the ss and ff corners) and the 50 ohm termination to VTERM as a GND clamp line. The .ami declares Init_Returns_Impulse and GetWave_Exists, and these parameters:
+The .ibs describes one Input model for the pins rxp and rxn (a differential pair) with C_comp from rx_term loaded by the lane's equaliser (typ at tt, min and max over the four corners) and the 50 ohm termination to VTERM as a GND clamp line. The .ami declares Init_Returns_Impulse and GetWave_Exists, and these parameters:
 
 | Parameter | Meaning |
 |---|---|
-| parameters | parameter file of the corner, beside the library unless absolute (default fukari_tt.params) |
+| corner | tt, ss_hot, ss_cold or ff_cold: the parameter set built into the library (default tt) |
+| parameter_file | a parameter file used in place of the corner's set (absolute, or relative to the simulator's working folder), empty for none. The `lane` bench gives its own run's set here |
 | code | data code held fixed, or -1 to run the loop |
 | seed | seed of the sampler noise |
 | clock_offset_ps | time of the lane's ck0 rising crossing in the first nanosecond of the waveform |
 | noise_mv | sampler input noise |
 | kp, ki, integ_limit | the loop's registers (kp 1 or 2 quarter codes, integ_limit 0 to 2047) |
 
-AMI_Init applies the linear front end to every row of the impulse matrix. AMI_GetWave takes the pad waveform, returns the sampler input waveform in its place, and returns one clock time per recovered bit (the sampling instant less half a UI). The bit time must be 500 ps and a whole number of samples. Every entry point returns 1 for success and 0 for failure, as IBIS requires, with the reason in `msg` (AMI_Init) or as `(fukari (error "..."))` in the output parameters. A garbled or unknown parameter, a missing parameter file, a waveform that is empty, not a whole number of bits or not finite, and a non-finite impulse each fail this way.
+AMI_Init applies the linear front end to every row of the impulse matrix. AMI_GetWave takes the pad waveform, returns the sampler input waveform in its place, and returns one clock time per recovered bit (the sampling instant less half a UI). The bit time must be 500 ps and a whole number of samples. Every entry point returns 1 for success and 0 for failure, as IBIS requires, with the reason in `msg` (AMI_Init) or as `(fukari (error "..."))` in the output parameters. A garbled or unknown parameter, a value outside its range, an unknown corner, a parameter file that cannot be read or holds a bad line, a waveform that is empty, not a whole number of bits or not finite, and a non-finite impulse each fail this way. Some tools call GetWave whatever AMI_Init returned (pyibis-ami 10.1.0 checks neither the return code nor the message), so a GetWave call without a model returns 0 with AMI_Init's error in its output parameters and no clock times. A GetWave call that fails part way through a word leaves the lane in an unknown state, so every later call of that model fails with the same error.
+
+### GetWave blocks
+
+GetWave takes any whole number of bits a call, one included, and the output, the clock times and the loop's decisions do not depend on how the waveform is split. The library keeps the filtered waveform of the last 64 ns. Each call appends its block, then runs the lane a word at a time for as long as the kept waveform reaches every sampling instant of the next word. Those instants are worked out with the steering changes that will have reached the clocks by then, so a word never samples outside the waveform. A word that the waveform does not reach yet waits for a later call, and so does the loop.
+
+The clock times are the D0 and D1 sampling instants less half a UI, in order. A call writes at most one a bit of its block and ends them with -1, and the rest wait for later calls. A word needs about 5 ns of waveform past its first sample, so the first calls return none, and a run of short calls ends a few clock times behind one long call. On the 400 random bits of `tests/test_model_ami.py` (tt built-in set, model) the calls of 1, 2, 3 and 80 bits gave 390, 390, 391 and 394 clock times against 394 for one call, each the long call's first ones exactly, with the same output waveform and final code. pyibis-ami 10.1.0 appends each call's whole buffer of bits + 8 entries and cuts the joined list to the number of bits, so with several calls its list has the -1 terminators and unused zeros of every call among the times. The times of one call are the entries before its -1 (`fukari.ami.clock_times`).
 
 `fukari/ami.py` runs the lane's own pattern through this path with pyibis-ami. It takes the TX netlist's PWL sources through the same channel and rx_term loads to the pads, then makes AMI_Init and one AMI_GetWave call (pyibis-ami joins the clock buffers of several calls with their unused ends). It returns the eye width and height of `fukari/measure.py` and the left and right timing margins of the model's D0 and D1 instants at a given code, which the lane bench compares with the transistors'. pyibis-ami drops the return codes, so `ami.py` reads the output parameters for the error.
 
@@ -198,7 +211,7 @@ Model figures from the `model` bench of the sign-off run that `.ci/run` made at 
 
 These figures are of the first loop, with its 18-bit phase and L = 3. With the revised filter and L = 4, own runs of the same functions of `fukari.model` on the committed typical parameters (working copy, model, tt, not a sign-off run) gave a dither of 0.222 UIpp, `latency_updates` 4.52, vote runs of 11 and 11, psi 256, `jtol_1mhz_uipp` 1.71 and `jtf_peaking_db` 4.28, where the first loop gives 0.222, 3.51, 9 and 9, 256, 1.83 and 3.56 on the same parameters. The loop note gives the peaking against the settings.
 
-Against the schematic run at commit 9f6afa9 (coarse phase table), the jitter tolerance moved by at most 0.04 UIpp and the peaking by up to 0.28 dB, and the lock time not at all. The committed typical parameters (`tests/cases/model_tt.params`) now come from the extracted blocks, so params_distance is 0. With them two model tests miss and stay in the suite as expected failures, listed in `signoff/pending`: half a UI from start_ui 0 does not land on the eye edge, and the data clock follows 100 kHz SJ of 0.2 UIpp with -0.14 dB. Both are explained under Problems met. With the revised filter a third one, the dither of a random payload with and without the hold on bits without transitions, gives the same 0.222 UIpp both ways at seed 1 (loop note, Problems met).
+Against the schematic run at commit 9f6afa9 (coarse phase table), the jitter tolerance moved by at most 0.04 UIpp and the peaking by up to 0.28 dB, and the lock time not at all. The committed typical parameters (then `tests/cases/model_tt.params`, now `model/corners/tt.params`) come from the extracted blocks, so params_distance was 0. With them two model tests miss and stay in the suite as expected failures, listed in `signoff/pending`: half a UI from start_ui 0 does not land on the eye edge, and the data clock follows 100 kHz SJ of 0.2 UIpp with -0.14 dB. Both are explained under Problems met. The dither test of the hold on bits without transitions missed on the set of c3a7570 and passes on the present one (loop note, Problems met).
 
 The `model`, `lane` and `interp` benches of `signoff/fukari.toml` each run the block decks that they need (Parameters, Block decks). The `model` bench used to build a coarse phase table of its own (4.5 ns a code, two cycles), and now takes the full table from its own run of the interpolator deck.
 
@@ -219,6 +232,8 @@ The bit-by-bit loop runs about 1.1 to 1.3 million bits a CPU second with the BER
 - **The timing part of the BER estimate was low in the tail.** It first turned the random jitter into a voltage through the waveform's slope. At code 51 with 0.06 UI of RJ it gave 6.4e-4 where 1.6e-3 errors were counted, because the waveform is not linear over a 5-sigma shift. It now finds the shift of each transition that turns the decision, and gives 1.8e-3.
 - **GetWave lost its early samples.** The lane keeps 64 ns of waveform, and a block longer than that was appended at once. GetWave now hands the block over 16 ns at a time.
 - **pyibis-ami and several GetWave calls.** pyibis-ami appends each call's whole clock buffer, unused end and terminator included, and ignores the return codes. `ami.py` makes one call and checks the output parameters.
+- **GetWave failed on blocks of fewer than four bits.** At one bit a call the ninth call failed with "a sampling instant falls outside the waveform kept", and so did nearly every call after it. Two and three bits a call failed the same way from the fifth and third calls. Before its first word the lane checked how far the waveform reached with its clocks still at reset (every crossing at 0 ps, with 100 ps of room), and it set them to their first code only when it took the word, which moved the word's last instant up to most of a clock period past the point checked. Blocks of four bits or more had always brought enough waveform to hide this. The lane now sets its clocks to the first code before the check and works out the word's sampling instants exactly, so a word waits until its waveform has arrived.
+- **The model needed a file that the .ibs does not name.** AMI_Init opened `fukari_tt.params` beside the library. A copy of the three declared files therefore gave AMI_Init a return of 0 and a message that pyibis-ami does not read, and GetWave then handed the input back unchanged with no clock times, so nothing was reported. The four corner sets are now built into the library and picked by `corner`, a parameter file is an optional override, and GetWave repeats AMI_Init's failure.
 - **Ill-conditioned fit.** With frequencies in Hz the vector fit lost accuracy from 8 poles up. It now works in GHz.
 - **Half a UI from start_ui 0 gave few errors.** `test_half_a_unit_interval_off_gives_errors` sets start_ui to 0.5, which puts D0 exactly on a bit boundary of the error count (the lone step's half-swing crossing) and D1 a fraction of a picosecond from it (ck_fall[0] - ck_rise[0] - 500 ps, -0.08 ps with the schematic tables and +0.15 ps with the extracted ones). The PRBS7 line's own zero crossings lie from 50 ps before that boundary to 6 ps after it at tt, 20.9 ps before it on average. A sampler just before the boundary is therefore counted against the old bit and errs on nearly every transition, and one on or after it is counted against the new bit and errs only on the 5 latest of the 64 transitions. D0 and D1 gave 7 and 88 errors with the schematic tables and 7 and 7 with the extracted ones, so the test had passed on D1's 0.08 ps. We made two attempts (own runs, model, tt):
   1. The bit boundaries and start_ui = 0 were taken from the mean zero crossing of the noise-free PRBS7 line, worked out from the step table when the lane opens (2262.4 ps from the TX bit boundary, against 2283.2 ps for the lone step). start_ui 0.5 then gave 102 to 108 errors in 402 bits (seed 3) anywhere from 0.499 to 0.501, and the errors of the line-phase scan lay symmetrically about 0.5. But the line moves 20.9 ps (1.3 codes) against the clocks, and two tests that depend on that position failed: the longest run of -1 votes at seed 1 became 10 against at most 9 (the present position gives 10 too at seeds 6 and 8), and code 50 came nearer the eye edge, where at seed 5 0.04 UI of RJ gave 0.38 of the BER estimate of 0.06 UI against at most a third. It was not kept.

@@ -2,7 +2,7 @@
 
 The sampler is a StrongARM latch followed by a NAND SR latch. While `clk` is low, PMOS devices precharge the integrating nodes `sn` and `sp` and the output nodes `outn` and `outp` to vdd, and two equalizers short `sn` to `sp` and `outn` to `outp`. On the rising edge of `clk` the tail turns on and the input pair discharges `sn` and `sp` at rates set by `inp` and `inn`. The regenerative pair then pulls one of `outn` and `outp` to ground. When `inp` is above `inn` plus the threshold, `outn` falls and the SR latch sets `q`. `q` and `qb` therefore change only just after a rising edge and hold for the rest of the period.
 
-The input pair is 6/0.15 per side, which keeps the input near 10 fF per side (an estimate from the gate area, not a measured figure). The tail is a switch of twice the pair width, so the pair sets the current. Each integrating node carries about 55 fF, mostly the drains of its 127 trim units, a small MOS padding and wiring. The sampler draws 0.23 to 0.26 mA at 1 GHz with the trim at code 0, within its 0.3 mA budget, and up to 0.35 mA at code +-127. Every device has its reason beside it in `spice/sampler.spice`.
+The input pair is 6/0.15 per side, which keeps the input near 10 fF per side (an estimate from the gate area, not a measured figure). The tail is a switch of twice the pair width, so the pair sets the current. Each integrating node carries about 55 fF, mostly the drains of its 127 trim units, a small MOS padding and wiring. The sampler draws 0.22 to 0.27 mA at 1 GHz with the trim at code 0, within its 0.3 mA budget, and up to 0.35 mA at code +-127. Every device has its reason beside it in `spice/sampler.spice`.
 
 ## Ports
 
@@ -23,7 +23,7 @@ We trim with current. Each integrating node has a bank of 127 PMOS current sourc
 
 The cell is a NAND of the bit and the sign select whose low rail is `pbias`, so an enabled unit's gate sits at `pbias` and a disabled one at vdd, and a 0.42/0.5 PMOS unit. The NAND is copied with every unit, so each unit sees the same drive and the bits stay in exact binary ratio. Because every code adds whole units, the trim is monotonic by construction. At code 0 every unit is off and both sides are identical. The cell is one subcircuit, `sampler_trim_cell`, instanced once per bit and side with `copies` set to 2^i.
 
-`pbias` comes from a diode of 32 units fed by about 20 kohm of res_high_po to vss, 38 uA at tt, with 530 fF of MOS decap. The resistor makes the unit current follow the corner in the same direction as the pair's gm. At ss_cold the lower vdd, higher threshold and higher resistance take the unit current from 1.18 to 0.82 uA, which cancels most of the pair's lower gm there, so the average step stays between 0.6 and 0.9 mV at every corner at the bench's 1.35 V common mode.
+`pbias` comes from a diode of 32 units fed by about 20 kohm of res_high_po to vss, 38 uA at tt, with 530 fF of MOS decap. The resistor makes the unit current follow the corner in the same direction as the pair's gm. At ss_cold the lower vdd, higher threshold and higher resistance take the unit current from 1.18 to 0.82 uA, which cancels most of the pair's lower gm there, so the average step stays between 0.56 and 0.89 mV at every corner at the CTLE's output common mode.
 
 The reference current is this large for the sake of settling. Enabling a unit moves its gate charge from vdd onto `pbias`, and only the reference current pulls `pbias` back down, because the diode turns off while `pbias` is high. With 38 uA, `pbias` is back within 0.1 mV of its final value 18 to 29 ns after all 127 units switch on at once (`trim_settle_ns`), well inside the 16 words (64 ns) that `rx_offset_cal` counts at each step. With the 9.7 uA of the first current trim it was still falling 48 ns later, 18 mV above where it started.
 
@@ -35,12 +35,14 @@ Note that `rx_offset_cal` ends on an odd t, because it adds or subtracts every s
 
 ## Testbenches
 
-The block decks drive `clk` from a 40 ps pulse behind 100 ohm through two inverters, feed the inputs through 300 ohm and 30 fF per side at a 1.35 V common mode, and load `q` and `qb` with a demux capture flop stand-in of about 5 fF. Every decision starts from the operating point at its trim and input.
+The block decks drive `clk` from a 40 ps pulse behind 100 ohm through two inverters. The inputs come from both CTLE stages, biased from `bias` as in the lane, with stage 1's gates at VTERM (0.695 vdd, the termination's divider), 20 fF between the stages and 30 fF on the sampler inputs. The differential sits on two sources in series with stage 2's outputs, so the sampler sees the stage's own output common mode and output impedance at every corner (1.35 V at tt, 1.22 V at ss_cold, 1.51 V at ff_cold), and a deck's level is the differential at the pins without kickback. The other three samplers load the inputs with their input pairs and tails in precharge. `q` carries a demux input stand-in of about 5 fF and `qb` is open, as in the lane. Every decision starts from the operating point at its trim and input.
+
+The sources sit behind stage 2 rather than in front of stage 1, because with its 12.5 dB of peaking the cascade took 1.5 ns to settle within 0.1 mV after a 25 mV step at the pads (tt), where a step in series with the output settles with the output node alone. Even that leaves a tail. The 50 mV history decision that the decks used before left 90 uV at the test edge at tt, so the history decision now sits 10 mV from the level under test, which leaves 11 uV at tt and 23 uV at ss_cold 40 ps after the test edge (one-off runs with the clock held low). The tail is the same in every run of a deck, so it moves each threshold by that much and drops out of the steps, the regeneration time constant and the late input. In `sampler_hysteresis` it adds twice that to the hysteresis, since the history decisions there lie on both sides.
 
 | Deck | Figures | Method |
 |---|---|---|
-| sampler_aperture | aperture_ps, clk_to_q_ps (2 mV), clk_to_q_10mv_ps, supply_ua | 11 halvings of the time of a -20 to +20 mV step (20 ps edge) across the edge, at 10 ps steps. clk to q is the slower of a rising and a falling decision, at 2 ps steps. Supply current over two periods |
-| sampler_hysteresis | hysteresis_mv, kickback_mv | code 0 threshold after a zero and after a one. Kickback is the largest differential error at the pins over the period of a 2 mV decision that follows a -50 mV one |
+| sampler_aperture | aperture_ps, clk_to_q_ps (2 mV), clk_to_q_10mv_ps, supply_ua | 11 halvings of the time of a -400 to +400 mV step (a 220 ps ramp centred on that time) across the edge, at 10 ps steps. clk to q is the slower of a rising and a falling decision, at 2 ps steps. Supply current over two periods |
+| sampler_hysteresis | hysteresis_mv, kickback_mv | code 0 threshold after a zero and after a one. Kickback is the largest differential at stage 2's outputs over the period of a 2 mV decision that follows a -10 mV one |
 | sampler_trim | threshold_mv, threshold_max_mv, threshold_min_mv, trim_step_max_mv, trim_step_min_mv, trim_nonmonotonic, trim_range_mv | threshold after a zero at each of the 255 codes, one run a code on the latch's linear output (see below) |
 | sampler_trim_table | trim_table_m127_mv to trim_table_p127_mv | threshold after a zero at codes -127, -96, -64, -32, 0, 32, 64, 96 and 127, for the model, see below |
 | sampler_regen | balance_mv, regen_tau_ps, clk_to_q_100uv_ps, capture_deadline_ps, late_input_mv | D0's sampler with its real demux, see below |
@@ -72,47 +74,93 @@ The deck then switches the line in with both pads still at VTERM, where no curre
 
 ## Results
 
-Schematic figures. `sampler_trim` and `sampler_regen` were run with `signoff sim signoff/fukari.toml trim --corner C` and `signoff sim signoff/fukari.toml regen --corner C`. The other three decks have no sign-off bench, so they were run with ngspice on sign-off's start-up file and header lines for the corner. The rows of `sampler_aperture` and `sampler_regen` and the table of `sampler_trim_table` come from the present decks, run with `fukari.spice.run` on sign-off's header, cells and start-up file (working copy), and `trim_settle_ns` from the `sampler_trim_table` before it.
+Schematic figures. Every deck was run on its own through `signoff sim` with the deck as its only bench (as `scripts/sim.py` runs it), at each corner, on the working copy with other runs sharing the machine. `trim_settle_ns` comes from the `sampler_trim_table` before the present one, on the 1.35 V stand-in.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Target |
 |---|---|---|---|---|---|
-| aperture_ps | 38.1 | 45.6 | 49.0 | 24.0 | |
-| clk_to_q_ps (2 mV) | 301 | 382 | 387 | 232 | at most 388, as before |
-| clk_to_q_10mv_ps | 267 | 327 | 347 | 204 | |
-| supply_ua (code 0) | 249 | 226 | 241 | 264 | about 300 |
-| threshold_mv | -0.06 | -0.05 | -0.06 | -0.07 | well under 1 |
-| threshold_max_mv | 106.1 | 76.7 | 111.0 | 101.4 | |
-| threshold_min_mv | -105.8 | -77.0 | -111.0 | -100.5 | |
-| trim_range_mv | 105.8 | 76.7 | 111.0 | 100.5 | at least 60 |
-| trim_step_max_mv | 0.88 | 0.65 | 0.92 | 0.86 | at most 2 |
-| trim_step_min_mv | 0.76 | 0.53 | 0.74 | 0.72 | |
+| aperture_ps | 40.4 | 56.5 | 64.8 | 23.2 | |
+| clk_to_q_ps (2 mV) | 260 | 330 | 357 | 196 | at most 388, as before |
+| clk_to_q_10mv_ps | 226 | 284 | 319 | 164 | |
+| supply_ua (code 0) | 249 | 223 | 236 | 267 | about 300 |
+| threshold_mv | -0.05 | -0.03 | -0.04 | -0.09 | well under 1 |
+| threshold_max_mv | 107.5 | 71.0 | 102.6 | 113.4 | |
+| threshold_min_mv | -107.2 | -71.4 | -102.7 | -112.0 | |
+| trim_range_mv | 107.2 | 71.0 | 102.6 | 112.0 | at least 60 |
+| trim_step_max_mv | 0.89 | 0.60 | 0.85 | 0.96 | at most 2 |
+| trim_step_min_mv | 0.76 | 0.51 | 0.72 | 0.76 | |
 | trim_nonmonotonic | 0 | 0 | 0 | 0 | 0 |
-| hysteresis_mv | 0.70 | -0.35 | 0.12 | 1.46 | at most 5 |
-| kickback_mv | 1.32 | 0.79 | 1.12 | 1.38 | at most 5 |
-| balance_mv | 0.306 | -0.294 | 0.003 | 0.653 | |
-| regen_tau_ps | 20.7 | 71.6 | 26.8 | 14.4 | |
-| clk_to_q_100uv_ps | 271 | 477 | 348 | 200 | |
+| hysteresis_mv | 0.72 | -0.55 | -0.06 | 1.99 | at most 5 |
+| kickback_mv | 0.63 | 0.41 | 0.72 | 0.49 | at most 5 |
+| balance_mv | 0.301 | -0.358 | -0.075 | 0.960 | |
+| regen_tau_ps | 20.7 | 68.6 | 27.0 | 14.4 | |
+| clk_to_q_100uv_ps | 269 | 471 | 367 | 195 | |
 | capture_deadline_ps | 471.5 | 453.5 | 453.5 | 480.5 | |
-| late_input_mv | 6.1e-6 | 0.139 | 2.0e-3 | 3.4e-10 | |
+| late_input_mv | 5.6e-6 | 0.129 | 4.1e-3 | 2.4e-10 | |
 | trim_settle_ns | 22.4 | 27.4 | 29.4 | 18.4 | well under 64 |
 
-The `sampler_trim` rows come from the present deck (`signoff sim signoff/fukari.toml trim --corner C --out build/trim/fin_trim_C` on the working copy). Its steps scatter about their trend by at most 0.03 mV at tt, 0.05 mV at ss_hot and 0.005 mV at the cold corners. The average steps over the whole range are 0.83 mV (tt), 0.61 mV (ss_cold), 0.87 mV (ss_hot) and 0.80 mV (ff_cold), and at every corner the smallest step is the one from code -1 to 0, where the trim changes sides.
+The `sampler_trim` rows come from runs in `build/d3/new/sampler_trim_C`. Its steps scatter about a cubic trend on each side of code 0 by at most 0.010 mV at tt, 0.023 mV at ss_cold, 0.027 mV at ss_hot and 0.011 mV at ff_cold. The average steps over the whole range are 0.85 mV (tt), 0.56 mV (ss_cold), 0.81 mV (ss_hot) and 0.89 mV (ff_cold), and at every corner the smallest step is the one from code -1 to 0, where the trim changes sides.
 
 | Code | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| -127 | -105.96 | -76.86 | -111.06 | -100.70 |
-| -96 | -81.52 | -58.89 | -84.30 | -77.69 |
-| -64 | -55.07 | -39.77 | -56.10 | -52.84 |
-| -32 | -27.68 | -20.20 | -27.84 | -26.55 |
-| 0 | 0.33 | -0.14 | 0.05 | 0.61 |
-| 32 | 28.28 | 20.11 | 28.00 | 27.96 |
-| 64 | 55.54 | 39.80 | 56.26 | 54.00 |
-| 96 | 81.87 | 58.92 | 84.46 | 78.85 |
-| 127 | 106.30 | 77.01 | 111.09 | 101.61 |
+| -127 | -107.55 | -71.27 | -102.75 | -113.18 |
+| -96 | -82.60 | -54.66 | -78.20 | -86.59 |
+| -64 | -55.75 | -36.93 | -52.27 | -58.32 |
+| -32 | -27.96 | -18.77 | -26.03 | -29.10 |
+| 0 | 0.33 | -0.23 | -0.05 | 0.98 |
+| 32 | 28.68 | 18.62 | 26.00 | 31.13 |
+| 64 | 56.34 | 36.90 | 52.24 | 60.10 |
+| 96 | 82.94 | 54.63 | 78.29 | 88.12 |
+| 127 | 107.77 | 71.24 | 102.71 | 114.46 |
 
 Thresholds in mV after a zero, from `sampler_trim_table`, each bracketed to 0.125 mV or finer.
 
-Clock to q at 2 mV stays within the 377 to 388 ps of the 5-bit design at the slow corners, so the demux capture keeps its margin. The regeneration time constant at ss_cold is 72 ps between 1 and 0.1 mV, and it is this slow regeneration that leaves inputs below 0.14 mV to be captured late at ss_cold. At the other corners the late band is far below any offset or noise.
+Clock to q at 2 mV is 330 and 357 ps at the slow corners, inside the 377 to 388 ps of the 5-bit design, so the demux capture keeps its margin. The regeneration time constant at ss_cold is 69 ps between 1 and 0.1 mV, and it is this slow regeneration that leaves inputs below 0.13 mV to be captured late at ss_cold. At the other corners the late band is far below any offset or noise.
+
+### On the CTLE's output
+
+Until the decks were moved onto the CTLE (see Testbenches) they drove a 1.35 V stand-in behind an ideal 300 ohm, loaded `qb` like `q`, and took a 20 mV aperture step in 20 ps. Here are the figures of both versions, each deck run on its own through `signoff sim` with the deck as its only bench (schematic, working copy, other runs sharing the machine):
+
+| Figure | tt, before | tt, now | ss_cold, before | ss_cold, now |
+|---|---|---|---|---|
+| aperture_ps | 38.14 | 40.42 | 45.63 | 56.52 |
+| clk_to_q_ps | 300.8 | 259.9 | 382.4 | 330.4 |
+| clk_to_q_10mv_ps | 267.4 | 226.5 | 327.1 | 283.7 |
+| supply_ua | 248.9 | 249.4 | 225.9 | 223.1 |
+| hysteresis_mv | 0.70 | 0.72 | -0.35 | -0.55 |
+| kickback_mv | 1.32 | 0.63 | 0.79 | 0.41 |
+| balance_mv | 0.306 | 0.301 | -0.294 | -0.358 |
+| regen_tau_ps | 20.72 | 20.73 | 71.62 | 68.56 |
+| clk_to_q_100uv_ps | 270.5 | 268.5 | 477.0 | 471.2 |
+| capture_deadline_ps | 471.5 | 471.5 | 453.5 | 453.5 |
+| late_input_mv | 6.1e-6 | 5.6e-6 | 0.139 | 0.129 |
+| threshold_mv | -0.058 | -0.054 | -0.051 | -0.035 |
+| trim_range_mv | 105.78 | 107.20 | 76.69 | 71.03 |
+| trim_step_max_mv | 0.876 | 0.890 | 0.649 | 0.602 |
+| trim_step_min_mv | 0.756 | 0.760 | 0.535 | 0.514 |
+| trim_nonmonotonic | 0 | 0 | 0 | 0 |
+| trim_table_m127_mv | -105.96 | -107.55 | -76.86 | -71.27 |
+| trim_table_m64_mv | -55.07 | -55.75 | -39.77 | -36.93 |
+| trim_table_0_mv | 0.33 | 0.33 | -0.14 | -0.23 |
+| trim_table_p64_mv | 55.54 | 56.34 | 39.80 | 36.90 |
+| trim_table_p127_mv | 106.31 | 107.77 | 77.01 | 71.24 |
+
+The aperture moves most, by 2.3 ps at tt and 10.9 ps at ss_cold. On the CTLE with the old step of 20 mV in 20 ps it reads 35.8 ps at tt and 51.3 ps at ss_cold, with 400 mV in 20 ps 38.0 and 53.1 ps, with 400 mV in 100 ps 41.5 and 58.0 ps, and with the deck's 400 mV in 220 ps 40.4 and 56.5 ps. So at ss_cold about half of the move comes from the lower common mode and the stage's output impedance, and the rest from the larger and slower step. The deck's step crosses zero at the pins at 3.4 mV/ps at ss_cold, where the data at the samplers in the lane cross at 3.3 mV/ps (median of 136 crossings, 2.7 to 3.6 mV/ps between the 10th and 90th percentiles, in the lane run at ss_cold of the lane note). At ss_hot the aperture is now 64.8 ps (49.0 before) and at ff_cold 23.2 ps (24.0).
+
+Clock to q falls by 41 to 52 ps, at tt as well, where the common mode has not moved, because `qb` is now open as in the lane. `q` falls through the SR latch only once `qb` has risen, and `qb` no longer drives 5 fF. The trim reaches 71 mV at ss_cold against 77 mV at 1.35 V, still above its 60 mV row. The kickback halves, because stage 2's output node is far larger than the 30 fF of the stand-in.
+
+The model takes aperture_ps, regen_tau_ps, late_input_mv and the trim table from these decks, so those parameters move as the table shows. The committed typical parameter set still holds an aperture of 38.14 ps, 6.0 % from the deck's 40.42 ps at tt, while the params_distance row allows 5 %, so that set must be generated again from these decks (model note).
+
+The front end costs CPU time in every run. These are CPU seconds, user and system time from `/usr/bin/time`. At tt each pair ran one after the other beside a single lane run, and at ss_cold these are the runs of the tables above, with more runs sharing the machine. The model and lane benches run `sampler_aperture`, `sampler_regen` and `sampler_trim_table` at four corners each, and the trim bench and its fault run `sampler_trim` at four, so at the tt figures a CI run spends about 3.5 CPU minutes more on these decks.
+
+| Deck | tt, before | tt, now | ss_cold, before | ss_cold, now |
+|---|---|---|---|---|
+| sampler_aperture | 11.8 | 14.6 | 15.1 | 16.9 |
+| sampler_hysteresis | 33.3 | 37.5 | 41.3 | 50.5 |
+| sampler_regen | 41.2 | 41.5 | 43.6 | 45.5 |
+| sampler_trim | 79.4 | 95.2 | 127.5 | 145.0 |
+| sampler_trim_table | 19.3 | 25.7 | 20.9 | 22.7 |
+
+Stage 1 stays in, although the signal does not pass through it, because its output impedance at stage 2's gates sets part of the kickback (0.72 mV at tt with an ideal source there, 0.63 mV with stage 1). Leaving it out saved 16 % of `sampler_hysteresis` at tt. The termination is left out and stage 1's gates sit on a source at VTERM instead, which moved the aperture by 0.1 ps and saved about a fifth of `sampler_aperture`.
 
 The offset bench's 20 mismatch samples, the same seeds at every corner, from the present deck on the working copy (schematic):
 
@@ -170,10 +218,13 @@ The deck before this one gave 0.09 to 0.94 mV at tt with the same trims except i
 
 **Regeneration time constant from rounded levels.** `sampler_regen` wrote its levels as 1.35 V plus half the input, which the control language hands on with six significant digits, so the levels moved in 10 uV steps on each side. The balance point it found was where the rounding flipped, and the levels 10 uV and 100 uV above it were off by several uV. The clock to q at 10 uV came out the same for balance points 0.6 uV apart, and the lower decade gave 17.2 ps at tt where the clock to q on exact levels gives 21.7 ps. The level sources now carry only the differential half, as in the trim bench. With exact levels the two decades agree within 4 % (21.7 and 20.9 ps at tt with 2 ps steps), and the deck takes tau from the upper one, which needs the balance point only to a few uV.
 
+**History step through the whole CTLE.** With the differential at the pads, a 25 mV step there still left 10 mV at the sampler inputs 500 ps later at tt, because the cascade's peaking rings (a one-off run with the clock held low). The decks put the differential behind stage 2 instead, and the history decision 10 mV from the level under test (Testbenches).
+
 ## Open items
 
-- Inputs within 0.14 mV of the balance point are captured late at ss_cold. The edge samplers see such inputs at every transition once the loop is locked, so the model must count those edge samples as random votes.
-- `sampler_trim` and `sampler_trim_table` hold the input common mode at 1.35 V, while the CTLE puts it at 1.22 V at ss_cold and 1.51 V at ff_cold. The offset bench runs at the real common mode.
+- Inputs within 0.13 mV of the balance point are captured late at ss_cold. The edge samplers see such inputs at every transition once the loop is locked, so the model must count those edge samples as random votes.
+- The aperture step matches the slope of the lane's data crossings at ss_cold only. The lane's crossings were not measured at the other corners, and the aperture moves by a few ps with the slope.
+- The three other samplers load the inputs in precharge. In the lane they evaluate a quarter, a half and three quarters of a period away, and their kickback is not in the decks.
 - Every deck starts its decisions from the operating point. With the clock running, the enabled units' drains kick `pbias` up by a few mV on average, so the trim is slightly weaker in the lane. In a one-off run at tt the threshold at code 127 is 100.6 mV after 40 clock periods against 106.1 mV after one (5 %), and the difference falls in proportion to the number of enabled units, so it is below 1 % for the codes that the offset bench finds.
 - No deck measures `trim_settle_ns` any more. The figures above come from the `sampler_trim_table` before the present one, and a short deck of its own would keep the settling checked.
 - The logic counts from the first word after a trim change. If `pbias` settling ever matters there, a wait of a few words before counting would remove it.
