@@ -196,7 +196,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - CI took 285 CPU minutes with the store and would take about 400 without it, against 200.
      - high
      - Cheaper block decks, interpolator deck, lane deck and trim bench, and the flow on a die sized to the logic. Each bench's CPU time is measured and listed.
-     - Open, in ``signoff/pending`` (``ci_budget``): a clean-clone ``.ci/run`` took 332.4 CPU minutes after three recorded attempts (README), and the interpolator deck, run 20 times, is held to its length by the duty loop of cml2cmos (D1).
+     - Open, in ``signoff/pending`` (``ci_budget``): a clean-clone ``.ci/run`` took 330.8 CPU minutes at 1fc99da after four recorded attempts (README), and the interpolator deck, run 16 times, is held to its length by the duty loop of cml2cmos (D1).
    * - V3
      - A vote register makes L = 4 while the plan, the bench and the budget held 3.
      - medium

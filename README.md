@@ -90,7 +90,7 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 | `make rtl` | `rx_digital` through Yosys (`read_slang`) to generic cells, failing on any warning |
 | `make logic` | the logic bench around the model with the typical parameters, and the reset test |
 | `make timing` | the flow's synthesis of `rx_digital` timed without placement at both corners, with the setup slack of every recurrence (about a minute) |
-| `make flow` | `rx_digital` through the stock OpenROAD flow on sky130hd into `build/flow`, then its routed timing at the slow and fast corners one at a time (about 27 minutes and 47 CPU minutes on 2 threads; `NUM_CORES=8 make flow` takes about 16 minutes and 54 CPU minutes) |
+| `make flow` | `rx_digital` through the stock OpenROAD flow on sky130hd into `build/flow`, then its routed timing at the slow and fast corners one at a time (about 25 minutes and 40 to 50 CPU minutes on 2 threads). The `flow` bench of sign-off adds the logic's power at the typical corner (flow note, Power) |
 | `make logic-gates` | the routed netlist of `make flow` in Icarus: the reset test and one lock case |
 | `make datasheet RUN=COMMIT` | `doc/datasheet.md` from the sign-off run in `build/signoff` made at that commit |
 | `make plots-jtol`, `make plots-eye RUN=COMMIT` | the jitter tolerance curve, and the eyes at the slow corners of a sign-off run |
@@ -101,30 +101,33 @@ The layout fault (`tests/faults/interp_bit_via_missing.patch`) leaves out the vi
 | `make plots-layout` | the pictures of the drawn blocks in `doc/img/layout_*.png` from that GDS |
 | `make tables` | the gm/ID, ft, intrinsic gain and inverter delay tables in `doc/device_tables.rst` (on the project's own corner header) |
 | `python3 scripts/sim.py DECK CORNER` | one block deck through `signoff sim` |
+| `.venv/bin/python scripts/make_model_params.py` | the four corner parameter sets of the model in `model/corners/` from the block decks at each corner, two corners at a time (53 CPU minutes and 28 minutes of wall time in an own run) |
+| `.venv/bin/python scripts/make_ibs.py` | `model/fukari.ibs` from rx_term loaded by the equaliser at the four corners |
 
-`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. The last `.ci/run` on a clean clone, at commit ef7afa1 with an empty HOME and `../shared` beside it, passed with `SIGNOFF PASS` on both configurations in 79.1 minutes of wall time on 8 cores and 332.4 CPU minutes (user plus system, `/usr/bin/time`). The `fukari` configuration's benches took 47 minutes of it, its planted faults 20 and the `clocking` configuration 9. The two configurations run one after the other, and sign-off runs the faults two at a time.
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone after installing what it needs. The last `.ci/run` on a clean clone, at commit 1fc99da with an empty HOME and `../shared` beside it, passed with `SIGNOFF PASS` on both configurations in 69.5 minutes of wall time on 8 cores and 330.8 CPU minutes (user plus system, `/usr/bin/time`), while a `signoff run --release` of both configurations shared the machine at a lower priority. The `fukari` configuration's benches took 49 minutes of it. The two configurations run one after the other, and sign-off runs the faults two at a time.
 
-Whole CI stays over the 200 CPU minutes allowed, and over the 30 minutes aimed at. The store of block-deck results that the benches once shared is gone (design review D6): every bench simulates what it judges, and the decks were made cheaper instead. The table gives the CPU time (user plus system, `/usr/bin/time`) of one run of each bench at tt, from own `signoff sim` runs on the working copy of e4ec619 with the changes of the attempts below, two to four at a time on the 8 cores, times the runs that CI makes: four corners, and the planted faults, which run the `model` and `trim` benches again at all four corners and the `logic` bench once.
+Whole CI stays over the 200 CPU minutes allowed, and over the 30 minutes aimed at. The store of block-deck results that the benches once shared is gone (design review D6): every bench simulates what it judges, and the decks were made cheaper instead. The table gives the CPU time (user plus system, `/usr/bin/time`) of one run of each bench, from own `signoff sim` runs at tt (ss_cold for the lane) on the working copies of e4ec619 and 6d02588, two to six at a time on the 8 cores, times the runs that CI makes: four corners, and the planted faults, which run the `trim` bench again at all four corners twice and the `logic` bench once.
 
 | Bench | Runs in CI | CPU minutes a run | CPU minutes in CI |
 |---|---|---|---|
-| `model` (block decks 1.2, interpolator deck 9.7, the model's figures and lock cases 0.5) | 8 | 11.4 | 91 |
-| `lane` (block decks, interpolator deck and the logic on the model as above, lane deck 12.2) | 4 | 21.4 | 86 |
-| `interp`, in both configurations | 8 | 9.7 | 78 |
-| `trim` | 8 | 1.9 | 15 |
+| `model` (block decks 1.6, interpolator deck 9.7 to 11.3, the model's figures and lock cases 0.5) | 4 | 12.5 | 50 |
+| `lane` (block decks, interpolator deck and the logic on the model as above, lane deck 12.2) | 4 | 23.4 | 94 |
+| `interp`, in both configurations | 8 | 10.5 | 84 |
+| `trim` | 12 | 1.6 | 19 |
 | `offset`, 20 samples | 1 | 4.5 | 4.5 |
-| `logic` (6.4 of it the case `default_line_wait`, 6 ms of RTL in Icarus) | 2 | 7.5 | 15 |
-| `flow`, 2 threads | 1 | 47 | 47 |
+| `logic` (most of it the case `default_line_wait`, 6 ms of RTL in Icarus) | 2 | 6.4 | 13 |
+| `flow`, 2 threads, with the gate-level run for the power | 1 | 39 | 39 |
 | tests, synthesis, layout, DRC, LVS and extraction | 1 | about 5 | 5 |
-| total | | | about 340 |
+| total | | | about 310, against 330.8 measured |
 
-Three attempts at the budget are recorded:
+Four attempts at the budget are recorded:
 
 1. The block decks went from 494 to 74 CPU seconds at tt, the interpolator deck to about half of its CPU time, the trim bench to about a quarter and an offset sample to about a fifth (block notes), and the flow from 104 to 51 CPU minutes on a core sized to the logic with stored pin access (flow note).
 2. The interpolator deck again: device bypass, a looser Newton tolerance, a shorter dwell, and for the model a half-length table with the other half taken by sign symmetry. None was kept. They saved 10 to 23 % at tt and moved the phases by 0.9 to 1.8 ps, or cost time at ff_cold, and the symmetry holds only to 7.4 ps at ss_cold (interpolator note, Cuts tried and not taken).
 3. The lane deck's clocks as B sources with a 20 ps step limit, 0.81 of the deck's CPU time with the margins within 0.002 UI of a run at finer steps (lane note, Clock sources), and the flow on 2 threads with cell padding, 46.8 CPU minutes against 54.4 on 8 threads (flow note).
+4. The planted sampler fault is now caught by the `trim` bench, which measures the trim directly, instead of the `model` bench, which saves four runs of the interpolator deck (about 46 CPU minutes), and the series-switch study of rx_term runs outside CI (12 CPU s a run against 44). The sampler and rx_term decks took the real CTLE (design review D2, D3), which gave back about 5 CPU minutes. A duty loop for cml2cmos that would have let the interpolator deck shrink was drawn and not kept (cml2cmos note, Problems met).
 
-200 CPU minutes is out of reach with the interpolator as it is: CI runs its deck 20 times at about 10 CPU minutes, about 195 CPU minutes on its own, and what sets the deck's length is the duty loop of cml2cmos, which trails every code step by several ns and rings at ss_cold (45 ns of start-up, 6 ns a code). A duty loop that settles within a few ns (design review D1) would allow about half of both.
+200 CPU minutes is out of reach with the interpolator as it is: CI runs its deck 16 times at about 10 CPU minutes, about 170 CPU minutes on its own, and what sets the deck's length is the duty loop of cml2cmos, which trails every code step by several ns and rings at ss_cold (45 ns of start-up, 6 ns a code).
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches in `signoff/fukari.toml` and `signoff/clocking.toml` at the typical, slow and fast corners of the locked limits files and holds every figure to the specification. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The project also needs ngspice 45, the sky130A PDK under `PDK_ROOT`, g++, Icarus Verilog 13, Yosys with `read_slang`, Magic, Netgen, KLayout, and OpenROAD with the stock OpenROAD-flow-scripts under `FLOW_HOME`. cocotb and pyibis-ami come from PyPI through `requirements.txt`.
 
@@ -164,7 +167,7 @@ A sampler trim of magnitude m with sign 0 raises the sampler's threshold by abou
 | `spice/` | one leaf block a file, and `rx_lane.spice`, which joins them |
 | `layout/` | the Magic script that draws each drawn block with the PDK's device generators |
 | `rtl/` | the logic, one SystemVerilog module a file, with `rx_digital` on top |
-| `model/` | the GetWave library in C++, its `.ami` and `.ibs` files |
+| `model/` | the GetWave library in C++, its `.ami` and `.ibs` files, and the four corner parameter sets built into it (`corners/`, generated by `scripts/make_model_params.py`) |
 | `benches/` | the model and lane benches (`lane.py`), the logic bench (`logic.py` and `logic/`), the interpolator post-processing, the block decks in `decks/` and the crossed corners (`crossed.toml`) |
 | `fukari/` | the deck runner, the channel and transmitter generators, the measurements, the model's parameter builder and its drivers |
 | `tests/` | tests of the measurements, the channel, the transmitter, the model and the logic, the test inputs the project writes (`cases/`) and the planted faults (`faults/`) |
