@@ -138,7 +138,7 @@ The `model` and `lane` benches run this same deck for their phase table. No shor
 
 ### Cuts tried and not taken
 
-The deck is the largest item of CI's CPU time, because CI runs it 20 times: in the `interp` bench of both configurations, the `model` and `lane` benches at four corners each, and the `model` bench of the planted sampler fault at four corners again. These cuts were tried on the first 16 codes of the deck (start-up and 16 dwells, 141 ns), each as a copy of the deck that `signoff sim signoff/fukari.toml interp --corner tt` wrote on the working copy of e4ec619, with sign-off's header, extracted cells and start-up file, under `ngspice -b` and `/usr/bin/time` (user plus system), four copies at a time on the 8 cores. The whole deck took 580 CPU s at tt in that `signoff sim` run, with 44,294 time points, nearly all at the 10 ps limit, about 13 ms each.
+The deck is the largest item of CI's CPU time, because CI runs it 16 times: in the `interp` bench of both configurations and the `model` and `lane` benches at four corners each. Until the planted sampler fault was moved to the `trim` bench, the fault's `model` runs made it 20. These cuts were tried on the first 16 codes of the deck (start-up and 16 dwells, 141 ns), each as a copy of the deck that `signoff sim signoff/fukari.toml interp --corner tt` wrote on the working copy of e4ec619, with sign-off's header, extracted cells and start-up file, under `ngspice -b` and `/usr/bin/time` (user plus system), four copies at a time on the 8 cores. The whole deck took 580 CPU s at tt in that `signoff sim` run, with 44,294 time points, nearly all at the 10 ps limit, about 13 ms each.
 
 | Change | tt CPU s (of 194) | ss_cold CPU s (of 199) | ff_cold CPU s (of 220) | largest phase difference (ps) |
 |---|---|---|---|---|
